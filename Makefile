@@ -1,0 +1,62 @@
+SHELL := /bin/bash
+.SHELLFLAGS := -e -o pipefail -c
+
+PYTHON312 ?= /root/.pyenv/versions/3.12.1/bin/python
+VENV := .venv
+BUILD := build
+CELLS = cfgbit
+
+PYTHON := $(VENV)/bin/python
+UV := $(VENV)/bin/uv
+UV_PACKAGE := uv==0.13.15
+PACKAGES := 'gdsfactory~=9.51.0' 'gplugins[sax]~=2.1.0' pdk-schema scikit-rf networkx pytest pyyaml
+IHP_PACKAGE := ihp-gdsfactory==2.0.1
+
+# The cache stays inside the tree so that setup works with an empty HOME.
+# uv takes the system's certificates, because with its built-in set it
+# cannot reach PyPI here when SSL_CERT_FILE is unset.
+export UV_CACHE_DIR ?= $(CURDIR)/$(BUILD)/uv-cache
+export UV_SYSTEM_CERTS := 1
+export UV_PYTHON_DOWNLOADS := never
+export PIP_NO_CACHE_DIR := 1
+
+.PHONY: all setup check views lef clean
+
+all: views
+
+# ENVIRONMENT
+setup: $(VENV)/.setup
+
+# ihp-gdsfactory also asks for gdsfactoryplus, which its layer map does not
+# need, so it goes in without dependencies after everything it imports.
+$(VENV)/.setup: pyproject.toml Makefile
+	@start=$$(date +%s); \
+	if [ "$$(cat $(VENV)/.packages 2>/dev/null)" != "$(UV_PACKAGE) $(PACKAGES) $(IHP_PACKAGE)" ]; then \
+	  rm -rf $(VENV); \
+	  $(PYTHON312) -m venv $(VENV); \
+	  $(PYTHON) -m pip install --quiet $(UV_PACKAGE); \
+	  $(UV) pip install --python $(PYTHON) $(PACKAGES); \
+	  $(UV) pip install --python $(PYTHON) --no-deps $(IHP_PACKAGE); \
+	  echo "$(UV_PACKAGE) $(PACKAGES) $(IHP_PACKAGE)" > $(VENV)/.packages; \
+	fi; \
+	$(UV) pip install --python $(PYTHON) -e '.[test]'; \
+	touch $@; \
+	echo "setup: wall time $$(( $$(date +%s) - start )) s"
+
+# VIEWS
+# One process draws every cell, because importing the GDS writer's kit takes most of a run.
+views: setup
+	@start=$$(date +%s); \
+	$(PYTHON) -m glueswitch.cli synth $(CELLS); \
+	echo "synthesis: wall time $$(( $$(date +%s) - start )) s"
+
+# Committed LEF is refreshed from a fresh build on purpose, never edited.
+lef: views
+	cp $(BUILD)/lef/*.lef lef/
+
+# TESTS
+check: setup
+	$(PYTHON) -m pytest -q tests
+
+clean:
+	rm -rf $(BUILD)

@@ -1,0 +1,281 @@
+import itertools
+import random
+from dataclasses import dataclass
+
+import networkx as nx
+
+from glueswitch.cdl import SUPPLIES
+
+CONTACT, GATE, BARE, EMPTY = "contact", "gate", "bare", "empty"
+SEED = 1
+
+
+@dataclass(frozen=True)
+class Slot:
+    kind: str               # contact, gate, bare (shared diffusion without contact) or empty
+    net: str | None = None  # diffusion net, or the gate net
+    device: object = None
+
+
+@dataclass
+class Column:
+    lower_n: Slot
+    lower_p: Slot
+    upper_p: Slot
+    upper_n: Slot
+
+    def rows(self):
+        return {"lower_n": self.lower_n, "lower_p": self.lower_p,
+                "upper_p": self.upper_p, "upper_n": self.upper_n}
+
+
+EMPTY_SLOT = Slot(EMPTY)
+
+
+# EULER CHAINS
+
+def diffusion_graph(devices):
+    graph = nx.MultiGraph()
+    for device in devices:
+        graph.add_edge(device.drain, device.source, key=device.name, device=device)
+    return graph
+
+
+def euler_chains(devices, rng):
+    """Trails that cover every device once; each break between trails costs a diffusion gap."""
+    chains = []
+    graph = diffusion_graph(devices)
+    for nodes in sorted(nx.connected_components(graph), key=lambda c: sorted(c)):
+        component = nx.MultiGraph(graph.subgraph(nodes))
+        odd = sorted(node for node in component if component.degree(node) % 2)
+        if odd:
+            rng.shuffle(odd)
+            for node in odd:
+                component.add_edge("__break__", node, key=f"__break__{node}", device=None)
+            start = "__break__"
+        else:
+            start = sorted(component)[rng.randrange(len(component))]
+        trail, chain = [], [start]
+        for u, v, key in nx.eulerian_circuit(component, source=start, keys=True):
+            device = component.edges[u, v, key]["device"]
+            if device is None:
+                if len(chain) > 1:
+                    trail.append(chain)
+                chain = [v]
+            else:
+                chain += [device, v]
+        if len(chain) > 1:
+            trail.append(chain)
+        chains.extend(trail)
+    return chains
+
+
+def chain_slots(chain, shared_counts):
+    """Contact, gate, contact ...; an inner net joining only its two devices needs no contact."""
+    slots = []
+    for index, item in enumerate(chain):
+        if index % 2:
+            slots.append(Slot(GATE, item.gate, item))
+        else:
+            inner = 0 < index < len(chain) - 1
+            bare = inner and shared_counts.get(item, 0) == 2
+            slots.append(Slot(BARE if bare else CONTACT, item))
+    return slots
+
+
+def row_sequence(chains, shared_counts):
+    slots = []
+    for chain in chains:
+        if slots:
+            slots.append(EMPTY_SLOT)
+        slots.extend(chain_slots(chain, shared_counts))
+    return slots
+
+
+def terminal_counts(devices, ports):
+    counts = {}
+    for device in devices:
+        for net in (device.drain, device.source, device.gate):
+            counts[net] = counts.get(net, 0) + 1
+    for net in ports:
+        counts[net] = counts.get(net, 0) + 1
+    return counts
+
+
+# ROW CANDIDATES
+
+def row_candidates(devices, shared_counts, rng, tries=6):
+    if not devices:
+        return [[]]
+    seen, found = set(), []
+    for _ in range(tries):
+        chains = euler_chains(devices, rng)
+        for order in itertools.islice(itertools.permutations(range(len(chains))), 6):
+            for flips in range(min(4, 2 ** len(chains))):
+                arranged = []
+                for position, index in enumerate(order):
+                    chain = chains[index]
+                    arranged.append(chain[::-1] if (flips >> position) & 1 else chain)
+                slots = row_sequence(arranged, shared_counts)
+                key = tuple((s.kind, s.net, s.device.name if s.device else None) for s in slots)
+                if key not in seen:
+                    seen.add(key)
+                    found.append(slots)
+    return found
+
+
+def merge_rows(n_slots, p_slots, offset):
+    """Columns of one half, the P row shifted by offset; None where gates of two nets collide."""
+    start = min(0, offset)
+    end = max(len(n_slots), offset + len(p_slots))
+    columns = []
+    for index in range(start, end):
+        n = n_slots[index] if 0 <= index < len(n_slots) else EMPTY_SLOT
+        p_index = index - offset
+        p = p_slots[p_index] if 0 <= p_index < len(p_slots) else EMPTY_SLOT
+        if n.kind == GATE and p.kind == GATE and n.net != p.net:
+            return None
+        columns.append((n, p))
+    return columns
+
+
+def half_score(columns):
+    aligned = sum(1 for n, p in columns if n.kind == GATE and p.kind == GATE)
+    # gate ends of the two rows one column apart leave no room for a contact pad in the gap
+    staggered = sum(1 for (n, _), (_, p) in zip(columns, columns[1:]) if n.kind == GATE and p.kind == GATE)
+    staggered += sum(1 for (_, p), (n, _) in zip(columns, columns[1:]) if n.kind == GATE and p.kind == GATE)
+    spans = {}
+    for index, (n, p) in enumerate(columns):
+        for slot in (n, p):
+            if slot.net and slot.net not in SUPPLIES and slot.kind != EMPTY:
+                low, high = spans.get(slot.net, (index, index))
+                spans[slot.net] = (min(low, index), max(high, index))
+    wiring = sum(high - low for low, high in spans.values())
+    return 4 * len(columns) - 3 * aligned + 12 * staggered + wiring
+
+
+def place_half(n_devices, p_devices, shared_counts, rng):
+    best = None
+    for n_slots in row_candidates(n_devices, shared_counts, rng):
+        for p_slots in row_candidates(p_devices, shared_counts, rng):
+            for offset in range(-len(p_slots), len(n_slots) + 1):
+                columns = merge_rows(n_slots, p_slots, offset)
+                if columns is None:
+                    continue
+                score = half_score(columns)
+                if best is None or score < best[0]:
+                    best = (score, columns)
+    if best is None:
+        raise ValueError("no arrangement of the diffusion rows keeps gates of two nets apart")
+    return best
+
+
+# PARTITION
+
+def crossing_cost(devices, lower):
+    """Nets that cross the VDD rail; one that joins diffusion on both sides costs a poly jumper."""
+    sides, diffusion = {}, set()
+    for device in devices:
+        side = device.name in lower
+        for net in (device.drain, device.source, device.gate):
+            if net not in SUPPLIES:
+                sides.setdefault(net, set()).add(side)
+        diffusion.update((device.drain, device.source))
+    return sum(3 if net in diffusion else 1 for net, seen in sides.items() if len(seen) == 2)
+
+
+def partition_cost(devices, lower):
+    """Rail crossings against the wider half, counted in device columns."""
+    widths = []
+    for side in (True, False):
+        n = sum(1 for d in devices if (d.name in lower) == side and d.kind == "n")
+        p = sum(1 for d in devices if (d.name in lower) == side and d.kind == "p")
+        widths.append(max(n, p))
+    return 4 * max(widths) + 4 * crossing_cost(devices, lower)
+
+
+def improve(devices, lower):
+    """Moves single devices across the rail while that lowers the cost."""
+    names = sorted(device.name for device in devices)
+    moves = [{name} for name in names]
+    for a, b in itertools.combinations(devices, 2):
+        shared = {a.drain, a.source, a.gate} & {b.drain, b.source, b.gate}
+        if shared - set(SUPPLIES):
+            moves.append({a.name, b.name})
+    lower = set(lower)
+    cost = partition_cost(devices, lower)
+    improved = True
+    while improved:
+        improved = False
+        for move in moves:
+            trial = lower ^ move
+            trial_cost = partition_cost(devices, trial)
+            if trial_cost < cost:
+                lower, cost, improved = trial, trial_cost, True
+    return frozenset(lower)
+
+
+def partitions(devices, rng, tries=12):
+    """Lower-half device sets with few nets crossing the VDD rail and halves of like width."""
+    graph = nx.Graph()
+    graph.add_nodes_from(device.name for device in devices)
+    by_net = {}
+    for device in devices:
+        for net in (device.drain, device.source, device.gate):
+            if net not in SUPPLIES:
+                by_net.setdefault(net, []).append(device.name)
+    for net, names in by_net.items():
+        for a, b in itertools.combinations(sorted(set(names)), 2):
+            weight = graph.get_edge_data(a, b, {"weight": 0})["weight"]
+            graph.add_edge(a, b, weight=weight + 1)
+    starts = {frozenset(device.name for device in devices)}
+    if len(devices) > 1:
+        for _ in range(tries):
+            lower, _ = nx.algorithms.community.kernighan_lin_bisection(
+                graph, weight="weight", seed=rng.randrange(1 << 30))
+            starts.add(frozenset(lower))
+    found = {improve(devices, start) for start in starts} | starts
+    return sorted(found, key=lambda part: (partition_cost(devices, part), sorted(part)))
+
+
+def place_cell(circuit, count=3):
+    """The best few placements, best first, as lists of columns."""
+    rng = random.Random(SEED)
+    shared = terminal_counts(circuit.devices, circuit.ports)
+    ranked = []
+    for lower in partitions(circuit.devices, rng)[:6]:
+        halves = []
+        for side in (True, False):
+            chosen = [d for d in circuit.devices if (d.name in lower) == side]
+            n = [d for d in chosen if d.kind == "n"]
+            p = [d for d in chosen if d.kind == "p"]
+            halves.append(place_half(n, p, shared, rng))
+        width = max(len(halves[0][1]), len(halves[1][1]))
+        score = 4 * width + 12 * crossing_cost(circuit.devices, lower) + halves[0][0] + halves[1][0]
+        ranked.append((score, sorted(lower), halves[0][1], halves[1][1]))
+    ranked.sort(key=lambda entry: (entry[0], entry[1]))
+    return [join_halves(lower, upper) for _, _, lower, upper in ranked[:count]]
+
+
+def join_halves(lower, upper):
+    """Shift the upper half so that gate nets of both halves share columns where they can."""
+    best = None
+    for offset in range(-len(upper), len(lower) + 1):
+        start, end = min(0, offset), max(len(lower), offset + len(upper))
+        score = 4 * (end - start)
+        for index in range(start, end):
+            u_index = index - offset
+            if 0 <= index < len(lower) and 0 <= u_index < len(upper):
+                lower_p, upper_p = lower[index][1], upper[u_index][1]
+                if lower_p.kind == GATE and upper_p.kind == GATE:
+                    score += -3 if lower_p.net == upper_p.net else 0
+        if best is None or score < best[0]:
+            best = (score, offset, start, end)
+    _, offset, start, end = best
+    columns = []
+    for index in range(start, end):
+        ln, lp = lower[index] if 0 <= index < len(lower) else (EMPTY_SLOT, EMPTY_SLOT)
+        u_index = index - offset
+        un, up = upper[u_index] if 0 <= u_index < len(upper) else (EMPTY_SLOT, EMPTY_SLOT)
+        columns.append(Column(ln, lp, up, un))
+    return columns

@@ -1,0 +1,24 @@
+# glueswitch
+
+glueswitch is a cell library and layout synthesiser for the configuration and routing fabric of an eFPGA on IHP SG13G2. It is meant for fabric designers who need low standby leakage. Each cell is two kit rows high (7.56 um), abuts the kit's sg13g2_stdcell cells in the same rows, and comes with GDS, LEF, Liberty and a Verilog model. The synthesiser turns a sized transistor netlist (CDL) into the GDS cell and its LEF macro.
+
+## Getting started
+
+On a fresh machine, two commands build and test the library:
+
+```
+make          # Python 3.12 environment in .venv, then every view
+make check    # unit tests
+```
+
+The environment needs only the Python 3.12 interpreter under `/root/.pyenv` and access to PyPI. Its package cache stays in `build/`, so it also works with an empty HOME. `make clean` removes `build/`.
+
+## Sign-off
+
+The machine's `signoff` command is a tool the project needs, and it is the project's sign-off. We run it as
+
+```
+signoff run signoff/glueswitch.toml
+```
+
+A run is signed off only when its last line reads `SIGNOFF PASS`. Everything that is not met yet stands in `signoff/pending` with its reason, and CI prints that list on every run.
