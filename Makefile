@@ -45,9 +45,11 @@ $(VENV)/.setup: pyproject.toml Makefile
 
 # VIEWS
 # One process draws every cell, because importing the GDS writer's kit takes most of a run.
+# PYTHONPATH puts this tree ahead of the editable install, so that a copy made to plant a fault
+# draws from its own rule table.
 views: setup
 	@start=$$(date +%s); \
-	$(PYTHON) -m glueswitch.cli synth $(CELLS); \
+	PYTHONPATH=$(CURDIR) $(PYTHON) -m glueswitch.cli synth $(CELLS); \
 	echo "synthesis: wall time $$(( $$(date +%s) - start )) s"
 
 # Committed LEF is refreshed from a fresh build on purpose, never edited.

@@ -191,7 +191,7 @@ def partition_cost(devices, lower):
         n = sum(1 for d in devices if (d.name in lower) == side and d.kind == "n")
         p = sum(1 for d in devices if (d.name in lower) == side and d.kind == "p")
         widths.append(max(n, p))
-    return 4 * max(widths) + 4 * crossing_cost(devices, lower)
+    return 4 * max(widths) + 2 * crossing_cost(devices, lower)
 
 
 def improve(devices, lower):

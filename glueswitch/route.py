@@ -46,35 +46,45 @@ class Plane:
             for by in range((rect[1] - margin) // BUCKET, (rect[3] + margin) // BUCKET + 1):
                 yield bx, by
 
-    def add(self, rect, net, wide=False):
-        entry = (rect, net, wide)
+    def add(self, rect, net, wide=False, wire=False):
+        entry = (rect, net, wide, wire)
         self.shapes.append(entry)
         for key in self.keys(rect, 0):
             self.buckets[key].append(entry)
 
-    def near(self, rect, margin):
+    def remove_wires(self, net):
+        gone = {id(entry) for entry in self.shapes if entry[3] and entry[1] == net}
+        self.shapes = [entry for entry in self.shapes if id(entry) not in gone]
+        for key, entries in self.buckets.items():
+            self.buckets[key] = [entry for entry in entries if id(entry) not in gone]
+
+    def near(self, rect, margin, fixed_only=False):
         seen = set()
         for key in self.keys(rect, margin):
             for entry in self.buckets.get(key, ()):
-                if id(entry) not in seen:
+                if id(entry) not in seen and not (fixed_only and entry[3]):
                     seen.add(id(entry))
-                    yield entry
+                    yield entry[:3]
 
     def covered(self, rect, net):
         return any(other_net == net and covers(other, rect) for other, other_net, _ in self.near(rect, 0))
 
-    def conflict(self, rect, net):
+    def conflict(self, rect, net, fixed_only=False):
         """A shape of another net within spacing; gaps within one net are filled after routing."""
-        for other, other_net, wide in self.near(rect, self.wide_space):
+        for other, other_net, wide in self.near(rect, self.wide_space, fixed_only):
             limit = self.wide_space if wide else self.space
             if (other_net != net or net is None) and distance(rect, other) < limit:
                 return other_net
         return None
 
+    def blockers(self, rect, net):
+        return {other_net for other, other_net, wide in self.near(rect, self.wide_space)
+                if other_net != net and distance(rect, other) < (self.wide_space if wide else self.space)}
+
     def notches(self):
         """Gaps under the spacing between two shapes of one net, as the boxes that close them."""
         found = []
-        for rect, net, _ in self.shapes:
+        for rect, net, _, _ in self.shapes:
             if net is None:
                 continue
             for other, other_net, _ in self.near(rect, self.space):
@@ -108,9 +118,15 @@ class Geometry:
         self.sides = {"poly": (nm("Gat_b") + 1) // 2, "m1": (nm("M1_b") + 1) // 2,
                       "m2": (nm("Mn_b") + 1) // 2}
         self.wires = []     # (layer, rect, net) added by routing, in order
+        self.fixed_only = False     # while looking for the nets that block a route
 
-    def add(self, layer, rect, net, wide=False):
-        self.planes[layer].add(rect, net, wide)
+    def add(self, layer, rect, net, wide=False, wire=False):
+        self.planes[layer].add(rect, net, wide, wire)
+
+    def remove_wires(self, net):
+        for plane in self.planes.values():
+            plane.remove_wires(net)
+        self.wires = [wire for wire in self.wires if wire[2] != net]
 
     def inside_sides(self, layer, rect):
         side = self.sides.get(layer, 0)
@@ -122,7 +138,7 @@ class Geometry:
             return True
         if not self.inside_sides(layer, rect):
             return False
-        if plane.conflict(rect, net) is not None:
+        if plane.conflict(rect, net, self.fixed_only) is not None:
             return False
         if layer == "poly":
             if any(distance(rect, activ) < self.gat_d for activ, _, _ in self.planes["activ"].near(rect, self.gat_d)):
@@ -133,7 +149,7 @@ class Geometry:
         return True
 
     def legal_contact(self, rect, net):
-        if self.planes["cont"].conflict(rect, net) is not None:
+        if self.planes["cont"].conflict(rect, net, self.fixed_only) is not None:
             return False
         return not any(distance(rect, activ) < self.cnt_e
                        for activ, _, _ in self.planes["activ"].near(rect, self.cnt_e))
@@ -178,8 +194,9 @@ class Router:
         self.m1_via_pad = (via + nm("V1_c"), via + nm("V1_c1"))
         self.m2_via_pad = (via + nm("Mn_c"), via + METAL2_VIA1_ENDCAP)
         # Metal2 runs across the block's vertical tracks, so it is the dearest layer
-        self.cost = {"m1": 1.0, "m2": 3.0, "poly": 4.0, "cont": 1500, "via1": 1200}
+        self.cost = {"m1": 1.0, "m2": 1.5, "poly": 4.0, "cont": 600, "via1": 300}
         self.edge_cache = {}
+        self.failed = None      # (sources, targets, pin bar request) of the last route that failed
 
     # SHAPES OF ONE STEP
 
@@ -216,7 +233,7 @@ class Router:
                 if not self.geometry.legal_contact(rect, net):
                     return False
             elif layer == "via1":
-                if self.geometry.planes["via1"].conflict(rect, net) is not None:
+                if self.geometry.planes["via1"].conflict(rect, net, self.geometry.fixed_only) is not None:
                     return False
             elif not self.geometry.legal(layer, rect, net):
                 return False
@@ -314,7 +331,7 @@ class Router:
             shapes, _ = self.step_shapes(a, b, net)
             for layer, rect in shapes:
                 if not self.geometry.planes[layer].covered(rect, net):
-                    self.geometry.add(layer, rect, net)
+                    self.geometry.add(layer, rect, net, wire=True)
                     self.geometry.wires.append((layer, rect, net))
                     added.append((layer, rect))
         self.edge_cache.clear()
@@ -335,6 +352,29 @@ class Router:
                 found.add(node)
         return found
 
+    def blocking_nets(self, net):
+        """Nets whose routed wires stand on the route that failed last, found again without them."""
+        if self.failed is None:
+            return set()
+        sources, targets, bar = self.failed
+        self.geometry.fixed_only = True
+        self.edge_cache.clear()
+        try:
+            if bar:
+                targets = self.pin_targets(net, *bar)
+            path = self.shortest(sources, set(targets), net)
+            shapes = [] if path is None else [shape for a, b in zip(path, path[1:])
+                                               for shape in self.step_shapes(a, b, net)[0]]
+            if path is not None and bar:
+                shapes.append(targets[path[-1]][0][1])
+        finally:
+            self.geometry.fixed_only = False
+            self.edge_cache.clear()
+        found = set()
+        for layer, rect in shapes:
+            found |= self.geometry.planes[layer].blockers(rect, net)
+        return found
+
     def connect(self, net, groups):
         """Joins the terminal groups of a net, nearest group first."""
         groups = [set(group) for group in groups if group]
@@ -345,6 +385,7 @@ class Router:
             targets = set().union(*groups)
             path = self.shortest(tree, targets, net)
             if path is None:
+                self.failed = (set(tree), targets, None)
                 raise RoutingError(f"net {net} could not be routed")
             added = self.commit(path, net)
             tree.update(path)
@@ -356,8 +397,25 @@ class Router:
 
     def pin_bar(self, net, min_length, rows):
         """A horizontal Metal1 bar for a pin, joined to the net by the shortest path."""
-        half = self.half["m1"]
         tree = self.covered_nodes(net)
+        targets = self.pin_targets(net, min_length, rows)
+        self.failed = (tree, targets, (min_length, rows))
+        if not targets:
+            raise RoutingError(f"net {net} has no room for its pin")
+        path = self.shortest(tree, set(targets), net)
+        if path is None:
+            raise RoutingError(f"net {net} could not reach a pin position")
+        for key, (layer, rect) in targets[path[-1]]:
+            if self.geometry.legal(layer, rect, net):
+                self.commit(path, net)
+                if self.geometry.legal(layer, rect, net):
+                    self.geometry.add(layer, rect, net, wire=True)
+                    self.geometry.wires.append((layer, rect, net))
+                    return rect
+        raise RoutingError(f"net {net} has no room for its pin")
+
+    def pin_targets(self, net, min_length, rows):
+        half = self.half["m1"]
         options = {}
         xs = self.grid.xs
         for y in rows:
@@ -373,19 +431,7 @@ class Router:
         for (first, last, j), shape in legal.items():
             for i in range(first, last + 1):
                 targets.setdefault(("m1", i, j), []).append(((first, last, j), shape))
-        if not targets:
-            raise RoutingError(f"net {net} has no room for its pin")
-        path = self.shortest(tree, set(targets), net)
-        if path is None:
-            raise RoutingError(f"net {net} could not reach a pin position")
-        for key, (layer, rect) in targets[path[-1]]:
-            if self.geometry.legal(layer, rect, net):
-                self.commit(path, net)
-                if self.geometry.legal(layer, rect, net):
-                    self.geometry.add(layer, rect, net)
-                    self.geometry.wires.append((layer, rect, net))
-                    return rect
-        raise RoutingError(f"net {net} has no room for its pin")
+        return targets
 
 
 METAL2_VIA1_ENDCAP = 50     # M2.c1; the kit's extra deck holds it, its rule files do not

@@ -1,4 +1,5 @@
 import math
+import random
 
 import klayout.db as kdb
 
@@ -14,7 +15,9 @@ PIN_LENGTH = 710            # nm; meets a Metal2 track at any of the seven site 
 CROSSING_SIDE = 600         # poly crosses the VDD rail no nearer a cell side than this
 MAX_EXTRA_COLUMNS = 12
 SIGNAL_CONTACTS = 2
-ORDER_ATTEMPTS = 6          # net orders tried at one width, the failed net moved first each time         # contacts in a diffusion column of a signal net      # widening steps before a net is declared unroutable
+ORDER_ATTEMPTS = 12         # net orders tried at one width
+ORDER_SEED = 7
+RIP_UPS = 6                 # nets ripped up and queued again within one order         # contacts in a diffusion column of a signal net      # widening steps before a net is declared unroutable
 LAYER_NAMES = {"activ": "Activ.drawing", "poly": "GatPoly.drawing", "cont": "Cont.drawing",
                "m1": "Metal1.drawing", "via1": "Via1.drawing", "m2": "Metal2.drawing"}
 
@@ -223,9 +226,6 @@ class Synthesiser:
 
     def route(self, circuit, columns):
         xs, width = self.column_xs(columns)
-        if self.max_sites and width > self.max_sites * SITE_WIDTH:
-            raise RoutingError(f"the placement needs {width // SITE_WIDTH} sites, "
-                               f"more than the {self.max_sites} allowed")
         rows, crossings, gaps, metal2_band = self.grid_rows()
         grid = Grid(xs, rows, crossings, gaps, gaps, rows["m2"])
         geometry = Geometry(self.rules, width, metal2_band,
@@ -238,24 +238,47 @@ class Synthesiser:
         groups = terminal_groups(fixed, grid)
         signal_nets = [net for net in circuit.ports if net not in SUPPLIES]
         order = sorted(groups, key=lambda net: (net in SUPPLIES, -len(groups[net]), net))
+        tried, shuffler, last_error = set(), random.Random(ORDER_SEED), None
         for attempt in range(ORDER_ATTEMPTS):
-            geometry = Geometry(self.rules, width, metal2_band, [(CROSSING_SIDE, width - CROSSING_SIDE)])
-            for layer, rect, net in fixed:
-                geometry.add(layer, rect, net, wide=(layer == "m1" and net in SUPPLIES and rect[2] - rect[0] == width))
-            router = Router(self.rules, grid, geometry)
-            pins = {}
             try:
-                for net in order:
-                    failed = net
-                    router.connect(net, groups[net])
-                    if net in signal_nets:
-                        pins[net] = router.pin_bar(net, PIN_LENGTH, pin_rows(rows["m1"], self.t))
+                geometry, pins = self.route_in_order(order, groups, signal_nets, grid, rows, width,
+                                                     metal2_band, fixed)
                 return xs, width, geometry, fixed, pins
             except RoutingError as error:
                 last_error = error
-                # the net that failed goes first next time
-                order = [failed] + [net for net in order if net != failed]
+                # the net that failed goes first next time, then orders shuffled from a fixed seed
+                tried.add(tuple(order))
+                failed = str(error).split()[1]
+                order = [failed] + [net for net in order if net != failed] if failed in order else order
+                while tuple(order) in tried:
+                    shuffler.shuffle(order)
         raise last_error
+
+    def route_in_order(self, order, groups, signal_nets, grid, rows, width, metal2_band, fixed):
+        geometry = Geometry(self.rules, width, metal2_band, [(CROSSING_SIDE, width - CROSSING_SIDE)])
+        for layer, rect, net in fixed:
+            geometry.add(layer, rect, net, wide=(layer == "m1" and net in SUPPLIES and rect[2] - rect[0] == width))
+        router = Router(self.rules, grid, geometry)
+        pins, queue, rips = {}, list(order), 0
+        while queue:
+            net = queue.pop(0)
+            try:
+                router.connect(net, groups[net])
+                if net in signal_nets:
+                    pins[net] = router.pin_bar(net, PIN_LENGTH, pin_rows(rows["m1"], self.t))
+            except RoutingError:
+                # rip up the nets in the way, route this one first and queue them again
+                blocking = router.blocking_nets(net) - set(SUPPLIES)
+                if not blocking or rips >= RIP_UPS:
+                    raise
+                rips += 1
+                for other in [net] + sorted(blocking):
+                    geometry.remove_wires(other)
+                    pins.pop(other, None)
+                    if other in queue:
+                        queue.remove(other)
+                queue = [net] + queue + sorted(blocking)
+        return geometry, pins
 
     def synthesise(self, circuit):
         placements = place_cell(circuit)
@@ -263,14 +286,17 @@ class Synthesiser:
         last_error = None
         for extra, base in attempts:
             columns = widen(base, extra)
+            if self.max_sites and self.column_xs(columns)[1] > self.max_sites * SITE_WIDTH:
+                continue
             try:
                 xs, width, geometry, fixed, pins = self.route(circuit, columns)
                 return self.assemble(circuit, width, geometry, fixed, pins)
             except RoutingError as error:
                 last_error = error
-                if "allowed" in str(error):
-                    break
-        raise RoutingError(f"{circuit.name}: {last_error}")
+        within = f" within {self.max_sites} sites" if self.max_sites else ""
+        if last_error is None:
+            raise RoutingError(f"{circuit.name}: no placement fits{within}")
+        raise RoutingError(f"{circuit.name}: {last_error}{within}")
 
     # ASSEMBLY
 
@@ -344,7 +370,7 @@ class Synthesiser:
             for layer in least:
                 plane = geometry.planes[layer]
                 by_net = {}
-                for rect, net, _ in plane.shapes:
+                for rect, net, *_ in plane.shapes:
                     if net is not None:
                         by_net.setdefault(net, kdb.Region()).insert(kdb.Box(*rect))
                 for net, region in sorted(by_net.items()):

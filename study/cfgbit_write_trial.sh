@@ -1,12 +1,10 @@
 #!/usr/bin/env bash
-# Usage: cfgbit_write_trial.sh                                least writing WE pulse at every corner, temperature and load
-#        cfgbit_write_trial.sh CORNER TEMPERATURE LOAD WIDTH_PS  one run, for example: ss -40 20f 300
 set -euo pipefail
 
 study=$(cd "$(dirname "$0")" && pwd)
 top=$(dirname "$study")
 export PDK_ROOT=${PDK_ROOT:-/opt/pdk} PDK=ihp-sg13g2 OMP_NUM_THREADS=1
-run_dir=${RUN_DIR:-$(mktemp -d /tmp/cfgbit_write_trial.XXXXXX)}
+run_dir=${RUN_DIR:-$(mktemp -d -t cfgbit_write_trial.XXXXXX)}
 
 fail() { echo "cfgbit_write_trial: $*" >&2; exit 1; }
 
@@ -69,11 +67,21 @@ trial() {
     "$corner" "$temperature" "$vdd" "$load" "$width" "$error_write1" "$error_write0" "$disturb" "$written"
 }
 
+# HELD STATES
+# Each held Q must sit within 10% of its rail, or its supply current is no leakage figure.
+held_states() {
+  held=$(awk -v v="$1" -v a="$q00" -v b="$q01" -v c="$q10" -v d="$q11" \
+    'BEGIN { print (a < 0.1*v && b > 0.9*v && c < 0.1*v && d > 0.9*v) ? "yes" : "no" }')
+  [ "$held" = yes ] || status=1
+  leakage=$(awk -v a="$leak00" -v b="$leak01" -v c="$leak10" -v d="$leak11" \
+    'BEGIN { printf "%6.2f %6.2f %6.2f %6.2f", -a*1e9, -b*1e9, -c*1e9, -d*1e9 }')
+}
+
 # LEAST WRITING PULSE
 # Bisection in whole ps from 45 ps, just above the input edge, to 2 ns. Eleven steps close the interval to 1 ps,
 # and the held states, disturbance and leakage are read from a last run at the least width found.
 least_pulse() {
-  local corner=$1 temperature=$2 load=$3 low=45 high=2000 middle step vdd delays held
+  local corner=$1 temperature=$2 load=$3 low=45 high=2000 middle step vdd delays
   vdd=$(supply "$corner")
   trial "$corner" "$temperature" "$load" $high
   if [ "$written" != yes ]; then
@@ -97,24 +105,23 @@ least_pulse() {
     trial "$corner" "$temperature" "$load" $high
   fi
 
-  held=$(awk -v v="$vdd" -v a="$q00" -v b="$q01" -v c="$q10" -v d="$q11" \
-    'BEGIN { print (a < 0.1*v && b > 0.9*v && c < 0.1*v && d > 0.9*v) ? "rail" : "off-rail" }')
-  [ "$held" = rail ] || status=1
+  held_states "$vdd"
   awk -v d="$disturb" 'BEGIN { exit !(d < 0.1) }' || status=1
   summary+=("$(printf '%-3s %4s C %3s  %5d  %s  %.4f  %-8s %s' \
-    "$corner" "$temperature" "$load" $high "$delays" "$disturb" "$held" \
-    "$(awk -v a="$leak00" -v b="$leak01" -v c="$leak10" -v d="$leak11" \
-      'BEGIN { printf "%6.2f %6.2f %6.2f %6.2f", -a*1e9, -b*1e9, -c*1e9, -d*1e9 }')")")
+    "$corner" "$temperature" "$load" $high "$delays" "$disturb" "$held" "$leakage")")
 }
 
+status=0
 if [ $# -eq 4 ]; then
   trial "$@"
-  exit 0
+  held_states "$(supply "$1")"
+  echo "held Q at its rail $held, held supply current nA (D, stored) 00 01 10 11: $leakage"
+  [ "$written" = yes ] || status=1
+  exit $status
 fi
 [ $# -eq 0 ] || fail "give no arguments, or CORNER TEMPERATURE LOAD WIDTH_PS"
 
 # SWEEP
-status=0
 summary=()
 for corner in sf ss tt fs ff; do
   for temperature in -40 125; do
@@ -125,6 +132,7 @@ for corner in sf ss tt fs ff; do
 done
 
 echo
-echo "corner temp load  least WE pulse ps  WE to Q rise, Q fall, Q_N rise, Q_N fall ps  disturbance/VDD  held Q  held supply current nA (D, stored) 00 01 10 11"
+echo "corner temp load  least WE pulse ps  WE to Q rise, Q fall, Q_N rise, Q_N fall ps  disturbance/VDD  held Q at its rail  held supply current nA (D, stored) 00 01 10 11"
 printf '%s\n' "${summary[@]}"
+[ $status -eq 0 ] || echo "cfgbit_write_trial: a corner above fails to write, to hold at a rail or to stay undisturbed" >&2
 exit $status

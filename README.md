@@ -13,6 +13,29 @@ make check    # unit tests
 
 The environment needs only the Python 3.12 interpreter under `/root/.pyenv` and access to PyPI. Its package cache stays in `build/`, so it also works with an empty HOME. `make clean` removes `build/`.
 
+`make` draws every cell of `CELLS` into `build/gds/` and `build/lef/`. The committed LEF in `lef/` must equal the rebuilt one, and `make lef` copies a fresh build there after a change to the synthesiser or a netlist. One cell alone is drawn with
+
+```
+.venv/bin/glueswitch synth cfgbit
+```
+
+which reads `cells/cfgbit.cdl` (the schematic) and `cells/cfgbit.yaml` (the cell description) and prints the cell size and the synthesis time.
+
+## Layout
+
+| folder | holds |
+|---|---|
+| `glueswitch/` | the synthesiser: CDL reader, placement, router, GDS and LEF writers |
+| `tech/` | `make_rules.py` and the rule table it generates from the kit's DRC deck |
+| `cells/` | CDL netlists and cell descriptions |
+| `lef/` | committed LEF of each cell and of GlueSite |
+| `study/` | the cfgbit write trial on the schematic |
+| `signoff/` | sign-off configuration, locked limits and the pending list |
+| `tests/` | unit tests; `cases/` holds our own inputs and `faults/` the planted faults |
+| `doc/` | template numbers, design review table, cell notes and CI step times |
+
+The template and the rule behind each of its edges are in `doc/template.rst`.
+
 ## Sign-off
 
 The machine's `signoff` command is a tool the project needs, and it is the project's sign-off. We run it as
