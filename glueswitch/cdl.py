@@ -2,6 +2,8 @@ import re
 from dataclasses import dataclass
 from pathlib import Path
 
+from glueswitch.rules import load_rules
+
 MODELS = {"sg13_lv_nmos": "n", "sg13_lv_pmos": "p"}
 SUPPLIES = ("VDD", "VSS")
 SCALE = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "": 1.0}
@@ -72,7 +74,7 @@ def read_subcircuit(path, name):
     except OSError as error:
         raise NetlistError(f"{path}: {error.strerror}") from None
 
-    ports, devices, inside = None, [], False
+    ports, devices, inside, ended = None, [], False, False
     for line in logical_lines(text):
         words = line.split()
         head = words[0].upper()
@@ -82,6 +84,7 @@ def read_subcircuit(path, name):
                 ports = words[2:]
         elif head == ".ENDS":
             if inside:
+                ended = True
                 break
         elif inside and head.startswith("M"):
             devices.extend(read_device(words, path))
@@ -89,6 +92,12 @@ def read_subcircuit(path, name):
             raise NetlistError(f"{path}: cannot read the line {line!r} in {name}")
     if ports is None:
         raise NetlistError(f"{path}: no subcircuit {name}")
+    if not ended:
+        raise NetlistError(f"{path}: subcircuit {name} has no .ENDS")
+    names = [device.name for device in devices]
+    for device_name in names:
+        if names.count(device_name) > 1:
+            raise NetlistError(f"{path}: device {device_name} is named twice in {name}")
     if not devices:
         raise NetlistError(f"{path}: subcircuit {name} has no device")
     return Subcircuit(name, ports, devices)
@@ -114,10 +123,11 @@ def read_device(words, path):
             raise NetlistError(f"{where}: no {key}")
     width = to_nm(parse_value(params["w"], where), "w", where)
     length = to_nm(parse_value(params["l"], where), "l", where)
-    multiplier = int(parse_value(params.get("m", "1"), where))
-    fingers = int(parse_value(params.get("ng", "1"), where))
-    if multiplier < 1 or fingers < 1:
-        raise NetlistError(f"{where}: m and ng must be at least 1")
+    multiplier = parse_value(params.get("m", "1"), where)
+    fingers = parse_value(params.get("ng", "1"), where)
+    if multiplier != int(multiplier) or fingers != int(fingers) or multiplier < 1 or fingers < 1:
+        raise NetlistError(f"{where}: m and ng must be whole numbers of at least 1")
+    multiplier, fingers = int(multiplier), int(fingers)
     if width % fingers:
         raise NetlistError(f"{where}: w = {width} nm does not split into {fingers} fingers")
     finger_width = to_nm(width / fingers * 1e-9, "finger w", where)
@@ -131,8 +141,12 @@ def read_device(words, path):
     ]
 
 
-def check_subcircuit(circuit, ports, template):
+def check_subcircuit(circuit, ports, template, rules=None):
     """Stops on what the layout could not honour, naming the port, net or device."""
+    rules = rules or load_rules()
+    for port in ports:
+        if ports.count(port) > 1:
+            raise NetlistError(f"{circuit.name}: port {port} is listed twice in the cell description")
     for port in ports:
         if port not in circuit.ports:
             raise NetlistError(f"{circuit.name}: port {port} is missing from the subcircuit")
@@ -161,6 +175,13 @@ def check_subcircuit(circuit, ports, template):
         if device.bulk != expected_bulk:
             raise NetlistError(f"{circuit.name}: device {device.name} has bulk {device.bulk}, "
                                f"the template ties it to {expected_bulk}")
+        if device.length < rules.nm("Gat_a"):
+            raise NetlistError(f"{circuit.name}: device {device.name} l = {device.length} nm is shorter "
+                               f"than Gat.a ({rules.nm('Gat_a')} nm)")
+        least = rules.nm("Cnt_a") + 2 * rules.nm("Cnt_c")
+        if device.width < least:
+            raise NetlistError(f"{circuit.name}: device {device.name} finger w = {device.width} nm is "
+                               f"narrower than a contacted diffusion ({least} nm, Cnt.a and Cnt.c)")
         limit = template.nmos_max_width() if device.kind == "n" else template.pmos_max_width()
         region = "NMOS" if device.kind == "n" else "PMOS"
         if device.width > limit:

@@ -7,7 +7,7 @@ from glueswitch.cdl import SUPPLIES, NetlistError, check_subcircuit, read_subcir
 from glueswitch.place import BARE, CONTACT, EMPTY, EMPTY_SLOT, GATE, Column, place_cell
 from glueswitch.route import Geometry, Grid, Router, RoutingError, covers
 from glueswitch.rules import load_rules
-from glueswitch.shapes import CellLayout
+from glueswitch.shapes import CellLayout, Label
 from glueswitch.template import ROW_HEIGHT, SITE_WIDTH, TIE_PITCH, build_template
 
 ROWS = ("lower_n", "lower_p", "upper_p", "upper_n")
@@ -439,9 +439,9 @@ def widen_box(box, least, grid=5):
     return (x0 // grid * grid, y0 // grid * grid, -(-x1 // grid) * grid, -(-y1 // grid) * grid)
 
 
-def label(layer, text, rect):
-    from glueswitch.shapes import Label
-    return Label(layer, text, (rect[0] + rect[2]) // 2, (rect[1] + rect[3]) // 2)
+def label(layer, text, rect, grid=5):
+    """A label in the middle of its pin, on the manufacturing grid."""
+    return Label(layer, text, (rect[0] + rect[2]) // 2 // grid * grid, (rect[1] + rect[3]) // 2 // grid * grid)
 
 
 def pin_rows(m1_rows, template):
@@ -527,9 +527,12 @@ def touches(a, b):
 
 
 def synthesise_file(cdl_path, cell, ports, rules=None, max_sites=None):
+    if max_sites is not None and (not isinstance(max_sites, int) or isinstance(max_sites, bool)
+                                  or max_sites < 1):
+        raise NetlistError(f"{cell}: max_sites = {max_sites!r} is not a whole number of sites above 0")
     synthesiser = Synthesiser(rules, max_sites)
     circuit = read_subcircuit(cdl_path, cell)
-    check_subcircuit(circuit, ports, synthesiser.t)
+    check_subcircuit(circuit, ports, synthesiser.t, synthesiser.rules)
     return synthesiser.synthesise(circuit)
 
 

@@ -1,0 +1,7 @@
+name: max_sites_zero
+ports:
+  - {name: A, direction: input}
+  - {name: Z, direction: output}
+  - {name: VDD, direction: power}
+  - {name: VSS, direction: ground}
+max_sites: 0

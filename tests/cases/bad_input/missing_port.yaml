@@ -1,0 +1,7 @@
+name: missing_port
+ports:
+  - {name: A, direction: input}
+  - {name: Z, direction: output}
+  - {name: VDD, direction: power}
+  - {name: VSS, direction: ground}
+  - {name: EN, direction: input}

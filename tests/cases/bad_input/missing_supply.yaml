@@ -1,0 +1,5 @@
+name: missing_supply
+ports:
+  - {name: A, direction: input}
+  - {name: Z, direction: output}
+  - {name: VDD, direction: power}

@@ -1,0 +1,4 @@
+- {name: A, direction: input}
+- {name: Z, direction: output}
+- {name: VDD, direction: power}
+- {name: VSS, direction: ground}

@@ -1,0 +1,6 @@
+name: off_grid_width
+ports:
+  - {name: A, direction: input}
+  - {name: Z, direction: output}
+  - {name: VDD, direction: power}
+  - {name: VSS, direction: ground}

@@ -1,0 +1,2 @@
+name: port_names_only
+ports: [A, Z, VDD, VSS]

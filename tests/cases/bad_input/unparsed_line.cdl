@@ -1,0 +1,5 @@
+.SUBCKT unparsed_line A Z VDD VSS
+MN0 Z A VSS VSS sg13_lv_nmos w=300n l=130n
+MP0 Z A VDD VDD sg13_lv_pmos w=450n l=130n
+XBUF1 Z VDD VSS sg13g2_buf_1
+.ENDS

@@ -1,0 +1,6 @@
+name: wrong_bulk
+ports:
+  - {name: A, direction: input}
+  - {name: Z, direction: output}
+  - {name: VDD, direction: power}
+  - {name: VSS, direction: ground}

@@ -1,0 +1,4 @@
+.SUBCKT yaml_syntax A Z VDD VSS
+MN0 Z A VSS VSS sg13_lv_nmos w=300n l=130n
+MP0 Z A VDD VDD sg13_lv_pmos w=450n l=130n
+.ENDS

@@ -1,0 +1,2 @@
+name: yaml_syntax
+ports: [{name: A, direction: input}

@@ -1,0 +1,141 @@
+import re
+from pathlib import Path
+
+import pytest
+
+from glueswitch.cdl import NetlistError, Device, Subcircuit, check_subcircuit, read_subcircuit
+from glueswitch.cli import main, read_description
+from glueswitch.synth import synthesise_file
+from glueswitch.template import build_template
+
+CASES = Path(__file__).resolve().parent / "cases" / "bad_input"
+
+
+def run_cli(cell, tmp_path, capsys):
+    gds_dir, lef_dir = tmp_path / "gds", tmp_path / "lef"
+    code = main(["synth", cell, "--cells", str(CASES), "--gds-dir", str(gds_dir),
+                 "--lef-dir", str(lef_dir)])
+    message = capsys.readouterr().err
+    written = [path for folder in (gds_dir, lef_dir) if folder.exists() for path in folder.rglob("*")]
+    return code, message, written
+
+
+def synthesise_case(cell):
+    description = read_description(CASES / f"{cell}.yaml")
+    ports = [port["name"] for port in description["ports"]]
+    return synthesise_file(CASES / f"{cell}.cdl", cell, ports, max_sites=description.get("max_sites"))
+
+
+# REJECTED WITH A NAME
+STOPPED = [
+    ("unknown_model", ["MN0", "nokit_nmos"]),
+    ("missing_port", ["port EN"]),
+    ("extra_port", ["port EN"]),
+    ("missing_supply", ["port VSS"]),
+    ("undriven_net", ["net EN_INT"]),
+    ("off_grid_width", ["MN0", "302 nm"]),
+    ("off_grid_length", ["MN0", "132 nm"]),
+    ("wide_nmos", ["MN0", "NMOS region"]),
+    ("wide_pmos", ["MP0", "PMOS region"]),
+    ("wrong_bulk", ["MN0", "VSS"]),
+    ("other_subcircuit", ["other_subcircuit"]),
+    ("missing_netlist", ["missing_netlist.cdl"]),
+    ("missing_description", ["missing_description.yaml"]),
+    ("not_mapping", ["not_mapping.yaml"]),
+    ("yaml_syntax", ["yaml_syntax.yaml"]),
+    ("unparsed_line", ["XBUF1"]),
+    ("unparsed_parameter", ["MN0", "w300n"]),
+]
+
+
+@pytest.mark.parametrize("cell, names", STOPPED, ids=[cell for cell, _ in STOPPED])
+def test_bad_input_stops_with_a_name(cell, names, tmp_path, capsys):
+    code, message, written = run_cli(cell, tmp_path, capsys)
+    assert code == 1
+    assert message.startswith("glueswitch: ")
+    for name in names:
+        assert name in message
+    assert written == []
+
+
+def test_unroutable_net_is_named(tmp_path, capsys):
+    code, message, written = run_cli("unroutable", tmp_path, capsys)
+    assert code == 1
+    circuit = read_subcircuit(CASES / "unroutable.cdl", "unroutable")
+    named = re.findall(r"\bnet (\S+)", message)
+    assert named and set(named) <= circuit.nets()
+    assert "9 sites" in message
+    assert written == []
+
+
+# REGION LIMITS
+def single_device(kind, width):
+    supply = "VSS" if kind == "n" else "VDD"
+    device = Device("M0", kind, "Z", "A", supply, supply, width, 130)
+    return Subcircuit("limit", ["A", "Z", "VDD", "VSS"], [device])
+
+
+@pytest.mark.parametrize("kind, limit", [("n", 960), ("p", 1240)])
+def test_finger_width_limit(kind, limit):
+    template = build_template()
+    check_subcircuit(single_device(kind, limit), ["A", "Z", "VDD", "VSS"], template)
+    with pytest.raises(NetlistError, match="M0"):
+        check_subcircuit(single_device(kind, limit + 5), ["A", "Z", "VDD", "VSS"], template)
+
+
+# REFUSED WITH A NAME AS WELL
+def test_port_entries_without_fields(tmp_path, capsys):
+    code, message, written = run_cli("port_names_only", tmp_path, capsys)
+    assert code == 1
+    assert "port_names_only.yaml" in message
+    assert written == []
+
+
+def test_max_sites_not_a_number(tmp_path, capsys):
+    code, message, written = run_cli("max_sites_word", tmp_path, capsys)
+    assert code == 1
+    assert "max_sites" in message
+    assert written == []
+
+
+@pytest.mark.parametrize("cell, word", [("unknown_direction", "sideways"),
+                                        ("missing_direction", "direction")])
+def test_port_direction_is_named(cell, word, tmp_path, capsys):
+    code, message, written = run_cli(cell, tmp_path, capsys)
+    assert code == 1
+    assert word in message
+    assert re.search(r"\bA\b", message) and f"{cell}.yaml" in message
+    assert written == []
+
+
+def test_duplicate_device_is_named(tmp_path, capsys):
+    code, message, written = run_cli("duplicate_device", tmp_path, capsys)
+    assert code == 1
+    assert "MN0" in message
+    assert written == []
+
+
+def test_max_sites_zero():
+    with pytest.raises(NetlistError, match="max_sites"):
+        synthesise_case("max_sites_zero")
+
+
+def test_duplicate_port():
+    with pytest.raises(NetlistError, match="port A"):
+        synthesise_case("duplicate_port")
+
+
+def test_fractional_multiplier():
+    with pytest.raises(NetlistError, match="MN0"):
+        read_subcircuit(CASES / "fractional_multiplier.cdl", "fractional_multiplier")
+
+
+def test_missing_ends():
+    with pytest.raises(NetlistError, match="missing_ends"):
+        read_subcircuit(CASES / "missing_ends.cdl", "missing_ends")
+
+
+@pytest.mark.parametrize("cell", ["short_length", "narrow_width", "zero_width"])
+def test_size_below_the_kit_least(cell):
+    with pytest.raises(NetlistError, match="MN0"):
+        synthesise_case(cell)
