@@ -3,7 +3,6 @@ import math
 from collections import defaultdict
 
 BUCKET = 1000           # nm, spatial index cell
-WIDE_METAL1 = "rail"    # net tag suffix for shapes under the wide-metal spacing
 
 
 class RoutingError(Exception):
@@ -14,17 +13,6 @@ def distance(a, b):
     dx = max(0, b[0] - a[2], a[0] - b[2])
     dy = max(0, b[1] - a[3], a[1] - b[3])
     return math.hypot(dx, dy)
-
-
-def gap_box(a, b):
-    """The box between two rectangles, spanning what they share across the gap."""
-    x0, x1 = sorted((max(a[0], b[0]), min(a[2], b[2])))
-    y0, y1 = sorted((max(a[1], b[1]), min(a[3], b[3])))
-    if min(a[2], b[2]) < max(a[0], b[0]):        # apart in x
-        x0, x1 = min(a[2], b[2]), max(a[0], b[0])
-    if min(a[3], b[3]) < max(a[1], b[1]):        # apart in y
-        y0, y1 = min(a[3], b[3]), max(a[1], b[1])
-    return (x0, y0, x1, y1)
 
 
 def covers(outer, inner):
@@ -80,20 +68,6 @@ class Plane:
     def blockers(self, rect, net):
         return {other_net for other, other_net, wide in self.near(rect, self.wide_space)
                 if other_net != net and distance(rect, other) < (self.wide_space if wide else self.space)}
-
-    def notches(self):
-        """Gaps under the spacing between two shapes of one net, as the boxes that close them."""
-        found = []
-        for rect, net, _, _ in self.shapes:
-            if net is None:
-                continue
-            for other, other_net, _ in self.near(rect, self.space):
-                if other_net != net or other <= rect:
-                    continue
-                gap = distance(rect, other)
-                if 0 < gap < self.space:
-                    found.append((gap_box(rect, other), net))
-        return found
 
 
 class Geometry:
