@@ -6,7 +6,9 @@ BUCKET = 1000           # nm, spatial index cell
 
 
 class RoutingError(Exception):
-    pass
+    def __init__(self, message, net=None):
+        super().__init__(message)
+        self.net = net
 
 
 def distance(a, b):
@@ -360,7 +362,7 @@ class Router:
             path = self.shortest(tree, targets, net)
             if path is None:
                 self.failed = (set(tree), targets, None)
-                raise RoutingError(f"net {net} could not be routed")
+                raise RoutingError(f"net {net} could not be routed", net)
             added = self.commit(path, net)
             tree.update(path)
             tree.update(self.covered_nodes(net, added))
@@ -375,10 +377,10 @@ class Router:
         targets = self.pin_targets(net, min_length, rows)
         self.failed = (tree, targets, (min_length, rows))
         if not targets:
-            raise RoutingError(f"net {net} has no room for its pin")
+            raise RoutingError(f"net {net} has no room for its pin", net)
         path = self.shortest(tree, set(targets), net)
         if path is None:
-            raise RoutingError(f"net {net} could not reach a pin position")
+            raise RoutingError(f"net {net} could not reach a pin position", net)
         for key, (layer, rect) in targets[path[-1]]:
             if self.geometry.legal(layer, rect, net):
                 self.commit(path, net)
@@ -386,7 +388,7 @@ class Router:
                     self.geometry.add(layer, rect, net, wire=True)
                     self.geometry.wires.append((layer, rect, net))
                     return rect
-        raise RoutingError(f"net {net} has no room for its pin")
+        raise RoutingError(f"net {net} has no room for its pin", net)
 
     def pin_targets(self, net, min_length, rows):
         half = self.half["m1"]

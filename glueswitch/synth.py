@@ -13,11 +13,11 @@ from glueswitch.template import ROW_HEIGHT, SITE_WIDTH, TIE_PITCH, build_templat
 ROWS = ("lower_n", "lower_p", "upper_p", "upper_n")
 PIN_LENGTH = 710            # nm; meets a Metal2 track at any of the seven site offsets
 CROSSING_SIDE = 600         # poly crosses the VDD rail no nearer a cell side than this
-MAX_EXTRA_COLUMNS = 12
-SIGNAL_CONTACTS = 2
+MAX_EXTRA_COLUMNS = 12      # widening steps before a net is declared unroutable
+SIGNAL_CONTACTS = 2         # contacts in a diffusion column of a signal net
 ORDER_ATTEMPTS = 12         # net orders tried at one width
 ORDER_SEED = 7
-RIP_UPS = 6                 # nets ripped up and queued again within one order         # contacts in a diffusion column of a signal net      # widening steps before a net is declared unroutable
+RIP_UPS = 6                 # nets ripped up and queued again within one order
 LAYER_NAMES = {"activ": "Activ.drawing", "poly": "GatPoly.drawing", "cont": "Cont.drawing",
                "m1": "Metal1.drawing", "via1": "Via1.drawing", "m2": "Metal2.drawing"}
 
@@ -248,8 +248,8 @@ class Synthesiser:
                 last_error = error
                 # the net that failed goes first next time, then orders shuffled from a fixed seed
                 tried.add(tuple(order))
-                failed = str(error).split()[1]
-                order = [failed] + [net for net in order if net != failed] if failed in order else order
+                if error.net in order:
+                    order = [error.net] + [net for net in order if net != error.net]
                 while tuple(order) in tried:
                     shuffler.shuffle(order)
         raise last_error
