@@ -8,7 +8,7 @@ import yaml
 from glueswitch.cdl import NetlistError
 from glueswitch.gds import write_gds
 from glueswitch.lef import cell_lef, site_lef
-from glueswitch.route import RoutingError
+from glueswitch.router import RoutingError
 from glueswitch.rules import load_rules
 from glueswitch.synth import synthesise_file
 from glueswitch.template import build_template

@@ -5,7 +5,7 @@ MACRO cfgbit
   CLASS CORE ;
   ORIGIN 0 0 ;
   FOREIGN cfgbit 0 0 ;
-  SIZE 6.240 BY 7.560 ;
+  SIZE 4.320 BY 7.560 ;
   SYMMETRY X Y ;
   SITE GlueSite ;
   PIN D
@@ -13,7 +13,7 @@ MACRO cfgbit
     USE SIGNAL ;
     PORT
       LAYER Metal1 ;
-        RECT 3.145 1.670 3.930 1.830 ;
+        RECT 2.520 1.460 3.390 1.620 ;
     END
   END D
   PIN WE
@@ -21,7 +21,7 @@ MACRO cfgbit
     USE SIGNAL ;
     PORT
       LAYER Metal1 ;
-        RECT 0.250 1.670 1.205 1.830 ;
+        RECT 0.250 1.820 1.205 1.980 ;
     END
   END WE
   PIN Q
@@ -29,7 +29,7 @@ MACRO cfgbit
     USE SIGNAL ;
     PORT
       LAYER Metal1 ;
-        RECT 0.250 4.220 1.205 4.380 ;
+        RECT 0.250 4.730 1.205 4.890 ;
     END
   END Q
   PIN Q_N
@@ -37,7 +37,7 @@ MACRO cfgbit
     USE SIGNAL ;
     PORT
       LAYER Metal1 ;
-        RECT 1.300 3.010 2.285 3.170 ;
+        RECT 1.670 0.440 2.510 0.600 ;
     END
   END Q_N
   PIN VDD
@@ -46,7 +46,7 @@ MACRO cfgbit
     SHAPE ABUTMENT ;
     PORT
       LAYER Metal1 ;
-        RECT 0.000 3.560 6.240 4.000 ;
+        RECT 0.000 3.560 4.320 4.000 ;
     END
   END VDD
   PIN VSS
@@ -55,230 +55,239 @@ MACRO cfgbit
     SHAPE ABUTMENT ;
     PORT
       LAYER Metal1 ;
-        RECT 0.000 -0.220 6.240 0.220 ;
-        RECT 0.000 7.340 6.240 7.780 ;
+        RECT 0.000 -0.220 4.320 0.220 ;
+        RECT 0.000 7.340 4.320 7.780 ;
     END
   END VSS
   OBS
     LAYER Metal1 ;
-      RECT 2.125 0.000 2.285 0.760 ;
-      RECT 4.025 0.000 4.185 0.760 ;
-      RECT 1.045 0.500 1.205 1.100 ;
-      RECT 2.805 0.500 2.965 0.760 ;
-      RECT 3.485 0.500 3.645 0.760 ;
-      RECT 4.565 0.500 4.725 1.100 ;
-      RECT 2.805 0.610 2.965 0.940 ;
-      RECT 3.485 0.610 3.645 0.940 ;
-      RECT 2.805 0.780 2.965 1.110 ;
-      RECT 3.485 0.780 3.645 1.110 ;
-      RECT 1.045 0.950 1.205 1.280 ;
-      RECT 2.805 0.950 2.965 1.280 ;
-      RECT 3.485 0.950 3.645 1.280 ;
-      RECT 4.565 0.950 4.725 1.280 ;
-      RECT 1.530 1.055 1.740 1.345 ;
-      RECT 2.100 1.055 2.310 1.345 ;
-      RECT 3.460 1.055 3.670 1.345 ;
-      RECT 1.045 1.120 1.460 1.280 ;
-      RECT 1.300 1.120 1.715 1.280 ;
-      RECT 2.125 1.120 2.285 1.830 ;
-      RECT 2.805 1.120 2.965 1.830 ;
-      RECT 4.565 1.120 5.010 1.280 ;
-      RECT 4.850 1.120 5.010 1.830 ;
-      RECT 2.465 1.620 2.625 1.880 ;
-      RECT 3.145 1.620 3.305 1.880 ;
-      RECT 0.540 1.670 0.800 1.830 ;
-      RECT 0.590 1.670 0.920 1.830 ;
-      RECT 0.760 1.670 1.205 1.830 ;
-      RECT 1.045 1.670 1.460 1.830 ;
-      RECT 1.250 1.670 1.510 1.830 ;
-      RECT 1.790 1.670 2.050 1.830 ;
-      RECT 1.840 1.670 2.285 1.830 ;
-      RECT 2.465 1.670 2.625 2.320 ;
-      RECT 2.805 1.670 2.965 2.320 ;
-      RECT 3.145 1.670 3.645 1.830 ;
-      RECT 3.485 1.670 3.930 1.830 ;
-      RECT 3.720 1.670 3.980 1.830 ;
-      RECT 3.770 1.670 4.185 1.830 ;
-      RECT 4.025 1.670 4.470 1.830 ;
-      RECT 4.260 1.670 4.520 1.830 ;
-      RECT 4.800 1.670 5.060 1.830 ;
-      RECT 5.310 1.670 5.570 1.830 ;
-      RECT 5.360 1.670 5.520 2.320 ;
-      RECT 1.530 2.095 1.740 2.385 ;
-      RECT 3.460 2.095 3.670 2.385 ;
-      RECT 1.555 2.160 2.000 2.320 ;
-      RECT 1.840 2.160 2.285 2.320 ;
-      RECT 2.125 2.160 2.625 2.320 ;
-      RECT 2.125 2.160 2.285 2.490 ;
-      RECT 2.805 2.160 2.965 2.490 ;
-      RECT 3.485 2.160 3.645 2.490 ;
-      RECT 4.025 2.160 4.470 2.320 ;
-      RECT 4.025 2.160 4.185 2.490 ;
-      RECT 4.310 2.160 4.725 2.320 ;
-      RECT 4.565 2.160 5.010 2.320 ;
-      RECT 4.850 2.160 5.180 2.320 ;
-      RECT 5.020 2.160 5.350 2.320 ;
-      RECT 5.190 2.160 5.520 2.320 ;
-      RECT 2.100 2.265 2.310 2.555 ;
-      RECT 2.805 2.330 2.965 2.660 ;
-      RECT 3.485 2.330 3.645 2.660 ;
-      RECT 4.025 2.330 4.185 2.660 ;
-      RECT 2.805 2.500 2.965 2.830 ;
-      RECT 3.485 2.500 3.645 2.830 ;
-      RECT 4.025 2.500 4.185 2.830 ;
-      RECT 4.000 2.605 4.210 2.895 ;
-      RECT 2.465 2.670 2.965 2.830 ;
-      RECT 2.465 2.670 2.625 3.000 ;
-      RECT 3.485 2.670 3.645 3.000 ;
-      RECT 2.465 2.840 2.625 3.170 ;
-      RECT 3.485 2.840 3.645 3.170 ;
-      RECT 2.125 3.010 2.625 3.170 ;
-      RECT 2.125 3.020 2.285 3.280 ;
-      RECT 2.805 3.020 2.965 3.780 ;
-      RECT 3.485 3.020 3.645 3.280 ;
-      RECT 1.555 3.780 1.715 4.540 ;
-      RECT 2.805 3.780 2.965 4.540 ;
-      RECT 1.045 4.280 1.205 4.540 ;
-      RECT 2.040 4.280 2.310 4.615 ;
-      RECT 2.125 4.280 2.285 4.540 ;
-      RECT 3.485 4.280 3.645 4.540 ;
-      RECT 2.100 4.325 2.310 4.615 ;
-      RECT 1.045 4.390 1.205 4.720 ;
-      RECT 3.145 4.390 3.645 4.550 ;
-      RECT 3.145 4.390 3.305 4.720 ;
-      RECT 1.045 4.560 1.205 4.890 ;
-      RECT 3.145 4.560 3.305 4.890 ;
-      RECT 0.565 4.665 0.775 4.955 ;
-      RECT 0.590 4.730 0.750 5.060 ;
-      RECT 1.045 4.730 1.205 5.060 ;
-      RECT 2.465 4.730 2.965 4.890 ;
-      RECT 2.465 4.730 2.625 5.060 ;
-      RECT 2.805 4.730 3.305 4.890 ;
-      RECT 0.590 4.900 0.750 5.230 ;
-      RECT 1.045 4.900 1.205 5.230 ;
-      RECT 2.465 4.900 2.625 5.230 ;
-      RECT 0.590 5.070 0.750 5.400 ;
+      RECT 1.330 0.000 1.490 0.760 ;
+      RECT 3.230 0.000 3.390 0.760 ;
+      RECT 0.250 0.500 0.410 1.100 ;
+      RECT 2.010 0.500 2.170 0.760 ;
+      RECT 2.690 0.500 2.850 0.760 ;
+      RECT 3.770 0.500 3.930 1.100 ;
+      RECT 1.815 0.545 2.025 0.835 ;
+      RECT 1.840 0.610 2.170 0.770 ;
+      RECT 2.690 0.610 2.850 0.940 ;
+      RECT 2.520 0.780 2.850 0.940 ;
+      RECT 2.520 0.780 2.680 1.110 ;
+      RECT 0.250 0.950 0.665 1.110 ;
+      RECT 0.505 0.950 0.920 1.110 ;
+      RECT 0.760 0.950 1.205 1.110 ;
+      RECT 1.045 0.950 1.490 1.110 ;
+      RECT 1.330 0.950 1.660 1.110 ;
+      RECT 1.500 0.950 1.660 1.280 ;
+      RECT 2.180 0.950 2.510 1.110 ;
+      RECT 2.180 0.950 2.340 1.280 ;
+      RECT 2.350 0.950 2.680 1.110 ;
+      RECT 3.770 0.950 3.930 1.280 ;
+      RECT 1.500 1.120 1.830 1.280 ;
+      RECT 1.620 1.120 1.880 1.280 ;
+      RECT 2.180 1.120 2.340 1.450 ;
+      RECT 3.770 1.120 3.930 1.450 ;
+      RECT 0.455 1.290 0.715 1.450 ;
+      RECT 0.505 1.290 0.665 1.620 ;
+      RECT 2.180 1.290 2.340 1.620 ;
+      RECT 3.770 1.290 3.930 1.620 ;
+      RECT 2.520 1.410 2.680 1.670 ;
+      RECT 0.505 1.460 0.665 1.830 ;
+      RECT 0.995 1.460 1.255 1.620 ;
+      RECT 1.045 1.460 1.490 1.620 ;
+      RECT 1.330 1.460 1.660 1.620 ;
+      RECT 1.500 1.460 1.830 1.620 ;
+      RECT 1.670 1.460 2.000 1.620 ;
+      RECT 1.840 1.460 2.170 1.620 ;
+      RECT 2.010 1.460 2.340 1.620 ;
+      RECT 2.180 1.460 2.340 1.830 ;
+      RECT 2.690 1.460 2.850 1.830 ;
+      RECT 3.180 1.460 3.440 1.620 ;
+      RECT 3.770 1.460 3.930 1.830 ;
+      RECT 2.605 1.565 2.765 1.725 ;
+      RECT 0.505 1.670 0.665 1.980 ;
+      RECT 2.180 1.670 2.340 1.980 ;
+      RECT 2.690 1.670 2.850 1.980 ;
+      RECT 3.770 1.670 3.930 1.980 ;
+      RECT 0.760 1.820 0.920 2.150 ;
+      RECT 2.180 1.820 2.340 2.150 ;
+      RECT 2.690 1.820 2.850 2.150 ;
+      RECT 3.770 1.820 3.930 2.150 ;
+      RECT 2.690 1.940 2.850 2.200 ;
+      RECT 0.760 1.990 0.920 2.320 ;
+      RECT 2.180 1.990 2.340 2.320 ;
+      RECT 3.770 1.990 3.930 2.320 ;
+      RECT 0.760 2.160 0.920 2.490 ;
+      RECT 2.180 2.160 2.510 2.320 ;
+      RECT 2.350 2.160 2.510 2.490 ;
+      RECT 3.770 2.160 3.930 2.490 ;
+      RECT 0.760 2.330 0.920 2.660 ;
+      RECT 2.350 2.330 2.510 2.660 ;
+      RECT 3.770 2.330 3.930 2.660 ;
+      RECT 1.815 2.435 2.025 2.725 ;
+      RECT 1.670 2.450 1.830 2.710 ;
+      RECT 2.910 2.475 3.200 2.685 ;
+      RECT 0.760 2.500 0.920 2.830 ;
+      RECT 1.670 2.500 2.000 2.660 ;
+      RECT 2.350 2.500 2.510 2.830 ;
+      RECT 2.975 2.500 3.135 2.830 ;
+      RECT 3.770 2.500 3.930 2.830 ;
+      RECT 2.975 2.620 3.135 2.880 ;
+      RECT 0.760 2.670 0.920 3.000 ;
+      RECT 2.350 2.670 2.510 3.000 ;
+      RECT 3.770 2.670 3.930 3.000 ;
+      RECT 0.760 2.840 0.920 3.170 ;
+      RECT 2.350 2.840 2.510 3.170 ;
+      RECT 3.770 2.840 3.930 3.170 ;
+      RECT 1.265 2.965 1.555 3.280 ;
+      RECT 1.265 2.985 1.555 3.195 ;
+      RECT 0.760 3.010 0.920 3.340 ;
+      RECT 2.350 3.010 2.680 3.170 ;
+      RECT 2.520 3.010 2.850 3.170 ;
+      RECT 3.515 3.010 3.930 3.170 ;
+      RECT 3.515 3.010 3.675 3.340 ;
+      RECT 1.330 3.020 1.490 3.280 ;
+      RECT 2.010 3.020 2.170 3.780 ;
+      RECT 2.690 3.020 2.850 3.280 ;
+      RECT 3.620 3.095 3.780 3.255 ;
+      RECT 0.710 3.180 0.970 3.340 ;
+      RECT 3.465 3.180 3.725 3.340 ;
+      RECT 0.760 3.780 0.920 4.540 ;
+      RECT 2.010 3.780 2.170 4.540 ;
+      RECT 3.465 4.220 3.725 4.380 ;
+      RECT 3.515 4.220 3.675 4.550 ;
+      RECT 0.250 4.280 0.410 4.540 ;
+      RECT 1.330 4.280 1.490 4.540 ;
+      RECT 2.690 4.280 2.850 4.540 ;
+      RECT 0.250 4.390 0.410 4.720 ;
+      RECT 1.330 4.390 1.660 4.550 ;
+      RECT 1.500 4.390 1.660 4.720 ;
+      RECT 2.690 4.390 2.850 4.720 ;
+      RECT 3.515 4.390 3.675 4.720 ;
+      RECT 0.250 4.560 0.410 4.890 ;
+      RECT 1.500 4.560 1.660 4.890 ;
+      RECT 2.690 4.560 2.850 4.890 ;
+      RECT 3.515 4.560 3.675 4.890 ;
+      RECT 2.350 4.680 2.510 4.940 ;
+      RECT 0.185 4.705 0.475 4.915 ;
+      RECT 1.500 4.730 1.830 4.890 ;
+      RECT 1.670 4.730 2.000 4.890 ;
+      RECT 1.840 4.730 2.170 4.890 ;
+      RECT 2.010 4.730 2.340 4.890 ;
+      RECT 2.180 4.730 2.510 4.890 ;
+      RECT 2.690 4.730 2.850 5.060 ;
+      RECT 3.515 4.730 3.675 5.060 ;
+      RECT 2.690 4.900 2.850 5.230 ;
+      RECT 3.515 4.900 3.675 5.230 ;
+      RECT 0.995 5.070 1.255 5.230 ;
       RECT 1.045 5.070 1.205 5.400 ;
-      RECT 2.465 5.070 2.625 5.400 ;
-      RECT 1.020 5.175 1.230 5.465 ;
-      RECT 3.120 5.175 3.330 5.465 ;
-      RECT 0.590 5.240 0.750 5.890 ;
-      RECT 2.465 5.240 2.625 5.890 ;
-      RECT 3.145 5.240 3.645 5.400 ;
-      RECT 3.485 5.240 3.930 5.400 ;
-      RECT 3.770 5.240 3.930 5.890 ;
-      RECT 5.310 5.605 5.570 5.955 ;
-      RECT 3.095 5.665 3.355 6.015 ;
-      RECT 3.120 5.665 3.330 5.955 ;
-      RECT 5.335 5.665 5.545 5.955 ;
-      RECT 0.540 5.730 0.800 5.890 ;
-      RECT 1.250 5.730 1.510 5.890 ;
-      RECT 1.300 5.730 1.715 5.890 ;
-      RECT 1.555 5.730 2.000 5.890 ;
-      RECT 1.840 5.730 2.285 5.890 ;
-      RECT 2.125 5.730 2.625 5.890 ;
-      RECT 2.415 5.730 2.675 5.890 ;
-      RECT 2.465 5.730 2.625 6.440 ;
-      RECT 3.095 5.730 3.355 5.890 ;
-      RECT 3.720 5.730 3.980 5.890 ;
-      RECT 4.800 5.730 5.060 5.890 ;
-      RECT 4.850 5.730 5.010 6.440 ;
-      RECT 5.310 5.730 5.570 5.890 ;
-      RECT 1.020 6.215 1.230 6.505 ;
-      RECT 1.045 6.280 1.205 6.610 ;
-      RECT 2.465 6.280 2.625 6.610 ;
-      RECT 4.850 6.280 5.010 6.610 ;
-      RECT 1.045 6.450 1.205 6.780 ;
-      RECT 2.465 6.450 2.965 6.610 ;
-      RECT 2.805 6.450 3.305 6.610 ;
-      RECT 3.145 6.450 3.305 6.780 ;
-      RECT 4.025 6.450 4.470 6.610 ;
-      RECT 4.310 6.450 4.725 6.610 ;
-      RECT 4.565 6.450 5.010 6.610 ;
-      RECT 4.025 6.460 4.185 7.060 ;
-      RECT 1.045 6.620 1.205 6.950 ;
-      RECT 3.145 6.620 3.305 6.950 ;
-      RECT 2.040 6.725 2.310 7.060 ;
-      RECT 2.100 6.725 2.310 7.015 ;
-      RECT 3.145 6.790 3.645 6.950 ;
-      RECT 1.045 6.800 1.205 7.060 ;
-      RECT 1.555 6.800 1.715 7.560 ;
-      RECT 2.125 6.800 2.285 7.060 ;
-      RECT 2.805 6.800 2.965 7.560 ;
-      RECT 3.485 6.800 3.645 7.060 ;
+      RECT 2.690 5.070 2.850 5.400 ;
+      RECT 3.515 5.070 3.675 5.400 ;
+      RECT 1.045 5.240 1.205 5.570 ;
+      RECT 1.620 5.240 1.880 5.400 ;
+      RECT 1.670 5.240 2.000 5.400 ;
+      RECT 1.840 5.240 2.170 5.400 ;
+      RECT 2.010 5.240 2.340 5.400 ;
+      RECT 2.180 5.240 2.510 5.400 ;
+      RECT 2.350 5.240 2.680 5.400 ;
+      RECT 2.520 5.240 2.850 5.400 ;
+      RECT 2.690 5.240 2.850 5.570 ;
+      RECT 3.515 5.240 3.675 5.570 ;
+      RECT 2.625 5.385 2.915 5.595 ;
+      RECT 1.045 5.410 1.205 5.740 ;
+      RECT 3.515 5.410 3.675 5.740 ;
+      RECT 1.045 5.580 1.205 5.890 ;
+      RECT 3.515 5.580 3.675 5.890 ;
+      RECT 0.185 5.705 0.475 5.915 ;
+      RECT 0.250 5.730 0.410 6.100 ;
+      RECT 1.045 5.730 1.490 5.890 ;
+      RECT 1.330 5.730 1.660 5.890 ;
+      RECT 1.500 5.730 1.830 5.890 ;
+      RECT 1.670 5.730 2.000 5.890 ;
+      RECT 1.840 5.730 2.170 5.890 ;
+      RECT 2.010 5.730 2.340 5.890 ;
+      RECT 2.180 5.730 2.340 6.100 ;
+      RECT 3.515 5.730 3.675 6.100 ;
+      RECT 2.975 5.890 3.135 6.150 ;
+      RECT 0.250 5.940 0.410 6.270 ;
+      RECT 2.180 5.940 2.510 6.100 ;
+      RECT 2.350 5.940 2.680 6.100 ;
+      RECT 2.520 5.940 2.850 6.100 ;
+      RECT 2.690 5.940 3.135 6.100 ;
+      RECT 3.515 5.940 3.675 6.270 ;
+      RECT 0.250 6.110 0.410 6.440 ;
+      RECT 0.710 6.110 0.970 6.270 ;
+      RECT 0.760 6.110 1.205 6.270 ;
+      RECT 1.045 6.110 1.490 6.270 ;
+      RECT 1.330 6.110 1.660 6.270 ;
+      RECT 1.500 6.110 1.830 6.270 ;
+      RECT 1.620 6.110 1.880 6.270 ;
+      RECT 3.515 6.110 3.675 6.440 ;
+      RECT 0.250 6.280 0.410 6.610 ;
+      RECT 3.515 6.280 3.675 6.610 ;
+      RECT 2.665 6.385 2.875 6.675 ;
+      RECT 0.250 6.450 0.410 6.780 ;
+      RECT 1.330 6.450 1.660 6.610 ;
+      RECT 1.330 6.450 1.490 6.780 ;
+      RECT 1.500 6.450 1.830 6.610 ;
+      RECT 1.670 6.450 2.000 6.610 ;
+      RECT 1.840 6.450 2.170 6.610 ;
+      RECT 2.010 6.450 2.340 6.610 ;
+      RECT 2.130 6.450 2.390 6.610 ;
+      RECT 2.690 6.450 2.850 6.780 ;
+      RECT 3.230 6.450 3.675 6.610 ;
+      RECT 3.230 6.460 3.390 7.060 ;
+      RECT 0.250 6.620 0.410 6.950 ;
+      RECT 1.330 6.620 1.490 6.950 ;
+      RECT 2.690 6.620 2.850 6.950 ;
+      RECT 0.250 6.800 0.410 7.060 ;
+      RECT 0.760 6.800 0.920 7.560 ;
+      RECT 1.330 6.800 1.490 7.060 ;
+      RECT 2.010 6.800 2.170 7.560 ;
+      RECT 2.690 6.800 2.850 7.060 ;
     LAYER Metal2 ;
-      RECT 1.535 1.055 1.735 1.345 ;
-      RECT 2.105 1.055 2.305 1.345 ;
-      RECT 3.465 1.055 3.665 1.345 ;
-      RECT 1.535 1.100 1.735 1.850 ;
-      RECT 2.105 1.100 2.645 1.300 ;
-      RECT 2.445 1.100 2.985 1.300 ;
-      RECT 2.785 1.100 3.325 1.300 ;
-      RECT 3.125 1.100 3.665 1.300 ;
-      RECT 3.465 1.100 3.665 1.850 ;
-      RECT 1.535 1.650 1.735 2.340 ;
-      RECT 3.465 1.650 3.665 2.340 ;
-      RECT 1.535 2.095 1.735 2.385 ;
-      RECT 3.465 2.095 3.665 2.385 ;
-      RECT 2.105 2.265 2.305 2.555 ;
-      RECT 2.105 2.310 2.305 2.680 ;
-      RECT 2.105 2.480 2.305 2.850 ;
-      RECT 4.005 2.605 4.205 2.895 ;
-      RECT 2.105 2.650 2.645 2.850 ;
-      RECT 2.445 2.650 2.985 2.850 ;
-      RECT 2.785 2.650 3.325 2.850 ;
-      RECT 3.125 2.650 3.665 2.850 ;
-      RECT 3.465 2.650 3.950 2.850 ;
-      RECT 3.750 2.650 4.205 2.850 ;
-      RECT 2.105 4.325 2.305 4.615 ;
-      RECT 2.105 4.370 2.645 4.570 ;
-      RECT 2.445 4.370 2.985 4.570 ;
-      RECT 2.785 4.370 3.325 4.570 ;
-      RECT 3.125 4.370 3.665 4.570 ;
-      RECT 3.465 4.370 3.950 4.570 ;
-      RECT 3.750 4.370 3.950 4.740 ;
-      RECT 3.750 4.540 3.950 4.910 ;
-      RECT 0.570 4.665 0.770 4.955 ;
-      RECT 0.570 4.710 0.940 4.910 ;
-      RECT 0.740 4.710 1.225 4.910 ;
-      RECT 1.025 4.710 1.480 4.910 ;
-      RECT 1.280 4.710 1.735 4.910 ;
-      RECT 1.535 4.710 1.735 5.080 ;
-      RECT 3.750 4.710 3.950 5.080 ;
-      RECT 1.535 4.880 1.735 5.250 ;
-      RECT 3.750 4.880 3.950 5.250 ;
-      RECT 1.535 5.050 1.735 5.420 ;
-      RECT 3.750 5.050 3.950 5.420 ;
-      RECT 1.025 5.175 1.225 5.465 ;
-      RECT 3.125 5.175 3.325 5.465 ;
-      RECT 1.025 5.220 1.225 5.910 ;
-      RECT 1.535 5.220 2.020 5.420 ;
-      RECT 1.820 5.220 2.305 5.420 ;
-      RECT 2.105 5.220 2.645 5.420 ;
-      RECT 2.445 5.220 2.985 5.420 ;
-      RECT 2.785 5.220 3.325 5.420 ;
-      RECT 3.750 5.220 3.950 5.910 ;
-      RECT 5.340 5.665 5.540 5.955 ;
-      RECT 1.025 5.710 1.225 6.460 ;
-      RECT 3.080 5.710 3.370 5.910 ;
-      RECT 3.125 5.710 3.665 5.910 ;
-      RECT 3.125 5.710 3.325 6.460 ;
-      RECT 3.465 5.710 3.950 5.910 ;
-      RECT 3.750 5.710 4.205 5.910 ;
-      RECT 4.005 5.710 4.490 5.910 ;
-      RECT 4.290 5.710 4.745 5.910 ;
-      RECT 4.545 5.710 5.030 5.910 ;
-      RECT 4.830 5.710 5.200 5.910 ;
-      RECT 5.000 5.710 5.370 5.910 ;
-      RECT 5.170 5.710 5.540 5.910 ;
-      RECT 1.025 6.215 1.225 6.505 ;
-      RECT 3.125 6.260 3.325 6.630 ;
-      RECT 3.125 6.430 3.325 6.800 ;
-      RECT 3.125 6.600 3.325 6.970 ;
-      RECT 2.105 6.725 2.305 7.015 ;
-      RECT 2.105 6.770 2.645 6.970 ;
-      RECT 2.445 6.770 2.985 6.970 ;
-      RECT 2.785 6.770 3.325 6.970 ;
+      RECT 1.820 0.545 2.020 0.835 ;
+      RECT 1.820 0.590 2.020 0.960 ;
+      RECT 1.820 0.760 2.020 1.130 ;
+      RECT 1.820 0.930 2.020 1.300 ;
+      RECT 1.820 1.100 2.020 1.470 ;
+      RECT 1.820 1.270 2.020 1.640 ;
+      RECT 1.820 1.440 2.020 1.850 ;
+      RECT 1.820 1.650 2.020 2.000 ;
+      RECT 1.310 1.800 1.680 2.000 ;
+      RECT 1.310 1.800 1.510 2.170 ;
+      RECT 1.480 1.800 1.850 2.000 ;
+      RECT 1.650 1.800 2.020 2.000 ;
+      RECT 1.310 1.970 1.510 2.340 ;
+      RECT 1.310 2.140 1.510 2.510 ;
+      RECT 1.310 2.310 1.510 2.680 ;
+      RECT 1.820 2.435 2.020 2.725 ;
+      RECT 2.955 2.435 3.155 2.725 ;
+      RECT 1.310 2.480 1.510 2.850 ;
+      RECT 1.820 2.480 2.190 2.680 ;
+      RECT 1.990 2.480 2.360 2.680 ;
+      RECT 2.160 2.480 2.530 2.680 ;
+      RECT 2.330 2.480 2.700 2.680 ;
+      RECT 2.500 2.480 2.870 2.680 ;
+      RECT 2.670 2.480 3.155 2.680 ;
+      RECT 1.310 2.650 1.510 3.020 ;
+      RECT 1.310 2.820 1.510 3.190 ;
+      RECT 1.310 2.945 1.510 3.235 ;
+      RECT 0.230 4.665 0.430 4.955 ;
+      RECT 0.230 4.710 0.430 5.080 ;
+      RECT 0.230 4.880 0.430 5.250 ;
+      RECT 0.230 5.050 0.430 5.420 ;
+      RECT 0.230 5.220 0.430 5.590 ;
+      RECT 2.670 5.345 2.870 5.635 ;
+      RECT 0.230 5.390 0.430 5.760 ;
+      RECT 2.670 5.390 2.870 5.760 ;
+      RECT 0.230 5.560 0.430 5.910 ;
+      RECT 2.670 5.560 2.870 5.910 ;
+      RECT 0.230 5.665 0.430 5.955 ;
+      RECT 2.670 5.710 2.870 6.120 ;
+      RECT 2.670 5.920 2.870 6.290 ;
+      RECT 2.670 6.090 2.870 6.460 ;
+      RECT 2.670 6.260 2.870 6.630 ;
+      RECT 2.670 6.385 2.870 6.675 ;
   END
 END cfgbit
 END LIBRARY

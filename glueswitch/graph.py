@@ -1,0 +1,251 @@
+from dataclasses import dataclass
+
+import numpy as np
+
+from glueswitch.cdl import SUPPLIES
+from glueswitch.geometry import METAL2_VIA1_ENDCAP
+from glueswitch.spacing import Shapes, covers, intersect, spacing_rules
+
+PIN_LENGTH = 710            # nm; meets a Metal2 track at any of the seven site offsets
+COST = {"m1": 1.0, "m2": 1.5, "poly": 4.0}      # per nm of wire
+CONTACT_COST = 600
+VIA_COST = 300
+CONFLICT_CHUNK = 512        # shapes compared at once when conflicts are stored
+
+
+@dataclass
+class Resource:
+    """What one step of a route draws: a wire, a contact or via with its pads, or a pin bar."""
+    shapes: list            # (layer, rect)
+    cost: float
+    nets: frozenset | None  # nets allowed to use it; None for every net
+    covered: tuple = ()     # vertices under a pin bar
+
+
+class RoutingGraph:
+    """Vertices on the routing positions of one placement, and the resources that join them.
+
+    Every resource is checked once against the fixed shapes, and every pair of resources that two
+    nets may not hold together is stored once, so the router reads no geometry."""
+
+    def __init__(self, placement, rules, pin_nets, pin_rows=None):
+        self.placement = placement
+        self.rules = rules
+        nm = rules.nm
+        self.half = {"m1": nm("M1_a") // 2, "m2": nm("Mn_a") // 2, "poly": nm("Gat_a") // 2}
+        cont, via = nm("Cnt_a") // 2, nm("V1_a") // 2
+        self.contact_shape = [("cont", (-cont, -cont, cont, cont)),
+                              ("poly", square(cont + nm("Cnt_d")))]
+        self.m1_contact_pad = (cont + nm("M1_c"), cont + nm("M1_c1"))
+        self.via_shape = [("via1", (-via, -via, via, via)),
+                          ("m2", pad((via + nm("Mn_c"), via + METAL2_VIA1_ENDCAP), vertical=True))]
+        self.m1_via_pad = (via + nm("V1_c"), via + nm("V1_c1"))
+
+        self.shapes = Shapes(rules, placement.width, placement.metal2_band)
+        for layer, rect, net in placement.fixed:
+            wide = layer == "m1" and net in SUPPLIES and rect[2] - rect[0] == placement.width
+            self.shapes.add(layer, rect, net, wide)
+
+        self.xs = placement.track_xs
+        self.rows = placement.rows
+        self.vertices = []              # (layer, i, j)
+        self.index = {}
+        for layer in ("m1", "poly", "m2"):
+            for i in range(len(self.xs)):
+                for j in range(len(self.rows[layer])):
+                    self.index[(layer, i, j)] = len(self.vertices)
+                    self.vertices.append((layer, i, j))
+        self.resources = []
+        self.adjacent = [[] for _ in self.vertices]
+        self.build_wires()
+        self.build_contacts()
+        self.terminals = self.terminal_groups()
+        self.pins = {}
+        self.pin_vertex = {}
+        rails = (0, self.rows["m1"][-1] // 2, self.rows["m1"][-1])
+        self.build_pins(pin_nets, pin_rows or [y for y in self.rows["m1"] if y not in rails])
+        self.conflicts = self.find_conflicts()
+
+    # VERTICES
+
+    def point(self, vertex):
+        layer, i, j = self.vertices[vertex]
+        return self.xs[i], self.rows[layer][j]
+
+    def add_resource(self, shapes, cost, ends, covered=()):
+        nets = None
+        for layer, rect in shapes:
+            nets = intersect(nets, self.shapes.allowed(layer, rect))
+            if nets is not None and not nets:
+                return None
+        self.resources.append(Resource(shapes, cost, nets, covered))
+        number = len(self.resources) - 1
+        if ends is not None:
+            a, b = ends
+            self.adjacent[a].append((b, number))
+            self.adjacent[b].append((a, number))
+        return number
+
+    # WIRES, CONTACTS AND VIAS
+
+    def wire(self, layer, a, b):
+        (xa, ya), (xb, yb) = self.point(a), self.point(b)
+        half = self.half[layer]
+        rect = (min(xa, xb) - half, min(ya, yb) - half, max(xa, xb) + half, max(ya, yb) + half)
+        return [(layer, rect)], COST[layer] * (abs(xa - xb) + abs(ya - yb))
+
+    def build_wires(self):
+        rail_rows = {0, self.rows["m1"][-1] // 2, self.rows["m1"][-1]}
+        for layer in ("m1", "poly", "m2"):
+            ys = self.rows[layer]
+            for i in range(len(self.xs)):
+                for j in range(len(ys)):
+                    if layer == "m1" and ys[j] in rail_rows:
+                        continue
+                    here = self.index[(layer, i, j)]
+                    if i + 1 < len(self.xs):
+                        right = self.index[(layer, i + 1, j)]
+                        self.add_resource(*self.wire(layer, here, right), (here, right))
+                    if j + 1 < len(ys) and not (layer == "m1" and ys[j + 1] in rail_rows):
+                        if layer == "poly" and (ys[j], ys[j + 1]) == self.placement.crossing:
+                            low, high = self.placement.poly_band
+                            if not low <= self.xs[i] <= high:
+                                continue
+                        up = self.index[(layer, i, j + 1)]
+                        self.add_resource(*self.wire(layer, here, up), (here, up))
+
+    def build_contacts(self):
+        m1_row = {y: j for j, y in enumerate(self.rows["m1"])}
+        m2_row = {y: j for j, y in enumerate(self.rows["m2"])}
+        for i, x in enumerate(self.xs):
+            for j, y in enumerate(self.rows["poly"]):
+                poly = self.index[("poly", i, j)]
+                metal = self.index[("m1", i, m1_row[y])]
+                for vertical in (False, True):
+                    shapes = [(layer, shift(rect, x, y)) for layer, rect in self.contact_shape]
+                    shapes.append(("m1", shift(pad(self.m1_contact_pad, vertical), x, y)))
+                    self.add_resource(shapes, CONTACT_COST, (poly, metal))
+            for j, y in enumerate(self.rows["m2"]):
+                upper = self.index[("m2", i, j)]
+                metal = self.index[("m1", i, m1_row[y])]
+                for vertical in (False, True):
+                    shapes = [(layer, shift(rect, x, y)) for layer, rect in self.via_shape]
+                    shapes.append(("m1", shift(pad(self.m1_via_pad, vertical), x, y)))
+                    self.add_resource(shapes, VIA_COST, (metal, upper))
+
+    # TERMINALS
+
+    def terminal_groups(self):
+        """Fixed Metal1 and poly of each net, joined where they touch, as sets of vertices."""
+        by_net = {}
+        for layer, rect, net in self.placement.fixed:
+            if net is None or layer not in ("m1", "poly"):
+                continue
+            by_net.setdefault(net, []).append((layer, rect))
+        groups = {}
+        for net, shapes in by_net.items():
+            parent = list(range(len(shapes)))
+
+            def find(a):
+                while parent[a] != a:
+                    parent[a] = parent[parent[a]]
+                    a = parent[a]
+                return a
+            for a in range(len(shapes)):
+                for b in range(a + 1, len(shapes)):
+                    if shapes[a][0] == shapes[b][0] and touches(shapes[a][1], shapes[b][1]):
+                        parent[find(a)] = find(b)
+            sets = {}
+            for number, (layer, rect) in enumerate(shapes):
+                found = sets.setdefault(find(number), set())
+                for i, x in enumerate(self.xs):
+                    if not rect[0] <= x <= rect[2]:
+                        continue
+                    for j, y in enumerate(self.rows[layer]):
+                        if rect[1] <= y <= rect[3]:
+                            found.add(self.index[(layer, i, j)])
+            groups[net] = [sets[key] for key in sorted(sets)]
+        for net in SUPPLIES:
+            if len(groups.get(net, [])) > 1:
+                # the two VSS rails are joined by the row above, and every supply strap reaches a rail
+                groups[net] = [set().union(*groups[net])]
+        return groups
+
+    # PINS
+
+    def build_pins(self, nets, rows):
+        half = self.half["m1"]
+        m1_row = {y: j for j, y in enumerate(self.rows["m1"])}
+        for net in nets:
+            self.pin_vertex[net] = len(self.vertices)
+            self.vertices.append(("pin", net, 0))
+            self.adjacent.append([])
+        for y in rows:
+            j = m1_row[y]
+            for first in range(len(self.xs)):
+                last = next((k for k in range(first, len(self.xs))
+                             if self.xs[k] - self.xs[first] + 2 * half >= PIN_LENGTH), None)
+                if last is None:
+                    break
+                rect = (self.xs[first] - half, y - half, self.xs[last] + half, y + half)
+                covered = tuple(self.index[("m1", i, j)] for i in range(first, last + 1))
+                number = self.add_resource([("m1", rect)], rect[2] - rect[0], None, covered)
+                if number is None:
+                    continue
+                allowed = self.resources[number].nets
+                for net in nets:
+                    if allowed is not None and net not in allowed:
+                        continue
+                    for vertex in covered:
+                        self.adjacent[vertex].append((self.pin_vertex[net], number))
+                    self.pins.setdefault(net, []).append(number)
+
+    # CONFLICTS
+
+    def find_conflicts(self):
+        """Pairs of resources whose shapes on one layer come nearer than the kit's spacing."""
+        space = spacing_rules(self.rules)
+        pairs = set()
+        for layer, limit in space.items():
+            owners, rects = [], []
+            for number, resource in enumerate(self.resources):
+                for shape_layer, rect in resource.shapes:
+                    if shape_layer == layer:
+                        owners.append(number)
+                        rects.append(rect)
+            if not rects:
+                continue
+            owners = np.array(owners)
+            boxes = np.array(rects, dtype=np.int64)
+            x0, y0, x1, y1 = boxes.T
+            for start in range(0, len(boxes), CONFLICT_CHUNK):
+                part = slice(start, start + CONFLICT_CHUNK)
+                dx = np.maximum(0, np.maximum(x0[None, :] - x1[part, None], x0[part, None] - x1[None, :]))
+                dy = np.maximum(0, np.maximum(y0[None, :] - y1[part, None], y0[part, None] - y1[None, :]))
+                near = dx * dx + dy * dy < limit * limit
+                rows, cols = np.nonzero(near)
+                a, b = owners[rows + start], owners[cols]
+                keep = a < b
+                pairs.update(zip(a[keep].tolist(), b[keep].tolist()))
+        conflicts = [[number] for number in range(len(self.resources))]
+        for a, b in sorted(pairs):
+            conflicts[a].append(b)
+            conflicts[b].append(a)
+        return conflicts
+
+
+def square(half):
+    return (-half, -half, half, half)
+
+
+def pad(halves, vertical):
+    across, along = halves
+    return (-across, -along, across, along) if vertical else (-along, -across, along, across)
+
+
+def shift(rect, x, y):
+    return (rect[0] + x, rect[1] + y, rect[2] + x, rect[3] + y)
+
+
+def touches(a, b):
+    return a[0] <= b[2] and b[0] <= a[2] and a[1] <= b[3] and b[1] <= a[3]
