@@ -44,12 +44,13 @@ $(VENV)/.setup: pyproject.toml Makefile
 	echo "setup: wall time $$(( $$(date +%s) - start )) s"
 
 # VIEWS
-# One process draws every cell, because importing the GDS writer's kit takes most of a run.
+# Importing the GDS writer's kit takes most of a run, so two workers share the cells and each
+# imports it once.
 # PYTHONPATH puts this tree ahead of the editable install, so that a copy made to plant a fault
 # draws from its own rule table.
 views: setup
 	@start=$$(date +%s); \
-	PYTHONPATH=$(CURDIR) $(PYTHON) -m glueswitch.cli synth $(CELLS); \
+	PYTHONPATH=$(CURDIR) $(PYTHON) -m glueswitch.cli synth --jobs 2 $(CELLS); \
 	echo "synthesis: wall time $$(( $$(date +%s) - start )) s"
 
 # Committed LEF is refreshed from a fresh build on purpose, never edited.

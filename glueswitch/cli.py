@@ -1,4 +1,5 @@
 import argparse
+import multiprocessing
 import sys
 import time
 from pathlib import Path
@@ -6,15 +7,16 @@ from pathlib import Path
 import yaml
 
 from glueswitch.cdl import NetlistError
-from glueswitch.gds import write_gds
+from glueswitch.gds import _import_ihp, write_gds
 from glueswitch.lef import cell_lef, site_lef
 from glueswitch.router import RoutingError
 from glueswitch.rules import load_rules
 from glueswitch.synth import synthesise_file
-from glueswitch.template import build_template
+from glueswitch.template import SITE_WIDTH, build_template
 
 LEF_DIRECTIONS = {"input": "INPUT", "output": "OUTPUT", "inout": "INOUT", "power": "INOUT",
                   "ground": "INOUT"}
+CELL_FAILURES = (NetlistError, RoutingError, ValueError, KeyError)
 
 
 def read_description(path):
@@ -33,10 +35,57 @@ def read_description(path):
     return description
 
 
+def site_limit(description, cell, rules):
+    """max_sites where the description gives it, else the most sites within the kit equivalent's area."""
+    if "max_sites" in description or "kit_equivalent" not in description:
+        return description.get("max_sites")
+    kit = description["kit_equivalent"]
+    area = kit.get("area_um2") if isinstance(kit, dict) else None
+    if not isinstance(area, (int, float)) or isinstance(area, bool) or not area > 0:
+        raise NetlistError(f"{cell}: kit_equivalent area_um2 = {area!r} is not an area above 0")
+    site_area = SITE_WIDTH * build_template(rules).height / 1e6
+    return int(area / site_area + 1e-9)
+
+
 def synth(args):
     rules = load_rules(args.rules) if args.rules else load_rules()
-    for cell in args.cells_to_draw:
-        synth_cell(args, cell, rules)
+    cells = list(dict.fromkeys(args.cells_to_draw))
+    workers = min(args.jobs, len(cells))
+    shares = [cells[index::workers] for index in range(workers)]
+    if workers == 1:
+        return draw_share(args, shares[0], rules)
+
+    # Spawned workers start from a clean interpreter, so each one pays the kit import on its own clock.
+    context = multiprocessing.get_context("spawn")
+    processes = [context.Process(target=draw_share_and_exit, args=(args, share, rules)) for share in shares]
+    for process in processes:
+        process.start()
+    for process in processes:
+        process.join()
+    return 1 if any(process.exitcode for process in processes) else 0
+
+
+def draw_share(args, cells, rules):
+    start = time.monotonic()
+    kit = _import_ihp()
+    elapsed = time.monotonic() - start
+    if kit is None:
+        print(f"kit import: ihp-gdsfactory missing, GDS written with klayout ({elapsed:.1f} s)", flush=True)
+    else:
+        print(f"kit import: {elapsed:.1f} s", flush=True)
+
+    status = 0
+    for cell in cells:
+        try:
+            synth_cell(args, cell, rules)
+        except CELL_FAILURES as error:
+            print(f"glueswitch: {error}", file=sys.stderr, flush=True)
+            status = 1
+    return status
+
+
+def draw_share_and_exit(args, cells, rules):
+    sys.exit(draw_share(args, cells, rules))
 
 
 def synth_cell(args, cell, rules):
@@ -45,7 +94,7 @@ def synth_cell(args, cell, rules):
     description = read_description(cells / f"{cell}.yaml")
     ports = [port["name"] for port in description["ports"]]
     directions = {port["name"]: LEF_DIRECTIONS[port["direction"]] for port in description["ports"]}
-    layout = synthesise_file(cells / f"{cell}.cdl", cell, ports, rules, description.get("max_sites"))
+    layout = synthesise_file(cells / f"{cell}.cdl", cell, ports, rules, site_limit(description, cell, rules))
 
     gds_path = Path(args.gds_dir) / f"{cell}.gds"
     lef_path = Path(args.lef_dir) / f"{cell}.lef"
@@ -56,7 +105,17 @@ def synth_cell(args, cell, rules):
     (lef_path.parent / "glueswitch_site.lef").write_text(site_lef(build_template(rules).height))
     area = layout.width * layout.height / 1e6
     print(f"{cell}: {layout.width / 1000:.2f} x {layout.height / 1000:.2f} um, {area:.2f} um2, "
-          f"synthesised in {time.monotonic() - start:.1f} s")
+          f"synthesised in {time.monotonic() - start:.1f} s", flush=True)
+
+
+def job_count(text):
+    try:
+        count = int(text)
+    except ValueError:
+        count = 0
+    if count < 1:
+        raise argparse.ArgumentTypeError(f"{text!r} is not a whole number of workers above 0")
+    return count
 
 
 def main(argv=None):
@@ -68,13 +127,14 @@ def main(argv=None):
     command.add_argument("--rules", help="rule table (default: the committed one)")
     command.add_argument("--gds-dir", default="build/gds")
     command.add_argument("--lef-dir", default="build/lef")
+    command.add_argument("--jobs", type=job_count, default=1, metavar="N",
+                         help="worker processes, each importing the kit once (default: 1)")
     args = parser.parse_args(argv)
     try:
-        synth(args)
-    except (NetlistError, RoutingError, ValueError, KeyError) as error:
+        return synth(args)
+    except CELL_FAILURES as error:
         print(f"glueswitch: {error}", file=sys.stderr)
         return 1
-    return 0
 
 
 if __name__ == "__main__":

@@ -4,6 +4,7 @@ import numpy as np
 
 from glueswitch.cdl import SUPPLIES
 from glueswitch.geometry import METAL2_VIA1_ENDCAP
+from glueswitch.router import RoutingError
 from glueswitch.spacing import Shapes, covers, intersect, spacing_rules
 
 PIN_LENGTH = 710            # nm; meets a Metal2 track at any of the seven site offsets
@@ -65,6 +66,9 @@ class RoutingGraph:
         rails = (0, self.rows["m1"][-1] // 2, self.rows["m1"][-1])
         self.build_pins(pin_nets, pin_rows or [y for y in self.rows["m1"] if y not in rails])
         self.conflicts = self.find_conflicts()
+        self.vertex_x = [self.xs[i] if layer != "pin" else None for layer, i, _ in self.vertices]
+        self.vertex_y = [self.rows[layer][j] if layer != "pin" else None for layer, _, j in self.vertices]
+        self.least_cost = min(COST.values())
 
     # VERTICES
 
@@ -165,6 +169,8 @@ class RoutingGraph:
                         if rect[1] <= y <= rect[3]:
                             found.add(self.index[(layer, i, j)])
             groups[net] = [sets[key] for key in sorted(sets)]
+            if not all(groups[net]):
+                raise RoutingError(f"net {net} has a terminal that no routing vertex reaches", net)
         for net in SUPPLIES:
             if len(groups.get(net, [])) > 1:
                 # the two VSS rails are joined by the row above, and every supply strap reaches a rail
@@ -205,7 +211,8 @@ class RoutingGraph:
     def find_conflicts(self):
         """Pairs of resources whose shapes on one layer come nearer than the kit's spacing."""
         space = spacing_rules(self.rules)
-        pairs = set()
+        count = len(self.resources)
+        found = [np.arange(count, dtype=np.int64) * (count + 1)]      # every resource meets itself
         for layer, limit in space.items():
             owners, rects = [], []
             for number, resource in enumerate(self.resources):
@@ -215,22 +222,23 @@ class RoutingGraph:
                         rects.append(rect)
             if not rects:
                 continue
-            owners = np.array(owners)
-            boxes = np.array(rects, dtype=np.int64)
-            x0, y0, x1, y1 = boxes.T
-            for start in range(0, len(boxes), CONFLICT_CHUNK):
+            owners = np.array(owners, dtype=np.int64)
+            x0, y0, x1, y1 = np.array(rects, dtype=np.int64).T
+            for start in range(0, len(owners), CONFLICT_CHUNK):
                 part = slice(start, start + CONFLICT_CHUNK)
                 dx = np.maximum(0, np.maximum(x0[None, :] - x1[part, None], x0[part, None] - x1[None, :]))
                 dy = np.maximum(0, np.maximum(y0[None, :] - y1[part, None], y0[part, None] - y1[None, :]))
-                near = dx * dx + dy * dy < limit * limit
-                rows, cols = np.nonzero(near)
-                a, b = owners[rows + start], owners[cols]
-                keep = a < b
-                pairs.update(zip(a[keep].tolist(), b[keep].tolist()))
-        conflicts = [[number] for number in range(len(self.resources))]
-        for a, b in sorted(pairs):
-            conflicts[a].append(b)
-            conflicts[b].append(a)
+                rows, cols = np.nonzero(dx * dx + dy * dy < limit * limit)
+                found.append(owners[rows + start] * count + owners[cols])
+        keys = np.unique(np.concatenate(found))
+        first, second = keys // count, keys % count
+        bounds = np.searchsorted(first, np.arange(count + 1))
+        second = second.tolist()
+        conflicts = []
+        for number in range(count):
+            others = second[bounds[number]:bounds[number + 1]]
+            others.remove(number)
+            conflicts.append([number] + others)
         return conflicts
 
 

@@ -46,7 +46,11 @@ def euler_chains(devices, rng):
     chains = []
     graph = diffusion_graph(devices)
     for nodes in sorted(nx.connected_components(graph), key=lambda c: sorted(c)):
-        component = nx.MultiGraph(graph.subgraph(nodes))
+        # built in the order of the whole graph, because a subgraph view walks a set of net names
+        component = nx.MultiGraph()
+        component.add_nodes_from(node for node in graph if node in nodes)
+        component.add_edges_from((u, v, key, data) for u, v, key, data in graph.edges(keys=True, data=True)
+                                 if u in nodes)
         odd = sorted(node for node in component if component.degree(node) % 2)
         if odd:
             rng.shuffle(odd)

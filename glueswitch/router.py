@@ -2,7 +2,7 @@ import heapq
 import math
 from dataclasses import dataclass
 
-ITERATIONS = 40             # negotiation rounds at one placement
+ITERATIONS = 24             # negotiation rounds at one placement
 PRESENT_START = 0.5         # cost of sharing in the first round, per other net
 PRESENT_GROWTH = 1.6
 HISTORY_STEP = 0.4          # added to a resource's history each round it is overused
@@ -36,6 +36,10 @@ class Route:
 class Router:
     def __init__(self, graph, nets):
         self.graph = graph
+        for net in nets:
+            if net in graph.pin_vertex and not graph.terminals.get(net):
+                raise RoutingError(f"net {net} has a pin but no terminal to join it to", net)
+        # a net without terminals joins its devices through shared diffusion alone
         self.nets = [net for net in nets if self.needs_route(net)]
         count = len(graph.resources)
         self.history = [1.0] * count
@@ -66,26 +70,39 @@ class Router:
     # SEARCH
 
     def search(self, net, sources, targets, own):
+        """Cheapest path from the sources to any target, bounded below by distance where targets lie on the grid."""
         graph = self.graph
         adjacent, resources = graph.adjacent, graph.resources
         pressure, history, present = self.pressure, self.history, self.present
+        xs, ys = graph.vertex_x, graph.vertex_y
+        placed = [vertex for vertex in targets if xs[vertex] is not None]
+        if len(placed) == len(targets):
+            left, right = min(xs[v] for v in placed), max(xs[v] for v in placed)
+            bottom, top = min(ys[v] for v in placed), max(ys[v] for v in placed)
+            scale = graph.least_cost
+
+            def bound(vertex):
+                x, y = xs[vertex], ys[vertex]
+                if x is None:
+                    return 0.0
+                return scale * (max(0, left - x, x - right) + max(0, bottom - y, y - top))
+        else:
+            def bound(vertex):
+                return 0.0
         best = {vertex: 0.0 for vertex in sources}
         came = {}
-        frontier = [(0.0, vertex) for vertex in sorted(sources)]
+        frontier = [(bound(vertex), 0.0, vertex) for vertex in sorted(sources)]
         heapq.heapify(frontier)
         while frontier:
-            cost, vertex = heapq.heappop(frontier)
+            _, cost, vertex = heapq.heappop(frontier)
             if cost > best[vertex]:
                 continue
             if vertex in targets:
-                path = [vertex]
+                path, steps = [vertex], []
                 while path[-1] in came:
-                    path.append(came[path[-1]][0])
-                steps = []
-                node = vertex
-                while node in came:
-                    steps.append(came[node][1])
-                    node = came[node][0]
+                    previous, number = came[path[-1]]
+                    steps.append(number)
+                    path.append(previous)
                 return path, steps
             for nxt, number in adjacent[vertex]:
                 resource = resources[number]
@@ -101,7 +118,7 @@ class Router:
                 if total < best.get(nxt, math.inf):
                     best[nxt] = total
                     came[nxt] = (vertex, number)
-                    heapq.heappush(frontier, (total, nxt))
+                    heapq.heappush(frontier, (total + bound(nxt), total, nxt))
         return None
 
     def route_net(self, net):

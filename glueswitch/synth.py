@@ -8,7 +8,7 @@ from glueswitch.rules import load_rules
 from glueswitch.template import SITE_WIDTH, build_template
 
 PLACEMENTS = 3              # best placements tried, best first
-WIDENING_STEPS = 16         # stretches and inserted columns tried on one placement
+WIDENING_STEPS = 6          # stretches and inserted columns tried on one placement
 REPAIRS = 8                 # reroutes of a net whose notch or least area assembly could not mend
 STRETCH_STEP = 85           # nm added to one column gap where routing is most overused
 DEFAULT_SITES = 40          # widest cell drawn when neither max_sites nor a kit equivalent bounds it

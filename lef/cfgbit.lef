@@ -13,7 +13,7 @@ MACRO cfgbit
     USE SIGNAL ;
     PORT
       LAYER Metal1 ;
-        RECT 2.520 1.460 3.390 1.620 ;
+        RECT 2.520 1.290 3.390 1.450 ;
     END
   END D
   PIN WE
@@ -21,7 +21,7 @@ MACRO cfgbit
     USE SIGNAL ;
     PORT
       LAYER Metal1 ;
-        RECT 0.250 1.820 1.205 1.980 ;
+        RECT 0.250 1.670 1.205 1.830 ;
     END
   END WE
   PIN Q
@@ -67,81 +67,74 @@ MACRO cfgbit
       RECT 2.010 0.500 2.170 0.760 ;
       RECT 2.690 0.500 2.850 0.760 ;
       RECT 3.770 0.500 3.930 1.100 ;
-      RECT 1.815 0.545 2.025 0.835 ;
-      RECT 1.840 0.610 2.170 0.770 ;
+      RECT 2.010 0.610 2.170 0.940 ;
       RECT 2.690 0.610 2.850 0.940 ;
-      RECT 2.520 0.780 2.850 0.940 ;
-      RECT 2.520 0.780 2.680 1.110 ;
-      RECT 0.250 0.950 0.665 1.110 ;
-      RECT 0.505 0.950 0.920 1.110 ;
-      RECT 0.760 0.950 1.205 1.110 ;
-      RECT 1.045 0.950 1.490 1.110 ;
-      RECT 1.330 0.950 1.660 1.110 ;
-      RECT 1.500 0.950 1.660 1.280 ;
-      RECT 2.180 0.950 2.510 1.110 ;
-      RECT 2.180 0.950 2.340 1.280 ;
-      RECT 2.350 0.950 2.680 1.110 ;
+      RECT 0.695 0.755 0.985 0.965 ;
+      RECT 2.625 0.755 2.915 0.965 ;
+      RECT 0.250 0.780 0.665 0.940 ;
+      RECT 0.505 0.780 0.920 0.940 ;
+      RECT 2.010 0.780 2.170 1.110 ;
+      RECT 2.010 0.950 2.170 1.280 ;
       RECT 3.770 0.950 3.930 1.280 ;
-      RECT 1.500 1.120 1.830 1.280 ;
-      RECT 1.620 1.120 1.880 1.280 ;
-      RECT 2.180 1.120 2.340 1.450 ;
+      RECT 2.010 1.120 2.170 1.450 ;
       RECT 3.770 1.120 3.930 1.450 ;
+      RECT 1.265 1.265 1.555 1.475 ;
       RECT 0.455 1.290 0.715 1.450 ;
       RECT 0.505 1.290 0.665 1.620 ;
-      RECT 2.180 1.290 2.340 1.620 ;
+      RECT 0.995 1.290 1.255 1.450 ;
+      RECT 1.045 1.290 1.490 1.450 ;
+      RECT 2.010 1.290 2.170 1.620 ;
+      RECT 2.350 1.290 2.680 1.450 ;
+      RECT 2.350 1.290 2.510 1.620 ;
+      RECT 2.925 1.290 3.185 1.450 ;
+      RECT 3.180 1.290 3.440 1.450 ;
       RECT 3.770 1.290 3.930 1.620 ;
-      RECT 2.520 1.410 2.680 1.670 ;
+      RECT 2.350 1.410 2.510 1.670 ;
       RECT 0.505 1.460 0.665 1.830 ;
-      RECT 0.995 1.460 1.255 1.620 ;
-      RECT 1.045 1.460 1.490 1.620 ;
-      RECT 1.330 1.460 1.660 1.620 ;
-      RECT 1.500 1.460 1.830 1.620 ;
-      RECT 1.670 1.460 2.000 1.620 ;
       RECT 1.840 1.460 2.170 1.620 ;
-      RECT 2.010 1.460 2.340 1.620 ;
-      RECT 2.180 1.460 2.340 1.830 ;
-      RECT 2.690 1.460 2.850 1.830 ;
-      RECT 3.180 1.460 3.440 1.620 ;
+      RECT 1.840 1.460 2.000 1.830 ;
       RECT 3.770 1.460 3.930 1.830 ;
-      RECT 2.605 1.565 2.765 1.725 ;
-      RECT 0.505 1.670 0.665 1.980 ;
-      RECT 2.180 1.670 2.340 1.980 ;
-      RECT 2.690 1.670 2.850 1.980 ;
+      RECT 0.760 1.670 0.920 1.980 ;
+      RECT 1.840 1.670 2.000 1.980 ;
       RECT 3.770 1.670 3.930 1.980 ;
       RECT 0.760 1.820 0.920 2.150 ;
-      RECT 2.180 1.820 2.340 2.150 ;
-      RECT 2.690 1.820 2.850 2.150 ;
+      RECT 1.840 1.820 2.000 2.150 ;
       RECT 3.770 1.820 3.930 2.150 ;
-      RECT 2.690 1.940 2.850 2.200 ;
+      RECT 2.455 1.965 2.745 2.175 ;
       RECT 0.760 1.990 0.920 2.320 ;
-      RECT 2.180 1.990 2.340 2.320 ;
+      RECT 1.330 1.990 1.660 2.150 ;
+      RECT 1.330 1.990 1.490 2.320 ;
+      RECT 1.500 1.990 1.830 2.150 ;
+      RECT 1.670 1.990 2.000 2.150 ;
+      RECT 2.520 1.990 2.680 2.320 ;
       RECT 3.770 1.990 3.930 2.320 ;
       RECT 0.760 2.160 0.920 2.490 ;
-      RECT 2.180 2.160 2.510 2.320 ;
-      RECT 2.350 2.160 2.510 2.490 ;
+      RECT 1.330 2.160 1.490 2.490 ;
+      RECT 2.520 2.160 2.680 2.490 ;
       RECT 3.770 2.160 3.930 2.490 ;
       RECT 0.760 2.330 0.920 2.660 ;
-      RECT 2.350 2.330 2.510 2.660 ;
+      RECT 1.330 2.330 1.490 2.660 ;
+      RECT 2.520 2.330 2.680 2.660 ;
       RECT 3.770 2.330 3.930 2.660 ;
       RECT 1.815 2.435 2.025 2.725 ;
       RECT 1.670 2.450 1.830 2.710 ;
       RECT 2.910 2.475 3.200 2.685 ;
       RECT 0.760 2.500 0.920 2.830 ;
+      RECT 1.330 2.500 1.490 2.830 ;
       RECT 1.670 2.500 2.000 2.660 ;
-      RECT 2.350 2.500 2.510 2.830 ;
+      RECT 2.520 2.500 2.680 2.830 ;
       RECT 2.975 2.500 3.135 2.830 ;
       RECT 3.770 2.500 3.930 2.830 ;
       RECT 2.975 2.620 3.135 2.880 ;
       RECT 0.760 2.670 0.920 3.000 ;
-      RECT 2.350 2.670 2.510 3.000 ;
+      RECT 1.330 2.670 1.490 3.000 ;
+      RECT 2.520 2.670 2.680 3.000 ;
       RECT 3.770 2.670 3.930 3.000 ;
       RECT 0.760 2.840 0.920 3.170 ;
-      RECT 2.350 2.840 2.510 3.170 ;
+      RECT 1.330 2.840 1.490 3.170 ;
+      RECT 2.520 2.840 2.680 3.170 ;
       RECT 3.770 2.840 3.930 3.170 ;
-      RECT 1.265 2.965 1.555 3.280 ;
-      RECT 1.265 2.985 1.555 3.195 ;
       RECT 0.760 3.010 0.920 3.340 ;
-      RECT 2.350 3.010 2.680 3.170 ;
       RECT 2.520 3.010 2.850 3.170 ;
       RECT 3.515 3.010 3.930 3.170 ;
       RECT 3.515 3.010 3.675 3.340 ;
@@ -245,33 +238,48 @@ MACRO cfgbit
       RECT 2.010 6.800 2.170 7.560 ;
       RECT 2.690 6.800 2.850 7.060 ;
     LAYER Metal2 ;
-      RECT 1.820 0.545 2.020 0.835 ;
-      RECT 1.820 0.590 2.020 0.960 ;
-      RECT 1.820 0.760 2.020 1.130 ;
-      RECT 1.820 0.930 2.020 1.300 ;
-      RECT 1.820 1.100 2.020 1.470 ;
-      RECT 1.820 1.270 2.020 1.640 ;
-      RECT 1.820 1.440 2.020 1.850 ;
-      RECT 1.820 1.650 2.020 2.000 ;
-      RECT 1.310 1.800 1.680 2.000 ;
+      RECT 0.740 0.715 0.940 1.005 ;
+      RECT 2.670 0.715 2.870 1.005 ;
+      RECT 0.740 0.760 0.940 1.130 ;
+      RECT 2.670 0.760 2.870 1.130 ;
+      RECT 0.740 0.930 0.940 1.300 ;
+      RECT 2.670 0.930 2.870 1.300 ;
+      RECT 0.740 1.100 0.940 1.470 ;
+      RECT 2.670 1.100 2.870 1.470 ;
+      RECT 1.310 1.225 1.510 1.515 ;
+      RECT 0.740 1.270 0.940 1.640 ;
+      RECT 1.310 1.270 1.680 1.470 ;
+      RECT 1.480 1.270 1.850 1.470 ;
+      RECT 1.650 1.270 2.020 1.470 ;
+      RECT 1.820 1.270 2.190 1.470 ;
+      RECT 1.990 1.270 2.360 1.470 ;
+      RECT 2.160 1.270 2.530 1.470 ;
+      RECT 2.330 1.270 2.700 1.470 ;
+      RECT 2.500 1.270 2.870 1.470 ;
+      RECT 2.500 1.270 2.700 1.640 ;
+      RECT 0.740 1.440 0.940 1.850 ;
+      RECT 2.500 1.440 2.700 1.850 ;
+      RECT 0.740 1.650 0.940 2.000 ;
+      RECT 2.500 1.650 2.700 2.000 ;
+      RECT 0.740 1.800 1.225 2.000 ;
+      RECT 1.025 1.800 1.510 2.000 ;
       RECT 1.310 1.800 1.510 2.170 ;
-      RECT 1.480 1.800 1.850 2.000 ;
-      RECT 1.650 1.800 2.020 2.000 ;
+      RECT 2.500 1.800 2.700 2.170 ;
+      RECT 2.500 1.925 2.700 2.215 ;
       RECT 1.310 1.970 1.510 2.340 ;
       RECT 1.310 2.140 1.510 2.510 ;
       RECT 1.310 2.310 1.510 2.680 ;
       RECT 1.820 2.435 2.020 2.725 ;
       RECT 2.955 2.435 3.155 2.725 ;
-      RECT 1.310 2.480 1.510 2.850 ;
+      RECT 1.310 2.480 1.680 2.680 ;
+      RECT 1.480 2.480 1.850 2.680 ;
+      RECT 1.650 2.480 2.020 2.680 ;
       RECT 1.820 2.480 2.190 2.680 ;
       RECT 1.990 2.480 2.360 2.680 ;
       RECT 2.160 2.480 2.530 2.680 ;
       RECT 2.330 2.480 2.700 2.680 ;
       RECT 2.500 2.480 2.870 2.680 ;
       RECT 2.670 2.480 3.155 2.680 ;
-      RECT 1.310 2.650 1.510 3.020 ;
-      RECT 1.310 2.820 1.510 3.190 ;
-      RECT 1.310 2.945 1.510 3.235 ;
       RECT 0.230 4.665 0.430 4.955 ;
       RECT 0.230 4.710 0.430 5.080 ;
       RECT 0.230 4.880 0.430 5.250 ;

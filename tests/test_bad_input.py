@@ -59,12 +59,30 @@ def test_bad_input_stops_with_a_name(cell, names, tmp_path, capsys):
 
 
 def test_unroutable_net_is_named(tmp_path, capsys):
-    code, message, written = run_cli("unroutable", tmp_path, capsys)
+    code, message, written = run_cli("kit_area_short", tmp_path, capsys)
     assert code == 1
-    circuit = read_subcircuit(CASES / "unroutable.cdl", "unroutable")
+    circuit = read_subcircuit(CASES / "kit_area_short.cdl", "kit_area_short")
     named = re.findall(r"\bnet (\S+)", message)
     assert named and set(named) <= circuit.nets()
-    assert "9 sites" in message
+    assert "5 sites" in message
+    assert written == []
+
+
+# KIT EQUIVALENT
+def test_kit_area_of_exactly_the_cell_is_enough(tmp_path, capsys):
+    description = (CASES / "kit_area_short.yaml").read_text().replace("area_um2: 21.7", "area_um2: 21.78")
+    (tmp_path / "kit_area_short.yaml").write_text(description)
+    (tmp_path / "kit_area_short.cdl").write_text((CASES / "kit_area_short.cdl").read_text())
+    code = main(["synth", "kit_area_short", "--cells", str(tmp_path), "--gds-dir", str(tmp_path / "gds"),
+                 "--lef-dir", str(tmp_path / "lef")])
+    assert code == 0, capsys.readouterr().err
+    assert "2.88 x 7.56 um" in capsys.readouterr().out
+
+
+def test_kit_area_not_a_number(tmp_path, capsys):
+    code, message, written = run_cli("kit_area_word", tmp_path, capsys)
+    assert code == 1
+    assert "kit_equivalent" in message and "large" in message
     assert written == []
 
 

@@ -176,3 +176,11 @@ def test_grid_check_sees_one_shifted_shape(layout):
     shape = layout.rects[len(layout.rects) // 2]
     shifted = replace(shape, x0=shape.x0 + 2, x1=shape.x1 + 2)
     assert off_grid(copy_with(layout, shape, shifted)) == [shifted]
+
+
+# ROUTABILITY
+def test_fourteen_device_latch_routes_within_nine_sites():
+    description = yaml.safe_load((CASE / "wide_latch.yaml").read_text())
+    ports = [port["name"] for port in description["ports"]]
+    layout = synthesise_file(CASE / "wide_latch.cdl", "wide_latch", ports, max_sites=description["max_sites"])
+    assert layout.width <= description["max_sites"] * SITE

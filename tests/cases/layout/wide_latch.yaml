@@ -1,4 +1,4 @@
-name: unroutable
+name: wide_latch
 max_sites: 9
 ports:
   - {name: D, direction: input}

@@ -1,4 +1,4 @@
-.SUBCKT unroutable D WE Q Q_N VDD VSS
+.SUBCKT wide_latch D WE Q Q_N VDD VSS
 *.PININFO D:I WE:I Q:O Q_N:O VDD:B VSS:B
 MN0 D_N D VSS VSS sg13_lv_nmos w=500n l=130n
 MP0 D_N D VDD VDD sg13_lv_pmos w=700n l=130n
