@@ -66,6 +66,7 @@ class Assembler:
         ties += [(x0, ROW_HEIGHT, x1) for x0, x1 in pieces]
         for x0, y_centre, x1 in ties:
             index.add("activ", (x0, y_centre - t.tie_half, x1, y_centre + t.tie_half), None)
+        self.check_cuts(index)
         shapes += self.fill_notches(index)
         shapes += self.fix_min_area(shapes, index)
 
@@ -164,6 +165,20 @@ class Assembler:
                                             net, (box.left, box.bottom, box.right, box.top), layer)
         return added
 
+    def check_cuts(self, index):
+        """Contacts and vias keep their spacing within one net too, where no fill can help."""
+        for layer in ("cont", "via1"):
+            plane = index.planes[layer]
+            by_net = {}
+            for rect, net, _ in plane.shapes:
+                by_net.setdefault(net, kdb.Region()).insert(kdb.Box(*rect))
+            for net, region in sorted(by_net.items(), key=lambda item: str(item[0])):
+                pairs = region.space_check(plane.space, False, kdb.Metrics.Euclidian)
+                if not pairs.is_empty():
+                    box = next(iter(pairs.each())).bbox()
+                    raise AssemblyError(f"net {net} has two {layer} cuts nearer than the kit's spacing",
+                                        net, (box.left, box.bottom, box.right, box.top), layer)
+
     def fix_min_area(self, shapes, index):
         """Lengthens Metal1 and Metal2 pieces below the kit's least area along their own axis."""
         least = {"m1": self.rules["M1_d"] * 1e6, "m2": self.rules["Mn_d"] * 1e6}
@@ -194,12 +209,12 @@ class Assembler:
         for vertical in (height >= width, height < width):
             if vertical:
                 need = ceil_grid(area / width) - height
-                options = [(x0, y0 - need, x1, y1), (x0, y0, x1, y1 + need),
-                           (x0, y0 - need // 2 - 5, x1, y1 + need // 2 + 5)]
+                half = ceil_grid(need / 2)
+                options = [(x0, y0 - need, x1, y1), (x0, y0, x1, y1 + need), (x0, y0 - half, x1, y1 + half)]
             else:
                 need = ceil_grid(area / height) - width
-                options = [(x0 - need, y0, x1, y1), (x0, y0, x1 + need, y1),
-                           (x0 - need // 2 - 5, y0, x1 + need // 2 + 5, y1)]
+                half = ceil_grid(need / 2)
+                options = [(x0 - need, y0, x1, y1), (x0, y0, x1 + need, y1), (x0 - half, y0, x1 + half, y1)]
             for option in options:
                 if index.legal(layer, option, net):
                     return option

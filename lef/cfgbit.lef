@@ -13,7 +13,7 @@ MACRO cfgbit
     USE SIGNAL ;
     PORT
       LAYER Metal1 ;
-        RECT 2.520 1.290 3.390 1.450 ;
+        RECT 2.350 1.460 3.135 1.620 ;
     END
   END D
   PIN WE
@@ -84,15 +84,12 @@ MACRO cfgbit
       RECT 0.995 1.290 1.255 1.450 ;
       RECT 1.045 1.290 1.490 1.450 ;
       RECT 2.010 1.290 2.170 1.620 ;
-      RECT 2.350 1.290 2.680 1.450 ;
-      RECT 2.350 1.290 2.510 1.620 ;
-      RECT 2.925 1.290 3.185 1.450 ;
-      RECT 3.180 1.290 3.440 1.450 ;
       RECT 3.770 1.290 3.930 1.620 ;
       RECT 2.350 1.410 2.510 1.670 ;
       RECT 0.505 1.460 0.665 1.830 ;
       RECT 1.840 1.460 2.170 1.620 ;
       RECT 1.840 1.460 2.000 1.830 ;
+      RECT 2.925 1.460 3.185 1.620 ;
       RECT 3.770 1.460 3.930 1.830 ;
       RECT 0.760 1.670 0.920 1.980 ;
       RECT 1.840 1.670 2.000 1.980 ;

@@ -184,3 +184,4 @@ def test_fourteen_device_latch_routes_within_nine_sites():
     ports = [port["name"] for port in description["ports"]]
     layout = synthesise_file(CASE / "wide_latch.cdl", "wide_latch", ports, max_sites=description["max_sites"])
     assert layout.width <= description["max_sites"] * SITE
+    assert off_grid(layout) == []

@@ -217,6 +217,20 @@ def test_facing_edges_at_the_spacing_need_no_fill(rules, assembler, shapes):
     assert assembler.fill_notches(shapes) == []
 
 
+# CUTS OF ONE NET
+@pytest.mark.parametrize("layer, rule", [("cont", "Cnt_b"), ("via1", "V1_b")])
+def test_cuts_of_one_net_keep_their_spacing(rules, assembler, shapes, layer, rule):
+    size = rules.nm("Cnt_a") if layer == "cont" else rules.nm("V1_a")
+    first = (1000, 1000, 1000 + size, 1000 + size)
+    shapes.add(layer, first, "A")
+    shapes.add(layer, (first[2] + rules.nm(rule), 1000, first[2] + rules.nm(rule) + size, 1000 + size), "A")
+    assembler.check_cuts(shapes)
+    shapes.add(layer, (first[0], first[3] + rules.nm(rule) - 5, first[2], first[3] + rules.nm(rule) - 5 + size), "A")
+    with pytest.raises(AssemblyError) as raised:
+        assembler.check_cuts(shapes)
+    assert raised.value.net == "A" and raised.value.layer == layer
+
+
 # BAD INPUT
 
 def test_a_pin_net_without_terminals_is_refused():
