@@ -1,0 +1,67 @@
+Synthesiser
+===========
+
+The synthesiser turns one CDL subcircuit into a double-height GDS cell and its LEF macro. Each step has its own module.
+
+================================== =========================== =====================================================
+step                               module                      what it does
+================================== =========================== =====================================================
+netlist                            ``glueswitch/cdl.py``       reads the subcircuit, splits fingers, refuses bad input
+partition and diffusion rows       ``glueswitch/place.py``     halves by Kernighan-Lin, rows by Euler trails
+placement geometry                 ``glueswitch/geometry.py``  column positions, devices, contacts, rails, routing rows
+routing graph                      ``glueswitch/graph.py``     vertices, resources, legality and spacing conflicts
+router                             ``glueswitch/router.py``    negotiated congestion over the graph
+assembly                           ``glueswitch/assemble.py``  notch fill, least area, ties, wells, implants, pins
+widening and the whole run         ``glueswitch/synth.py``     placements, widening and repairs, all bounded by counts
+================================== =========================== =====================================================
+
+Routing graph
+-------------
+
+Vertices lie on Metal1, poly and Metal2 at every routing position of a placement. The x positions are the column centres, plus evenly spaced positions wherever two columns are at least 0.34 um apart (two Metal1 half pitches), so a stretched gap gains gate-contact sites beside the column that has a strap. The y positions are the Metal1 half pitch (0.17 um) counted from each rail side, plus the centre of the gap between the N and P rows. Metal2 keeps to the two bands clear of the grid pad on every rail (design review of the plan, R3).
+
+Each step a route can take is a resource: a wire between two neighbouring vertices, a gate contact with its poly and Metal1 pads, a Via1 with its pads, or a pin bar. A contact and a via come in two versions, with the Metal1 pad's endcap across or along. Every resource is checked once against the fixed shapes (devices, diffusion contacts and their straps, rails) and keeps the set of nets allowed to use it. A resource over a net's own strap or gate is allowed to that net only. Poly nearer than Gat.d to Activ is refused, except for the part that lies on the net's own gate. Then every pair of resources whose shapes on one layer come nearer than the kit's spacing is stored as a conflict, once, in numpy. The search reads only these tables.
+
+Gate poly is drawn over its own Activ and the Gat.c end caps, not across the whole band. A gate in the free part of a band beside a narrow finger can therefore be contacted there, and poly can run across the band above a narrow finger.
+
+Router
+------
+
+All nets are routed together by negotiated congestion. A net that holds a resource, or one in conflict with it, adds to that resource's present cost for every other net, and a resource that is still shared at the end of a round adds to its history cost. A net with several terminals grows a tree from its first terminal, joining the nearest remaining terminal or its pin bar each time. The search is bounded below by the Manhattan distance to the targets times the cheapest wire cost. After the first round only the nets that still share a resource are routed again.
+
+Assembly fills the gaps that one net leaves between facing edges. Where a gap faces only corner to corner, where a fill would reach another net, or where two contacts or vias of one net come nearer than their spacing, assembly refuses the route. That net's resources around the place get more history cost and the net is routed again (a repair). A placement whose negotiation ends with a shared resource is stretched by 0.085 um at the column gap that holds most of the shared resources. A net with no legal path at all gets an empty column at the nearest place where no device is split. Widening stops at ``max_sites`` of the cell description, or else at the area of the kit equivalent, and the run then stops with the net named.
+
+Counts
+------
+
+Every search is bounded by counts, never by time.
+
+============================ ====== =====================================================
+constant                     value  bounds
+============================ ====== =====================================================
+``router.ITERATIONS``        24     negotiation rounds at one width
+``synth.REPAIRS``            8      reroutes after assembly refuses a route
+``synth.WIDENING_STEPS``     6      stretches or inserted columns on one placement
+``synth.PLACEMENTS``         3      placements tried, best first
+``assemble.NOTCH_PASSES``    4      fill passes per net and layer
+============================ ====== =====================================================
+
+The present cost starts at 0.5 per other net and grows by 1.6 a round. History grows by 0.4 a round and by 4 a repair. Every cell drawn so far converged within 16 rounds.
+
+Results
+-------
+
+Sites and synthesis time per cell, as printed by ``glueswitch synth`` (one process, pinned to one core with ``taskset -c 0``) on commit 2911f10. The time excludes the import of the GDS writer's kit, which each worker pays once (19 to 29 s on this machine).
+
+================ ======= ===== ======== ======== =========================================
+cell             devices sites area um2 time s   kit equivalent
+================ ======= ===== ======== ======== =========================================
+cfgbit           14      9     32.66    RESULT   sg13g2_dlhq_1 + sg13g2_inv_1, 36.3 um2
+inv_nand2        6       6     21.77    RESULT   test case
+wide_latch       14      9     32.66    RESULT   test case
+mux4_tree        11      15    54.43    RESULT   test case
+================ ======= ===== ======== ======== =========================================
+
+Before this router, cfgbit was 13 sites (47.2 um2) and took 98 s to synthesise (commit 2a2e01c), and wide_latch was refused at 9 sites. mux4_tree is wide because its placement puts a chain of pass devices in one row. The placer does not yet score rail crossings or gate-contact room, so the widths of cells other than cfgbit are not yet at their kit equivalents.
+
+In scratch runs that are not committed, a 10-device XOR2 routed at 7 sites, a 12-device 2:1 mux with a local select inverter at 8 sites and an 18-device transparent latch at 15 sites. A 22-device 4:1 mux made of two 2:1 stages did not route within 16 sites and was refused after every count ran out. These stand in ``signoff/pending``.
