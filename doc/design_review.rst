@@ -49,16 +49,16 @@ R13   high     A 0.16 um pin bar beside other Metal1 leaves no room for     Bars
                the platform's Via1 and its Metal2 pad, as for cfgbit's D.   bar, cell Metal2 at least 0.57 um from its centre line.      change adds the via test at all seven offsets.
 R14   high     A bar 0.52 um from a rail centre meets the grid's Metal2     Bar centre at least 0.79 um from a rail centre.              Open, as R13.
                pad under a stripe.
-R15   medium   Widening at the cell sides took cfgbit to 13 sites, over     Gate contacts at every routing row, also in the free part    cfgbit is drawn at 9 sites (32.66 um2, under 36.3 um2) from
-               the 10 sites of its kit equivalent.                          of a band; extra contact sites in stretched gaps; widening   its first placement without widening (``make all`` and
-                                                                            at the most overused gap, or an empty column for a net       ``signoff run`` on 2911f10, figure cfgbit.area_um2 = 32.659).
-                                                                            without a path; stop at the kit equivalent's area.           The kit-area limit is tested at and under its edge in
+R15   medium   Widening at the cell sides took cfgbit to 13 sites, over the Gate contacts at every routing row, also in the free part of cfgbit is drawn at 9 sites (32.66 um2, under 36.3 um2) from
+               10 sites of its kit equivalent.                              a band; extra contact sites in stretched gaps; widening at   its first placement without widening (``.ci/run`` on
+                                                                            the most overused gap, or an empty column for a net without  29fb1e6, figure cfgbit.area_um2 = 32.659). The kit-area
+                                                                            a path; stop at the kit equivalent's area.                   limit is tested at and under its edge in
                                                                                                                                          ``tests/test_bad_input.py``. No committed cell needs the
-                                                                                                                                         stretch path yet, and the area of cells other than cfgbit
-                                                                                                                                         is open (placement and pins change).
-R16   medium   At 20 s a cell in one process, ten cells and the Cnt_f       Every cell in under 10 s on one core, every attempt          cfgbit in 1.9 s and its Cnt_f fault build in 2.0 s, each
-               fault's rebuild overrun the synthesis step.                  included; two worker processes; counts bound every search.   excluding the kit import; see ``doc/budget.rst`` and
-                                                                                                                                         ``doc/synthesis.rst`` for the runs.
+                                                                                                                                         stretch path yet, and the area of cells other than cfgbit is
+                                                                                                                                         open (placement and pins change).
+R16   medium   At 20 s a cell in one process, ten cells and the Cnt_f       Every cell in under 10 s on one core, every attempt          cfgbit in 2.0 s on one core, and in 1.4 to 1.8 s in the
+               fault's rebuild overrun the synthesis step.                  included; two worker processes; counts bound every search.   Cnt_f fault build, each without the kit import; see
+                                                                                                                                         ``doc/budget.rst`` and ``doc/synthesis.rst`` for the runs.
 ===== ======== ============================================================ ============================================================ ============================================================
 
 Cases of the second reading

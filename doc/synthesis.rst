@@ -46,22 +46,22 @@ constant                     value  bounds
 ``assemble.NOTCH_PASSES``    4      fill passes per net and layer
 ============================ ====== =====================================================
 
-The present cost starts at 0.5 per other net and grows by 1.6 a round. History grows by 0.4 a round and by 4 a repair. Every cell drawn so far converged within 16 rounds.
+The present cost starts at 0.5 per other net and grows by 1.6 a round. History grows by 0.4 a round and by 4 a repair. Every cell and test case drawn so far converged within 16 rounds.
 
 Results
 -------
 
-Sites and synthesis time per cell, as printed by ``glueswitch synth`` (one process, pinned to one core with ``taskset -c 0``) on commit 2911f10. The time excludes the import of the GDS writer's kit, which each worker pays once (19 to 29 s on this machine).
+Sites and synthesis time per cell, as printed by ``glueswitch synth`` in one process pinned to one core (``taskset -c 4``) on commit 5002fa2. The time excludes the import of the GDS writer's kit, which each worker pays once (6.5 to 26 s in the runs of ``doc/budget.rst``, 24 s in this one).
 
 ================ ======= ===== ======== ======== =========================================
 cell             devices sites area um2 time s   kit equivalent
 ================ ======= ===== ======== ======== =========================================
-cfgbit           14      9     32.66    RESULT   sg13g2_dlhq_1 + sg13g2_inv_1, 36.3 um2
-inv_nand2        6       6     21.77    RESULT   test case
-wide_latch       14      9     32.66    RESULT   test case
-mux4_tree        11      15    54.43    RESULT   test case
+cfgbit           14      9     32.66    2.0      sg13g2_dlhq_1 + sg13g2_inv_1, 36.3 um2
+inv_nand2        6       6     21.77    0.6      test case
+wide_latch       14      9     32.66    1.4      test case
+mux4_tree        11      15    54.43    3.9      test case
 ================ ======= ===== ======== ======== =========================================
 
-Before this router, cfgbit was 13 sites (47.2 um2) and took 98 s to synthesise (commit 2a2e01c), and wide_latch was refused at 9 sites. mux4_tree is wide because its placement puts a chain of pass devices in one row. The placer does not yet score rail crossings or gate-contact room, so the widths of cells other than cfgbit are not yet at their kit equivalents.
+Before this router, cfgbit was 13 sites (47.2 um2) and took 98 s to synthesise in the CI run of commit 2a2e01c and 167 s in a run of commit b6d7a69 on this machine, and wide_latch was refused at 9 sites. The placer does not yet score rail crossings or gate-contact room, so the widths of cells other than cfgbit are not yet at their kit equivalents.
 
-In scratch runs that are not committed, a 10-device XOR2 routed at 7 sites, a 12-device 2:1 mux with a local select inverter at 8 sites and an 18-device transparent latch at 15 sites. A 22-device 4:1 mux made of two 2:1 stages did not route within 16 sites and was refused after every count ran out. These stand in ``signoff/pending``.
+In scratch runs that are not committed, a 10-device XOR2 routed at 7 sites, a 12-device 2:1 mux with a local select inverter at 8 sites and an 18-device transparent latch at 15 sites. A 22-device 4:1 mux made of two 2:1 stages was refused after every count ran out (116 s). These stand in ``signoff/pending``.

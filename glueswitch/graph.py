@@ -5,7 +5,7 @@ import numpy as np
 from glueswitch.cdl import SUPPLIES
 from glueswitch.geometry import METAL2_VIA1_ENDCAP
 from glueswitch.router import RoutingError
-from glueswitch.spacing import Shapes, covers, intersect, spacing_rules
+from glueswitch.spacing import Shapes, intersect, spacing_rules
 
 PIN_LENGTH = 710            # nm; meets a Metal2 track at any of the seven site offsets
 COST = {"m1": 1.0, "m2": 1.5, "poly": 4.0}      # per nm of wire

@@ -37,20 +37,17 @@ class Synthesiser:
                 try:
                     router = Router(graph, sorted(circuit.nets() | set(pin_nets)))
                     routes = router.run()
-                    for _ in range(REPAIRS):
+                    for repair in range(REPAIRS + 1):
                         try:
                             layout = self.assembler.assemble(circuit.name, placement, graph, routes)
                             self.attempts.append((placement.width // SITE_WIDTH, "routed"))
                             return layout
                         except AssemblyError as error:
-                            if error.net not in router.routes:
+                            if repair == REPAIRS or error.net not in router.routes:
                                 raise
                             self.attempts.append((placement.width // SITE_WIDTH, f"repair: {error}"))
                             routes = router.repair(error.net, near(graph, router.routes[error.net].resources,
                                                                    error.layer, error.place))
-                    layout = self.assembler.assemble(circuit.name, placement, graph, routes)
-                    self.attempts.append((placement.width // SITE_WIDTH, "routed"))
-                    return layout
                 except Congested as error:
                     last = error
                     xs = [centre(shape) for number in error.overused for _, shape in graph.resources[number].shapes]
