@@ -7,7 +7,7 @@ from pathlib import Path
 import yaml
 
 from glueswitch.cdl import NetlistError
-from glueswitch.gds import _import_ihp, write_gds
+from glueswitch.gds import import_ihp, write_gds
 from glueswitch.lef import cell_lef, site_lef
 from glueswitch.router import RoutingError
 from glueswitch.rules import load_rules
@@ -67,7 +67,7 @@ def synth(args):
 
 def draw_share(args, cells, rules):
     start = time.monotonic()
-    kit = _import_ihp()
+    kit = import_ihp()
     elapsed = time.monotonic() - start
     if kit is None:
         print(f"kit import: ihp-gdsfactory missing, GDS written with klayout ({elapsed:.1f} s)", flush=True)

@@ -16,7 +16,7 @@ def write_gds(layout: CellLayout, path, prefer_ihp=True) -> str:
     path = Path(path)
     path.parent.mkdir(parents=True, exist_ok=True)
 
-    ihp = _import_ihp() if prefer_ihp else None
+    ihp = import_ihp() if prefer_ihp else None
     if ihp is None:
         _write_klayout(layout, rects, path)
         used = "klayout"
@@ -55,7 +55,7 @@ def _check_input(layout, rects):
             raise ValueError(f"{layout.name}: {error} ({shape})") from None
 
 
-def _import_ihp():
+def import_ihp():
     try:
         import ihp
     except ImportError:

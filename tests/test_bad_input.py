@@ -157,3 +157,31 @@ def test_missing_ends():
 def test_size_below_the_kit_least(cell):
     with pytest.raises(NetlistError, match="MN0"):
         synthesise_case(cell)
+
+
+# WORKERS
+def test_two_workers_draw_the_good_cell_and_name_the_bad_one(tmp_path, capfd):
+    layout_cases = CASES.parent / "layout"
+    for source in (layout_cases / "inv_nand2.cdl", layout_cases / "inv_nand2.yaml",
+                   CASES / "kit_area_word.cdl", CASES / "kit_area_word.yaml"):
+        (tmp_path / source.name).write_text(source.read_text())
+    code = main(["synth", "inv_nand2", "kit_area_word", "--jobs", "2", "--cells", str(tmp_path),
+                 "--gds-dir", str(tmp_path / "gds"), "--lef-dir", str(tmp_path / "lef")])
+    captured = capfd.readouterr()
+    assert code == 1
+    assert "glueswitch: kit_area_word" in captured.err
+    assert (tmp_path / "gds" / "inv_nand2.gds").exists()
+    assert not (tmp_path / "gds" / "kit_area_word.gds").exists()
+    assert captured.out.count("kit import:") == 2
+
+
+@pytest.mark.parametrize("jobs, refused", [("0", True), ("1", False), ("two", True)])
+def test_job_count(jobs, refused, tmp_path, capsys):
+    arguments = ["synth", "kit_area_word", "--jobs", jobs, "--cells", str(CASES),
+                 "--gds-dir", str(tmp_path / "gds"), "--lef-dir", str(tmp_path / "lef")]
+    if refused:
+        with pytest.raises(SystemExit):
+            main(arguments)
+        assert "workers" in capsys.readouterr().err
+    else:
+        assert main(arguments) == 1

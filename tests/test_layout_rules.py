@@ -6,7 +6,6 @@ import yaml
 
 from glueswitch.shapes import Label
 from glueswitch.synth import synthesise_file
-from glueswitch.template import build_template
 
 CASE = Path(__file__).resolve().parent / "cases" / "layout"
 CELL = "inv_nand2"
@@ -16,11 +15,6 @@ SITE = 480
 PIN_LENGTH = 710
 GRID = 5
 SUPPLIES = ("VDD", "VSS")
-
-
-@pytest.fixture(scope="module")
-def template():
-    return build_template()
 
 
 @pytest.fixture(scope="module")

@@ -6,23 +6,11 @@ from glueswitch.assemble import Assembler, AssemblyError
 from glueswitch.geometry import PlacementGeometry
 from glueswitch.graph import Resource, RoutingGraph
 from glueswitch.router import ITERATIONS, Congested, Router, RoutingError, Unreachable
-from glueswitch.rules import load_rules
 from glueswitch.spacing import Shapes
-from glueswitch.template import build_template
 
 WIDTH = 4800
 STRAP = 160
 RUN = 500
-
-
-@pytest.fixture(scope="module")
-def rules():
-    return load_rules()
-
-
-@pytest.fixture(scope="module")
-def template(rules):
-    return build_template(rules)
 
 
 @pytest.fixture(scope="module")

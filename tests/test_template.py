@@ -10,16 +10,6 @@ STEP = 5        # nm, the manufacturing grid
 MOST_STEPS = 400
 
 
-@pytest.fixture(scope="module")
-def rules():
-    return load_rules()
-
-
-@pytest.fixture(scope="module")
-def template(rules):
-    return build_template(rules)
-
-
 def violated(template, rules):
     return {text.split(": ")[0] for text in template_violations(template, rules)}
 
