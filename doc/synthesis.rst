@@ -51,7 +51,7 @@ The present cost starts at 0.5 per other net and grows by 1.6 a round. History g
 Results
 -------
 
-Sites and synthesis time per cell, as printed by ``glueswitch synth`` in one process pinned to one core (``taskset -c 4``) on commit 5002fa2. The time excludes the import of the GDS writer's kit, which each worker pays once (6.5 to 26 s in the runs of ``doc/budget.rst``, 24 s in this one).
+Sites and synthesis time per cell, as printed by ``glueswitch synth`` in one process pinned to one core (``taskset -c 4``) on commit 5002fa2. The time excludes the import of the GDS writer's kit, which each worker pays once (6 to 29 s in the runs made for ``doc/budget.rst``, 24 s in this one).
 
 ================ ======= ===== ======== ======== =========================================
 cell             devices sites area um2 time s   kit equivalent
