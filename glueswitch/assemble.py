@@ -1,7 +1,7 @@
 import klayout.db as kdb
 
 from glueswitch.cdl import SUPPLIES
-from glueswitch.geometry import ceil_grid
+from glueswitch.geometry import PlacementGeometry, ceil_grid
 from glueswitch.router import RoutingError
 from glueswitch.shapes import CellLayout, Label
 from glueswitch.spacing import Shapes, covers
@@ -46,10 +46,8 @@ class Assembler:
     def __init__(self, rules, template):
         self.rules = rules
         self.t = template
-        nm = rules.nm
-        self.cont_half = nm("Cnt_a") // 2
-        self.cont_activ = self.cont_half + nm("Cnt_c")
-        self.psd_side = nm("pSD_c1")     # the substrate tie runs to the cell side
+        self.contacts = PlacementGeometry(rules, template)
+        self.psd_side = rules.nm("pSD_c1")     # the substrate tie runs to the cell side
 
     def assemble(self, name, placement, graph, routes):
         t = self.t
@@ -114,7 +112,8 @@ class Assembler:
         return [(x0, x1) for x0, x1 in pieces if x1 - x0 >= least]
 
     def tie_contacts(self, layout, pieces, y_centre, net):
-        half, margin = self.cont_half, self.cont_activ - self.cont_half
+        half = self.contacts.cont_half
+        margin = self.contacts.cont_activ - half
         x = TIE_PITCH // 2
         while x < layout.width:
             for x0, x1 in pieces:
