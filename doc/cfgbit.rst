@@ -40,7 +40,7 @@ The narrowest device is 0.30 um, the least Activ width that holds a contact (Cnt
 - The device leakage figures are operating points of single devices at mos_ff and 125 C. The sizing runs are the trial deck on edited copies of the netlist, at sf, ss and fs with 20 fF and a coarser bisection (4 to 30 ps). The single-device deck and the edited netlists are not committed.
 - The buffers are 0.30/0.45 um. Their gates are part of the storage node capacitance, so a larger buffer slows the write. The buffers set the WE to Q delay listed below, which no specification bounds.
 
-The macro in ``lef/cfgbit.lef`` of the first commit, drawn from this netlist, is 6.24 um wide (13 sites, 47.2 um2), which is larger than the 36.3 um2 of sg13g2_dlhq_1 and sg13g2_inv_1 together. The two 0.30 um channels add at most 0.34 um of poly to that width, against an excess of 1.44 um over the 4.80 um that would match the kit pair.
+The macro in ``lef/cfgbit.lef`` is 4.32 um wide (9 sites, 32.66 um2), under the 36.3 um2 of sg13g2_dlhq_1 and sg13g2_inv_1 together (``.ci/run`` on commit 54e3b5a). The first commit's router drew the same netlist 6.24 um wide (13 sites, 47.2 um2).
 
 Write trial
 -----------
