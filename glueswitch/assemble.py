@@ -1,7 +1,6 @@
 import klayout.db as kdb
 
-from glueswitch.cdl import SUPPLIES
-from glueswitch.geometry import PlacementGeometry, ceil_grid
+from glueswitch.geometry import PlacementGeometry, ceil_grid, is_rail
 from glueswitch.router import RoutingError
 from glueswitch.shapes import CellLayout, Label
 from glueswitch.spacing import Shapes, covers
@@ -55,8 +54,7 @@ class Assembler:
         index = Shapes(self.rules, width, placement.metal2_band)
         shapes = list(placement.fixed) + routed_shapes(graph, routes)
         for layer, rect, net in shapes:
-            wide = layer == "m1" and net in SUPPLIES and rect[2] - rect[0] == width
-            index.add(layer, rect, net, wide)
+            index.add(layer, rect, net, is_rail(layer, rect, net, width))
         crossings = [rect for layer, rect, _ in shapes if layer == "poly"
                      and rect[1] < ROW_HEIGHT - t.rail_half and rect[3] > ROW_HEIGHT + t.rail_half]
         pieces = self.well_tie_pieces(width, crossings)
@@ -90,8 +88,7 @@ class Assembler:
         layout.add("prBoundary.boundary", 0, 0, width, t.height)
 
         # pins
-        rails = [(net, rect) for layer, rect, net in placement.fixed
-                 if layer == "m1" and net in SUPPLIES and rect[2] - rect[0] == width]
+        rails = [(net, rect) for layer, rect, net in placement.fixed if is_rail(layer, rect, net, width)]
         for net, rect in rails + sorted(pin_bars(graph, routes).items()):
             layout.add("Metal1.pin", *rect, net=net)
             layout.pins.setdefault(net, []).append(layout.rects[-1])

@@ -1,6 +1,7 @@
 import math
 from dataclasses import dataclass, field
 
+from glueswitch.cdl import SUPPLIES
 from glueswitch.place import BARE, CONTACT, EMPTY, GATE
 from glueswitch.template import ROW_HEIGHT, SITE_WIDTH
 
@@ -8,6 +9,11 @@ ROWS = ("lower_n", "lower_p", "upper_p", "upper_n")
 SIGNAL_CONTACTS = 2         # contacts in a diffusion column of a signal net
 CROSSING_SIDE = 600         # poly crosses the VDD rail no nearer a cell side than this
 TRACK_STEP = 170            # least spacing of the extra routing positions between columns
+
+
+def is_rail(layer, rect, net, width):
+    """A supply rail runs the whole cell width on Metal1, which the kit counts as wide metal."""
+    return layer == "m1" and net in SUPPLIES and rect[0] <= 0 and rect[2] >= width
 
 
 def ceil_grid(value, grid=5):

@@ -3,7 +3,7 @@ from dataclasses import dataclass
 import numpy as np
 
 from glueswitch.cdl import SUPPLIES
-from glueswitch.geometry import METAL2_VIA1_ENDCAP
+from glueswitch.geometry import METAL2_VIA1_ENDCAP, is_rail
 from glueswitch.router import RoutingError
 from glueswitch.spacing import Shapes, intersect, spacing_rules
 
@@ -44,8 +44,7 @@ class RoutingGraph:
 
         self.shapes = Shapes(rules, placement.width, placement.metal2_band)
         for layer, rect, net in placement.fixed:
-            wide = layer == "m1" and net in SUPPLIES and rect[2] - rect[0] == placement.width
-            self.shapes.add(layer, rect, net, wide)
+            self.shapes.add(layer, rect, net, is_rail(layer, rect, net, placement.width))
 
         self.xs = placement.track_xs
         self.rows = placement.rows
@@ -56,6 +55,7 @@ class RoutingGraph:
                 for j in range(len(self.rows[layer])):
                     self.index[(layer, i, j)] = len(self.vertices)
                     self.vertices.append((layer, i, j))
+        self.rail_rows = {0, self.rows["m1"][-1] // 2, self.rows["m1"][-1]}
         self.resources = []
         self.adjacent = [[] for _ in self.vertices]
         self.build_wires()
@@ -63,8 +63,7 @@ class RoutingGraph:
         self.terminals = self.terminal_groups()
         self.pins = {}
         self.pin_vertex = {}
-        rails = (0, self.rows["m1"][-1] // 2, self.rows["m1"][-1])
-        self.build_pins(pin_nets, pin_rows or [y for y in self.rows["m1"] if y not in rails])
+        self.build_pins(pin_nets, pin_rows or [y for y in self.rows["m1"] if y not in self.rail_rows])
         self.conflicts = self.find_conflicts()
         self.vertex_x = [self.xs[i] if layer != "pin" else None for layer, i, _ in self.vertices]
         self.vertex_y = [self.rows[layer][j] if layer != "pin" else None for layer, _, j in self.vertices]
@@ -99,7 +98,7 @@ class RoutingGraph:
         return [(layer, rect)], COST[layer] * (abs(xa - xb) + abs(ya - yb))
 
     def build_wires(self):
-        rail_rows = {0, self.rows["m1"][-1] // 2, self.rows["m1"][-1]}
+        rail_rows = self.rail_rows
         for layer in ("m1", "poly", "m2"):
             ys = self.rows[layer]
             for i in range(len(self.xs)):
@@ -119,23 +118,19 @@ class RoutingGraph:
                         self.add_resource(*self.wire(layer, here, up), (here, up))
 
     def build_contacts(self):
+        """Gate contacts from poly and Via1 from Metal2 down to Metal1, each with either Metal1 pad."""
         m1_row = {y: j for j, y in enumerate(self.rows["m1"])}
-        m2_row = {y: j for j, y in enumerate(self.rows["m2"])}
+        cuts = (("poly", self.contact_shape, self.m1_contact_pad, CONTACT_COST),
+                ("m2", self.via_shape, self.m1_via_pad, VIA_COST))
         for i, x in enumerate(self.xs):
-            for j, y in enumerate(self.rows["poly"]):
-                poly = self.index[("poly", i, j)]
-                metal = self.index[("m1", i, m1_row[y])]
-                for vertical in (False, True):
-                    shapes = [(layer, shift(rect, x, y)) for layer, rect in self.contact_shape]
-                    shapes.append(("m1", shift(pad(self.m1_contact_pad, vertical), x, y)))
-                    self.add_resource(shapes, CONTACT_COST, (poly, metal))
-            for j, y in enumerate(self.rows["m2"]):
-                upper = self.index[("m2", i, j)]
-                metal = self.index[("m1", i, m1_row[y])]
-                for vertical in (False, True):
-                    shapes = [(layer, shift(rect, x, y)) for layer, rect in self.via_shape]
-                    shapes.append(("m1", shift(pad(self.m1_via_pad, vertical), x, y)))
-                    self.add_resource(shapes, VIA_COST, (metal, upper))
+            for layer, shapes, m1_pad, cost in cuts:
+                for j, y in enumerate(self.rows[layer]):
+                    other = self.index[(layer, i, j)]
+                    metal = self.index[("m1", i, m1_row[y])]
+                    for vertical in (False, True):
+                        drawn = [(shape_layer, shift(rect, x, y)) for shape_layer, rect in shapes]
+                        drawn.append(("m1", shift(pad(m1_pad, vertical), x, y)))
+                        self.add_resource(drawn, cost, (other, metal))
 
     # TERMINALS
 

@@ -30,7 +30,6 @@ class Congested(RoutingError):
 @dataclass
 class Route:
     resources: set
-    vertices: set
 
 
 class Router:
@@ -142,7 +141,7 @@ class Router:
             groups = [group for group in groups if not group & tree]
             for group in joined:
                 tree.update(group)
-        return Route(own, tree)
+        return Route(own)
 
     # NEGOTIATION
 
