@@ -45,17 +45,21 @@ A reviewer worked cases through the change of the Synthesiser section (routing g
 ===== ======== ============================================================ ============================================================ ============================================================
 id    severity failing case                                                 fix                                                          shown by
 ===== ======== ============================================================ ============================================================ ============================================================
-R13   high     A 0.16 um pin bar beside other Metal1 leaves no room for     Bars at least 0.29 um tall, other Metal1 at M1.b from the    Open: pins are still 0.16 um bars. The placement and pins
-               the platform's Via1 and its Metal2 pad, as for cfgbit's D.   bar, cell Metal2 at least 0.57 um from its centre line.      change adds the via test at all seven offsets.
-R14   high     A bar 0.52 um from a rail centre meets the grid's Metal2     Bar centre at least 0.79 um from a rail centre.              Open, as R13.
-               pad under a stripe.
-R15   medium   Widening at the cell sides took cfgbit to 13 sites, over the Gate contacts at every routing row, also in the free part of cfgbit is drawn at 9 sites (32.66 um2, under 36.3 um2) from
-               10 sites of its kit equivalent.                              a band; extra contact sites in stretched gaps; widening at   its first placement without widening (``.ci/run`` on
-                                                                            the most overused gap, or an empty column for a net without  29fb1e6, figure cfgbit.area_um2 = 32.659). The kit-area
-                                                                            a path; stop at the kit equivalent's area.                   limit is tested at and under its edge in
-                                                                                                                                         ``tests/test_bad_input.py``. No committed cell needs the
-                                                                                                                                         stretch path yet, and the area of cells other than cfgbit is
-                                                                                                                                         open (placement and pins change).
+R13   high     A 0.16 um pin bar beside other Metal1 leaves no room for the Bars at least 0.29 um tall, other Metal1 at M1.b from the    ``tests/test_pin_access.py`` puts each single-cut Via1 of
+               platform's Via1 and its Metal2 pad, as for cfgbit's D.       bar, cell Metal2 at least 0.57 um from its centre line; the  the platform's tech LEF on every pin of the committed cfgbit
+                                                                            pin's own net kept out of that room too, and every Metal1 of LEF at every track offset on the grid, R0 and MY, and
+                                                                            a signal net written as its LEF pin.                         passes; a bar 5 nm under 0.29 um tall, a 0.70 um bar, cell
+                                                                                                                                         Metal2 5 nm too near and other Metal1 5 nm too near fail
+                                                                                                                                         there.
+                                                                                                                                         ``tests/test_suite.py`` runs the same check on every suite
+                                                                                                                                         case. The routed block is not built.
+R14   high     A bar 0.52 um from a rail centre meets the grid's Metal2 pad Bar centre at least 0.79 um from a rail centre.              The same tests, with the grid pad taken to run under the
+               under a stripe.                                                                                                           whole cell; a bar centre 5 nm nearer fails.
+R15   medium   Widening at the cell sides took cfgbit to 13 sites, over the Gate contacts at every routing row, also in the free part of cfgbit is 9 sites (32.66 um2, goal at most 36.3 um2,
+               10 sites of its kit equivalent.                              a band; a crossing column for each net that joins the        the CI run in ``doc/budget.rst``). The               
+                                                                            halves; the narrowest of three placements tried first;       suite table in ``doc/synthesis.rst`` gives sites per case:
+                                                                            widening at the most overused gaps; stop at the kit          every case routes, none at its kit equivalent's area, which
+                                                                            equivalent's area.                                           stands in ``signoff/pending``.
 R16   medium   At 20 s a cell in one process, ten cells and the Cnt_f       Every cell in under 10 s on one core, every attempt          cfgbit in 2.0 s on one core, and in 1.4 to 1.8 s in the
                fault's rebuild overrun the synthesis step.                  included; two worker processes; counts bound every search.   Cnt_f fault build, each without the kit import; see
                                                                                                                                          ``doc/budget.rst`` and ``doc/synthesis.rst`` for the runs.

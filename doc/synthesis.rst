@@ -24,12 +24,26 @@ Each step a route can take is a resource: a wire between two neighbouring vertic
 
 Gate poly is drawn over its own Activ and the Gat.c end caps, not across the whole band. A gate in the free part of a band beside a narrow finger can therefore be contacted there, and poly can run across the band above a narrow finger.
 
+Pins
+----
+
+A signal pin is a Metal1 bar of the router's choosing, at least 0.71 um long and 0.29 um tall (V1.a plus twice V1.c1), on a Metal1 row whose centre lies at least 0.79 um from every rail centre (the grid pad's half-height, Mn.b and 0.36 um of via Metal2). Each bar carries a Metal2 keep-out that is never drawn: the Metal2 that a block's Via1 puts on any track over the bar, 0.36 um either side of the centre line (Mn.d over a 0.2 um wire) upright, and across the track as the platform's ``_s`` vias of the XX and YX kinds lie. Other nets' Metal2 keeps Mn.b from it through the router's conflicts. The pin's own net is kept out as well: a search whose path puts the net's Metal2 beside its own bar gives that bar up, or the new steps beside a bar it already holds, and searches again, which ends because each round gives up one more resource. Assembly checks the same room and never grows a fill or a least-area piece into it. The LEF pin lists every Metal1 shape of the net, so none of it is an obstruction to a via on the bar. These are findings R13 and R14 of the router review.
+
+``glueswitch/access.py`` checks the result as a block router sees it: it reads the cell's LEF macro, the single-cut Via1 definitions of the platform's tech LEF and the Metal2 pitch of its track file (copies in ``tests/fixtures``), places the cell at every track offset on the 5 nm grid (the seven site offsets among them) upright and mirrored, and needs, for each via and offset, one track where the via's Metal1 lies on a pin rectangle, keeps M1.b from other Metal1, and whose Metal2, grown along the track to Mn.d, keeps Mn.b from the cell's Metal2 and from the grid pad over each rail. Double-cut vias are not tried. ``tests/test_pin_access.py`` runs it on the committed LEF of every built cell and on planted bars just past each limit; ``tests/test_suite.py`` runs it on every suite case.
+
 Router
 ------
 
 All nets are routed together by negotiated congestion. A net that holds a resource, or one in conflict with it, adds to that resource's present cost for every other net, and a resource that is still shared at the end of a round adds to its history cost. A net with several terminals grows a tree from its first terminal, joining the nearest remaining terminal or its pin bar each time. The search is bounded below by the Manhattan distance to the targets times the cheapest wire cost. After the first round only the nets that still share a resource are routed again.
 
-Assembly fills the gaps that one net leaves between facing edges. Where a gap faces only corner to corner, where a fill would reach another net, or where two contacts or vias of one net come nearer than their spacing, assembly refuses the route. That net's resources around the place get more history cost and the net is routed again (a repair). A placement whose negotiation ends with a shared resource is stretched by 0.085 um at the column gap that holds most of the shared resources. A net with no legal path at all gets an empty column at the nearest place where no device is split. Widening stops at ``max_sites`` of the cell description, or else at the area of the kit equivalent, and the run then stops with the net named.
+Assembly fills the gaps that one net leaves between facing edges. Where a gap faces only corner to corner, where a fill would reach another net, or where two contacts or vias of one net come nearer than their spacing, assembly refuses the route. That net's resources around the place get more history cost and the net is routed again (a repair).
+
+Placement and widening
+----------------------
+
+The placer scores what the router will need (plan, Synthesiser step 4). A net with devices or gates in both halves must cross the VDD rail in poly, which it can do only in a column where neither P row holds another net's device; the upper half is shifted against the lower so that each such net has a crossing column, and a placement that leaves a net without one scores 20 more (``place.CROSSING_MISSING``, five columns' worth). Gate columns of two nets never share a column in one half, so every gate keeps a contact site in the gap between its rows.
+
+The three best placements are tried narrowest first: each try is on whichever pending placement is narrowest at that moment, so the first layout that routes is the narrowest any of them reached. A try whose negotiation ends with a shared resource is stretched by 0.085 um at the column gaps that hold the most shared resources, one gap for every ten columns, so that a wide cell grows in proportion. A net with no legal path at all gets an empty column at the nearest place where no device is split. Negotiation stops early once eight rounds have passed without a new least count of shared resources. Widening stops at ``max_sites`` of the cell description, or else at the area of the kit equivalent, and the run then stops with the net named.
 
 Counts
 ------
@@ -40,13 +54,14 @@ Every search is bounded by counts, never by time.
 constant                     value  bounds
 ============================ ====== =====================================================
 ``router.ITERATIONS``        24     negotiation rounds at one width
+``router.STALL_ROUNDS``      8      rounds without a new least overuse before a width is given up
 ``synth.REPAIRS``            8      reroutes after assembly refuses a route
 ``synth.WIDENING_STEPS``     6      stretches or inserted columns on one placement
-``synth.PLACEMENTS``         3      placements tried, best first
+``synth.PLACEMENTS``         3      placements tried, narrowest first
 ``assemble.NOTCH_PASSES``    4      fill passes per net and layer
 ============================ ====== =====================================================
 
-The present cost starts at 0.5 per other net and grows by 1.6 a round. History grows by 0.4 a round and by 4 a repair. Every cell and test case drawn so far converged within 16 rounds.
+The present cost starts at 0.5 per other net and grows by 1.6 a round. History grows by 0.4 a round and by 4 a repair.
 
 Results
 -------

@@ -3,7 +3,7 @@ import klayout.db as kdb
 from glueswitch.geometry import PlacementGeometry, ceil_grid, is_rail
 from glueswitch.router import RoutingError
 from glueswitch.shapes import CellLayout, Label
-from glueswitch.spacing import Shapes, covers
+from glueswitch.spacing import Shapes, covers, distance
 from glueswitch.template import ROW_HEIGHT, TIE_PITCH
 
 LAYER_NAMES = {"activ": "Activ.drawing", "poly": "GatPoly.drawing", "cont": "Cont.drawing",
@@ -32,13 +32,17 @@ def routed_shapes(graph, routes):
     return shapes
 
 
-def pin_bars(graph, routes):
-    bars = {}
+def pin_resources(graph, routes):
+    found = {}
     for net, route in sorted(routes.items()):
         for number in sorted(route.resources):
             if graph.resources[number].covered:
-                bars[net] = graph.resources[number].shapes[0][1]
-    return bars
+                found[net] = number
+    return found
+
+
+def pin_bars(graph, routes):
+    return {net: graph.resources[number].shapes[0][1] for net, number in pin_resources(graph, routes).items()}
 
 
 class Assembler:
@@ -62,6 +66,11 @@ class Assembler:
         ties += [(x0, ROW_HEIGHT, x1) for x0, x1 in pieces]
         for x0, y_centre, x1 in ties:
             index.add("activ", (x0, y_centre - t.tie_half, x1, y_centre + t.tie_half), None)
+        keepouts = [(box, net) for net, number in pin_resources(graph, routes).items()
+                    for _, box in graph.resources[number].keepout]
+        self.check_pin_room(index, keepouts)
+        for box, _ in keepouts:
+            index.add("m2", box, None)          # no fill or growth of any net enters it
         self.check_cuts(index)
         shapes += self.fill_notches(index)
         shapes += self.fix_min_area(shapes, index)
@@ -160,6 +169,18 @@ class Assembler:
                         raise AssemblyError(f"net {net} leaves {layer} {what} the kit's rule after filling",
                                             net, (box.left, box.bottom, box.right, box.top), layer)
         return added
+
+    def check_pin_room(self, index, keepouts):
+        """No Metal2 comes within Mn.b of a pin bar's keep-out, the pin's own net's included.
+
+        The router keeps other nets out by its conflicts; a net's own Metal2 there would stand
+        beside a block's via on the bar nearer than the spacing, so that net is routed again."""
+        plane = index.planes["m2"]
+        for box, pin_net in keepouts:
+            for rect, net, _ in plane.near(box, plane.space):
+                if distance(rect, box) < plane.space:
+                    raise AssemblyError(f"net {net} has Metal2 in the room for a via on pin {pin_net}",
+                                        net, rect, "m2")
 
     def check_cuts(self, index):
         """Contacts and vias keep their spacing within one net too, where no fill can help."""

@@ -3,11 +3,11 @@ from dataclasses import dataclass
 import numpy as np
 
 from glueswitch.cdl import SUPPLIES
-from glueswitch.geometry import METAL2_VIA1_ENDCAP, is_rail
+from glueswitch.geometry import METAL2_VIA1_ENDCAP, ceil_grid, is_rail
 from glueswitch.router import RoutingError
 from glueswitch.spacing import Shapes, intersect, spacing_rules
 
-PIN_LENGTH = 710            # nm; meets a Metal2 track at any of the seven site offsets
+PIN_LENGTH = 710            # nm; holds a Via1 pad whole on a Metal2 track at any of the seven site offsets
 COST = {"m1": 1.0, "m2": 1.5, "poly": 4.0}      # per nm of wire
 CONTACT_COST = 600
 VIA_COST = 300
@@ -21,6 +21,44 @@ class Resource:
     cost: float
     nets: frozenset | None  # nets allowed to use it; None for every net
     covered: tuple = ()     # vertices under a pin bar
+    keepout: tuple = ()     # (layer, rect) kept free for a block's via on a pin bar; never drawn
+
+
+@dataclass(frozen=True)
+class PinRoom:
+    """Room a block router needs to land each Via1 of the platform on a pin bar (plan step 7).
+
+    height: the bar holds a via's Metal1 pad whole (V1.a and V1.c1 on both sides).
+    via_metal2: half the Metal2 a via needs to meet Mn.d on a vertical track, 0.36 um; the
+        keep-out is this far either side of the bar's centre line, and other Metal2 keeps Mn.b
+        from it.
+    rail_distance: least distance from a rail centre to the bar's centre line, so that the via's
+        Metal2 keeps Mn.b from the power grid's Metal2 pad, as tall as the rail, over the rail."""
+    height: int
+    via_metal2: int
+    rail_distance: int
+
+    @classmethod
+    def from_rules(cls, rules, rail_half):
+        nm = rules.nm
+        via_metal2 = ceil_grid(rules["Mn_d"] * 1e6 / nm("Mn_a") / 2)
+        return cls(nm("V1_a") + 2 * nm("V1_c1"), via_metal2, rail_half + nm("Mn_b") + via_metal2)
+
+    def keepout(self, bar, pad_along, metal2_half):
+        """Where a block's Via1 on the bar may put Metal2: its pad along the track, or across it.
+
+        The via's Metal1 pad, pad_along either side of its centre, lies on the bar, and its Metal2
+        is metal2_half wide and via_metal2 long either side, upright (the plan's keep-out) or
+        lying across the track as the platform's _s vias of the XX and YX kinds do."""
+        y = (bar[1] + bar[3]) // 2
+        upright = (bar[0] + pad_along - metal2_half, y - self.via_metal2,
+                   bar[2] - pad_along + metal2_half, y + self.via_metal2)
+        lying = (bar[0] + pad_along - self.via_metal2, y - metal2_half,
+                 bar[2] - pad_along + self.via_metal2, y + metal2_half)
+        return [upright, lying]
+
+    def rows(self, rows, rails):
+        return [y for y in rows if all(abs(y - rail) >= self.rail_distance for rail in rails)]
 
 
 class RoutingGraph:
@@ -29,7 +67,7 @@ class RoutingGraph:
     Every resource is checked once against the fixed shapes, and every pair of resources that two
     nets may not hold together is stored once, so the router reads no geometry."""
 
-    def __init__(self, placement, rules, pin_nets, pin_rows=None):
+    def __init__(self, placement, rules, pin_nets, rail_half, pin_rows=None):
         self.placement = placement
         self.rules = rules
         nm = rules.nm
@@ -63,8 +101,10 @@ class RoutingGraph:
         self.terminals = self.terminal_groups()
         self.pins = {}
         self.pin_vertex = {}
-        self.build_pins(pin_nets, pin_rows or [y for y in self.rows["m1"] if y not in self.rail_rows])
+        self.pin_room = PinRoom.from_rules(rules, rail_half)
+        self.build_pins(pin_nets, pin_rows or self.pin_room.rows(self.rows["m1"], self.rail_rows))
         self.conflicts = self.find_conflicts()
+        self.crowding = self.find_crowding()
         self.vertex_x = [self.xs[i] if layer != "pin" else None for layer, i, _ in self.vertices]
         self.vertex_y = [self.rows[layer][j] if layer != "pin" else None for layer, _, j in self.vertices]
         self.least_cost = min(COST.values())
@@ -75,13 +115,13 @@ class RoutingGraph:
         layer, i, j = self.vertices[vertex]
         return self.xs[i], self.rows[layer][j]
 
-    def add_resource(self, shapes, cost, ends, covered=()):
+    def add_resource(self, shapes, cost, ends, covered=(), keepout=()):
         nets = None
-        for layer, rect in shapes:
+        for layer, rect in list(shapes) + list(keepout):
             nets = intersect(nets, self.shapes.allowed(layer, rect))
             if nets is not None and not nets:
                 return None
-        self.resources.append(Resource(shapes, cost, nets, covered))
+        self.resources.append(Resource(shapes, cost, nets, covered, tuple(keepout)))
         number = len(self.resources) - 1
         if ends is not None:
             a, b = ends
@@ -176,6 +216,9 @@ class RoutingGraph:
 
     def build_pins(self, nets, rows):
         half = self.half["m1"]
+        room = self.pin_room
+        bar_half = room.height // 2
+        via_half = self.half["m2"]
         m1_row = {y: j for j, y in enumerate(self.rows["m1"])}
         for net in nets:
             self.pin_vertex[net] = len(self.vertices)
@@ -188,9 +231,10 @@ class RoutingGraph:
                              if self.xs[k] - self.xs[first] + 2 * half >= PIN_LENGTH), None)
                 if last is None:
                     break
-                rect = (self.xs[first] - half, y - half, self.xs[last] + half, y + half)
+                rect = (self.xs[first] - half, y - bar_half, self.xs[last] + half, y + bar_half)
                 covered = tuple(self.index[("m1", i, j)] for i in range(first, last + 1))
-                number = self.add_resource([("m1", rect)], rect[2] - rect[0], None, covered)
+                keepout = [("m2", box) for box in room.keepout(rect, self.m1_via_pad[1], via_half)]
+                number = self.add_resource([("m1", rect)], rect[2] - rect[0], None, covered, keepout)
                 if number is None:
                     continue
                 allowed = self.resources[number].nets
@@ -211,7 +255,7 @@ class RoutingGraph:
         for layer, limit in space.items():
             owners, rects = [], []
             for number, resource in enumerate(self.resources):
-                for shape_layer, rect in resource.shapes:
+                for shape_layer, rect in resource.shapes + list(resource.keepout):
                     if shape_layer == layer:
                         owners.append(number)
                         rects.append(rect)
@@ -235,6 +279,33 @@ class RoutingGraph:
             others.remove(number)
             conflicts.append([number] + others)
         return conflicts
+
+
+    def find_crowding(self):
+        """For each pin bar, the resources whose Metal2 comes within Mn.b of its keep-out.
+
+        The router's conflicts keep other nets out; these keep the pin's own net out as well."""
+        limit = spacing_rules(self.rules)["m2"]
+        owners, rects = [], []
+        for number, resource in enumerate(self.resources):
+            for layer, rect in resource.shapes:
+                if layer == "m2":
+                    owners.append(number)
+                    rects.append(rect)
+        crowding = {}
+        if not rects:
+            return crowding
+        owners = np.array(owners, dtype=np.int64)
+        x0, y0, x1, y1 = np.array(rects, dtype=np.int64).T
+        for number, resource in enumerate(self.resources):
+            found = set()
+            for _, box in resource.keepout:
+                dx = np.maximum(0, np.maximum(x0 - box[2], box[0] - x1))
+                dy = np.maximum(0, np.maximum(y0 - box[3], box[1] - y1))
+                found.update(owners[dx * dx + dy * dy < limit * limit].tolist())
+            if resource.keepout:
+                crowding[number] = frozenset(found)
+        return crowding
 
 
 def square(half):

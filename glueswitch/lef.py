@@ -27,7 +27,8 @@ def site_lef(height):
 
 
 def cell_lef(layout, directions):
-    """LEF macro from the same shape list as the GDS: pins on Metal1, every other metal in OBS."""
+    """LEF macro from the same shape list as the GDS: a signal pin is all Metal1 of its net, a supply pin
+    its rails, and every other metal is OBS."""
     name = layout.name
     lines = [
         "VERSION 5.8 ;",
@@ -52,9 +53,15 @@ def cell_lef(layout, directions):
         else:
             lines.append("    USE SIGNAL ;")
         lines += ["    PORT", f"      LAYER {PIN_LAYER} ;"]
-        for rect in sorted(layout.pins[net], key=lambda r: (r.y0, r.x0)):
-            lines.append(rect_line(rect))
-            pin_rects.add((rect.x0, rect.y0, rect.x1, rect.y1, net))
+        port = {(rect.x0, rect.y0, rect.x1, rect.y1): rect for rect in layout.pins[net]}
+        if net not in ("VDD", "VSS"):
+            # all of a signal's Metal1 is the pin, so that none of it blocks a via on the bar as OBS
+            for rect in layout.rects:
+                if rect.layer == f"{PIN_LAYER}.drawing" and rect.net == net:
+                    port.setdefault((rect.x0, rect.y0, rect.x1, rect.y1), rect)
+        for key in sorted(port, key=lambda k: (k[1], k[0], k[3], k[2])):
+            lines.append(rect_line(port[key]))
+            pin_rects.add(key + (net,))
         lines += ["    END", f"  END {net}"]
 
     lines.append("  OBS")

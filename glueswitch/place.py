@@ -8,6 +8,7 @@ from glueswitch.cdl import SUPPLIES
 
 CONTACT, GATE, BARE, EMPTY = "contact", "gate", "bare", "empty"
 SEED = 1
+CROSSING_MISSING = 20       # score of a net that joins the halves with no column to cross the rail in
 
 
 @dataclass(frozen=True)
@@ -254,28 +255,16 @@ def place_cell(circuit, count=3):
             n = [d for d in chosen if d.kind == "n"]
             p = [d for d in chosen if d.kind == "p"]
             halves.append(place_half(n, p, shared, rng))
-        width = max(len(halves[0][1]), len(halves[1][1]))
-        score = 4 * width + 12 * crossing_cost(circuit.devices, lower) + halves[0][0] + halves[1][0]
-        ranked.append((score, sorted(lower), halves[0][1], halves[1][1]))
+        columns = join_halves(halves[0][1], halves[1][1])
+        score = (4 * len(columns) + 12 * crossing_cost(circuit.devices, lower) + halves[0][0] + halves[1][0]
+                 + CROSSING_MISSING * len(missing_crossings(columns)))
+        ranked.append((score, sorted(lower), columns))
     ranked.sort(key=lambda entry: (entry[0], entry[1]))
-    return [join_halves(lower, upper) for _, _, lower, upper in ranked[:count]]
+    return [columns for _, _, columns in ranked[:count]]
 
 
-def join_halves(lower, upper):
-    """Shift the upper half so that gate nets of both halves share columns where they can."""
-    best = None
-    for offset in range(-len(upper), len(lower) + 1):
-        start, end = min(0, offset), max(len(lower), offset + len(upper))
-        score = 4 * (end - start)
-        for index in range(start, end):
-            u_index = index - offset
-            if 0 <= index < len(lower) and 0 <= u_index < len(upper):
-                lower_p, upper_p = lower[index][1], upper[u_index][1]
-                if lower_p.kind == GATE and upper_p.kind == GATE:
-                    score += -3 if lower_p.net == upper_p.net else 0
-        if best is None or score < best[0]:
-            best = (score, offset, start, end)
-    _, offset, start, end = best
+def joined(lower, upper, offset):
+    start, end = min(0, offset), max(len(lower), offset + len(upper))
     columns = []
     for index in range(start, end):
         ln, lp = lower[index] if 0 <= index < len(lower) else (EMPTY_SLOT, EMPTY_SLOT)
@@ -283,3 +272,38 @@ def join_halves(lower, upper):
         un, up = upper[u_index] if 0 <= u_index < len(upper) else (EMPTY_SLOT, EMPTY_SLOT)
         columns.append(Column(ln, lp, up, un))
     return columns
+
+
+def join_halves(lower, upper):
+    """Shift the upper half so that each net joining the halves has a column to cross the VDD rail,
+    and gate nets of both halves share columns where they can."""
+    best = None
+    for offset in range(-len(upper), len(lower) + 1):
+        columns = joined(lower, upper, offset)
+        score = 4 * len(columns) + CROSSING_MISSING * len(missing_crossings(columns))
+        for column in columns:
+            if column.lower_p.kind == GATE and column.upper_p.kind == GATE:
+                score += -3 if column.lower_p.net == column.upper_p.net else 0
+        if best is None or score < best[0]:
+            best = (score, offset)
+    return joined(lower, upper, best[1])
+
+
+def crossing_free(slot, net):
+    return slot.kind == EMPTY or (slot.kind == GATE and slot.net == net)
+
+
+def missing_crossings(columns):
+    """Nets with slots in both halves but no column where their poly may cross the VDD rail.
+
+    Poly crosses the rail where neither P row holds another net's device; the end columns lie too
+    near the cell side for a crossing."""
+    halves = ({"lower_n", "lower_p"}, {"upper_p", "upper_n"})
+    seen = [set(), set()]
+    for column in columns:
+        for row, slot in column.rows().items():
+            if slot.net and slot.net not in SUPPLIES and slot.kind != EMPTY:
+                seen[0 if row in halves[0] else 1].add(slot.net)
+    inner = columns[1:-1]
+    return sorted(net for net in seen[0] & seen[1]
+                  if not any(crossing_free(c.lower_p, net) and crossing_free(c.upper_p, net) for c in inner))

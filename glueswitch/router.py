@@ -3,6 +3,7 @@ import math
 from dataclasses import dataclass
 
 ITERATIONS = 24             # negotiation rounds at one placement
+STALL_ROUNDS = 8            # rounds without a new least overuse after which a placement is given up
 PRESENT_START = 0.5         # cost of sharing in the first round, per other net
 PRESENT_GROWTH = 1.6
 HISTORY_STEP = 0.4          # added to a resource's history each round it is overused
@@ -68,7 +69,7 @@ class Router:
 
     # SEARCH
 
-    def search(self, net, sources, targets, own):
+    def search(self, net, sources, targets, own, barred=frozenset()):
         """Cheapest path from the sources to any target, bounded below by distance where targets lie on the grid."""
         graph = self.graph
         adjacent, resources = graph.adjacent, graph.resources
@@ -105,7 +106,7 @@ class Router:
                 return path, steps
             for nxt, number in adjacent[vertex]:
                 resource = resources[number]
-                if resource.nets is not None and net not in resource.nets:
+                if resource.nets is not None and net not in resource.nets or number in barred:
                     continue
                 if number in own:
                     step = 0.0
@@ -127,12 +128,18 @@ class Router:
             groups.append({graph.pin_vertex[net]})
         tree = set(groups.pop(0))
         own = set()
+        barred = set()
         while groups:
             targets = set().union(*groups)
-            found = self.search(net, tree, targets, own)
-            if found is None:
-                raise Unreachable(f"net {net} has no legal path between its terminals", net)
-            path, steps = found
+            while True:
+                found = self.search(net, tree, targets, own, barred)
+                if found is None:
+                    raise Unreachable(f"net {net} has no legal path between its terminals", net)
+                path, steps = found
+                given_up = self.crowded(own, set(steps)) - barred
+                if not given_up:
+                    break
+                barred.update(given_up)
             own.update(steps)
             tree.update(path)
             for number in steps:
@@ -142,6 +149,19 @@ class Router:
             for group in joined:
                 tree.update(group)
         return Route(own)
+
+    def crowded(self, own, steps):
+        """Resources a path must give up where a pin bar's keep-out would hold the net's own Metal2.
+
+        A bar the net already holds keeps it, and the new steps beside it are given up; a new bar is
+        given up itself. Each search gives up at least one more resource or finds a clean path, so
+        the searches for one connection end."""
+        crowding, held = self.graph.crowding, own | steps
+        found = set()
+        for number in held:
+            if number in crowding and crowding[number] & held:
+                found.update(crowding[number] & steps if number in own else {number})
+        return found
 
     # NEGOTIATION
 
@@ -161,7 +181,8 @@ class Router:
 
     def run(self, iterations=ITERATIONS, pending=None):
         pending = list(self.nets if pending is None else pending)
-        for _ in range(iterations):
+        least, since = math.inf, 0
+        for rounds in range(1, iterations + 1):
             for net in pending:
                 if net in self.routes:
                     self.claim(net, self.routes.pop(net).resources, -1)
@@ -171,11 +192,17 @@ class Router:
             overused = self.overused()
             if not overused:
                 return self.routes
+            if len(overused) < least:
+                least, since = len(overused), 0
+            else:
+                since += 1
+                if since == STALL_ROUNDS:
+                    break
             for resource in overused:
                 self.history[resource] += HISTORY_STEP
             self.present *= PRESENT_GROWTH
             shared = set().union(*overused.values())
             pending = [net for net in self.nets if net in shared]
         worst = max(sorted(self.nets), key=lambda net: sum(net in nets for nets in overused.values()))
-        raise Congested(f"net {worst} still shares routing resources after {iterations} rounds",
+        raise Congested(f"net {worst} still shares routing resources after {rounds} rounds",
                         worst, overused)

@@ -1,3 +1,5 @@
+import math
+
 from glueswitch.assemble import Assembler, AssemblyError
 from glueswitch.cdl import SUPPLIES, NetlistError, check_subcircuit, read_subcircuit
 from glueswitch.geometry import ROWS, PlacementGeometry
@@ -10,7 +12,8 @@ from glueswitch.template import SITE_WIDTH, build_template
 PLACEMENTS = 3              # best placements tried, best first
 WIDENING_STEPS = 6          # stretches and inserted columns tried on one placement
 REPAIRS = 8                 # reroutes of a net whose notch or least area assembly could not mend
-STRETCH_STEP = 85           # nm added to one column gap where routing is most overused
+STRETCH_STEP = 85           # nm added to a column gap where routing is most overused; two make a routing track
+GAPS_PER_STEP = 10          # columns for each gap stretched at one widening
 DEFAULT_SITES = 40          # widest cell drawn when neither max_sites nor a kit equivalent bounds it
 
 
@@ -24,47 +27,60 @@ class Synthesiser:
         self.attempts = []          # (sites, outcome) of every placement tried, in order
 
     def synthesise(self, circuit):
+        """Tries the narrowest pending placement each time, so that the narrowest that routes wins.
+
+        Each of the best placements has WIDENING_STEPS widenings after its first try."""
         pin_nets = [net for net in circuit.ports if net not in SUPPLIES]
         limit = (self.max_sites or DEFAULT_SITES) * SITE_WIDTH
         last = None
-        for base in place_cell(circuit, PLACEMENTS):
-            columns, stretch = list(base), [0] * (len(base) - 1)
-            for _ in range(WIDENING_STEPS + 1):
-                placement = self.geometry.place(columns, stretch)
-                if placement.width > limit:
-                    break
-                graph = RoutingGraph(placement, self.rules, pin_nets)
-                try:
-                    router = Router(graph, sorted(circuit.nets() | set(pin_nets)))
-                    routes = router.run()
-                    for repair in range(REPAIRS + 1):
-                        try:
-                            layout = self.assembler.assemble(circuit.name, placement, graph, routes)
-                            self.attempts.append((placement.width // SITE_WIDTH, "routed"))
-                            return layout
-                        except AssemblyError as error:
-                            if repair == REPAIRS or error.net not in router.routes:
-                                raise
-                            self.attempts.append((placement.width // SITE_WIDTH, f"repair: {error}"))
-                            routes = router.repair(error.net, near(graph, router.routes[error.net].resources,
-                                                                   error.layer, error.place))
-                except Congested as error:
-                    last = error
-                    xs = [centre(shape) for number in error.overused for _, shape in graph.resources[number].shapes]
-                    stretch = stretched(placement.xs, stretch, xs)
-                except AssemblyError as error:
-                    last = error
-                    if error.place is None:
-                        break
-                    stretch = stretched(placement.xs, stretch, [centre(error.place)])
-                except Unreachable as error:
-                    last = error
-                    columns, stretch = insert_empty(columns, stretch, placement.xs, terminal_xs(graph, error.net))
-                self.attempts.append((placement.width // SITE_WIDTH, str(last)))
+        trials = [(list(base), [0] * (len(base) - 1), 0) for base in place_cell(circuit, PLACEMENTS)]
+        while trials:
+            trials.sort(key=lambda trial: (self.geometry.column_xs(trial[0], trial[1])[1], trial[2]))
+            columns, stretch, tries = trials.pop(0)
+            outcome = self.attempt(circuit, pin_nets, limit, columns, stretch)
+            if not isinstance(outcome, tuple):
+                return outcome
+            columns, stretch, error = outcome
+            last = error or last
+            if columns is not None and tries < WIDENING_STEPS:
+                trials.append((columns, stretch, tries + 1))
         within = f" within {limit // SITE_WIDTH} sites"
         if last is None:
             raise RoutingError(f"{circuit.name}: no placement fits{within}")
         raise RoutingError(f"{circuit.name}: {last}{within}", last.net)
+
+    def attempt(self, circuit, pin_nets, limit, columns, stretch):
+        """The layout, or (columns, stretch, error) for the next width; columns None when no width is left."""
+        placement = self.geometry.place(columns, stretch)
+        if placement.width > limit:
+            return None, None, None
+        graph = RoutingGraph(placement, self.rules, pin_nets, self.t.rail_half)
+        try:
+            router = Router(graph, sorted(circuit.nets() | set(pin_nets)))
+            routes = router.run()
+            for repair in range(REPAIRS + 1):
+                try:
+                    layout = self.assembler.assemble(circuit.name, placement, graph, routes)
+                    self.attempts.append((placement.width // SITE_WIDTH, "routed"))
+                    return layout
+                except AssemblyError as error:
+                    if repair == REPAIRS or error.net not in router.routes:
+                        raise
+                    self.attempts.append((placement.width // SITE_WIDTH, f"repair: {error}"))
+                    routes = router.repair(error.net, near(graph, router.routes[error.net].resources,
+                                                           error.layer, error.place))
+        except Congested as error:
+            xs = [centre(shape) for number in error.overused for _, shape in graph.resources[number].shapes]
+            result = columns, stretched(placement.xs, stretch, xs), error
+        except AssemblyError as error:
+            if error.place is None:
+                result = None, None, error
+            else:
+                result = columns, stretched(placement.xs, stretch, [centre(error.place)]), error
+        except Unreachable as error:
+            result = *insert_empty(columns, stretch, placement.xs, terminal_xs(graph, error.net)), error
+        self.attempts.append((placement.width // SITE_WIDTH, str(result[2])))
+        return result
 
 
 def near(graph, resources, layer, place, margin=250):
@@ -79,14 +95,18 @@ def centre(rect):
 
 
 def stretched(xs, stretch, places):
-    """One more step in the column gap that holds the most of the given x positions."""
+    """One more step in each of the column gaps that hold the most of the given x positions.
+
+    A cell of many columns has one such gap for every GAPS_PER_STEP columns, so that its width
+    grows in proportion."""
     counts = [0] * len(stretch)
     for x in places:
         gap = max(0, min(len(stretch) - 1, sum(1 for column_x in xs if column_x <= x) - 1))
         counts[gap] += 1
-    widest = max(range(len(counts)), key=lambda gap: (counts[gap], -abs(gap - len(counts) // 2), -gap))
+    ranked = sorted(range(len(counts)), key=lambda gap: (-counts[gap], abs(gap - len(counts) // 2), gap))
     result = list(stretch)
-    result[widest] += STRETCH_STEP
+    for gap in ranked[:max(1, math.ceil(len(xs) / GAPS_PER_STEP))]:
+        result[gap] += STRETCH_STEP
     return result
 
 

@@ -15,6 +15,7 @@ SITE = 480
 PIN_LENGTH = 710
 GRID = 5
 SUPPLIES = ("VDD", "VSS")
+GRID_PAD_HALF = 220         # nm; the power grid's Metal2 pad over a rail is 0.44 um tall
 
 
 @pytest.fixture(scope="module")
@@ -41,7 +42,12 @@ def moved(rect, y0):
 
 
 # CHECKS
-def metal2_in_keepout(layout, template):
+def rail_keepout(rules):
+    """The grid's Metal2 pad half-height and Mn.b (design review of the plan, R3), not the template's figure."""
+    return GRID_PAD_HALF + rules.nm("Mn_b")
+
+
+def metal2_in_keepout(layout, keepout):
     """Metal2 rectangles nearer a rail than the keep-out, as text."""
     if layout.height != HEIGHT:
         raise ValueError(f"{layout.name}: height {layout.height} nm, the rails assume {HEIGHT} nm")
@@ -51,7 +57,7 @@ def metal2_in_keepout(layout, template):
             continue
         for rail in RAILS:
             distance = max(rect.y0 - rail, rail - rect.y1, 0)
-            if distance < template.metal2_keepout:
+            if distance < keepout:
                 found.append(f"{rect.layer} {rect.net} at y = {rect.y0} to {rect.y1} nm is {distance} nm "
                              f"from the rail at {rail} nm")
     return found
@@ -88,31 +94,31 @@ def off_grid(layout):
 
 # RAIL KEEP-OUT
 # Design review of the plan, finding R3
-def test_metal2_clear_of_the_rails(layout, template):
+def test_metal2_clear_of_the_rails(layout, rules):
     assert any(rect.layer.startswith("Metal2.") for rect in layout.rects), "the cell draws no Metal2"
-    assert metal2_in_keepout(layout, template) == []
+    assert metal2_in_keepout(layout, rail_keepout(rules)) == []
 
 
 @pytest.mark.parametrize("rail, side", [(0, 1), (3780, -1), (3780, 1), (7560, -1)])
-def test_keepout_check_at_its_limit(layout, template, rail, side):
+def test_keepout_check_at_its_limit(layout, rules, rail, side):
     wire = next(rect for rect in layout.rects if rect.layer == "Metal2.drawing")
     height = wire.y1 - wire.y0
-    edge = rail + side * template.metal2_keepout
+    edge = rail + side * rail_keepout(rules)
     for inside, y0 in ((False, edge if side > 0 else edge - height),
                        (True, edge - GRID if side > 0 else edge - height + GRID)):
         planted = copy_with(layout, wire, moved(wire, y0))
-        assert bool(metal2_in_keepout(planted, template)) == inside, (rail, side, y0)
+        assert bool(metal2_in_keepout(planted, rail_keepout(rules))) == inside, (rail, side, y0)
 
 
-def test_keepout_check_sees_metal2_across_a_rail(layout, template):
+def test_keepout_check_sees_metal2_across_a_rail(layout, rules):
     wire = next(rect for rect in layout.rects if rect.layer == "Metal2.drawing")
     planted = copy_with(layout, wire, moved(wire, RAILS[1] - (wire.y1 - wire.y0) // 2))
-    assert len(metal2_in_keepout(planted, template)) == 1
+    assert len(metal2_in_keepout(planted, rail_keepout(rules))) == 1
 
 
-def test_keepout_check_refuses_another_height(layout, template):
+def test_keepout_check_refuses_another_height(layout, rules):
     with pytest.raises(ValueError, match="height"):
-        metal2_in_keepout(replace(layout, height=HEIGHT // 2), template)
+        metal2_in_keepout(replace(layout, height=HEIGHT // 2), rail_keepout(rules))
 
 
 # PINS

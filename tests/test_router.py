@@ -5,7 +5,7 @@ import pytest
 from glueswitch.assemble import Assembler, AssemblyError
 from glueswitch.geometry import PlacementGeometry
 from glueswitch.graph import Resource, RoutingGraph
-from glueswitch.router import ITERATIONS, Congested, Router, RoutingError, Unreachable
+from glueswitch.router import ITERATIONS, STALL_ROUNDS, Congested, Router, RoutingError, Unreachable
 from glueswitch.spacing import Shapes
 
 WIDTH = 4800
@@ -105,7 +105,7 @@ def fake_graph(vertices, paths, terminals):
             adjacent[first].append((second, number))
             adjacent[second].append((first, number))
     return SimpleNamespace(resources=resources, conflicts=[[number] for number in range(len(paths))],
-                           adjacent=adjacent, terminals=terminals, pin_vertex={},
+                           adjacent=adjacent, terminals=terminals, pin_vertex={}, crowding={},
                            vertex_x=[None] * vertices, vertex_y=[None] * vertices, least_cost=1.0)
 
 
@@ -139,7 +139,32 @@ def test_two_nets_on_one_resource_are_congested():
         router.run()
     assert raised.value.net in ("A", "B")
     assert raised.value.overused == {0: {"A", "B"}}
-    assert len(calls) == 2 * ITERATIONS
+    # the overuse never falls below its first count, so negotiation stops after STALL_ROUNDS more
+    assert len(calls) == 2 * (STALL_ROUNDS + 1) < 2 * ITERATIONS
+    assert f"after {STALL_ROUNDS + 1} rounds" in str(raised.value)
+
+
+def crowded_graph(near_cost, far_cost):
+    """Net A from terminal 0 to its pin vertex 3 over Metal2 resource 0 (0 to 1), then over bar 1
+    (1 to 3, costing near_cost) or bar 2 (1 to 3, costing far_cost). Bar 1's keep-out holds
+    resource 0."""
+    graph = fake_graph(4, [(1.0, (0, 1)), (near_cost, (1, 3)), (far_cost, (1, 3))], {"A": [{0}]})
+    graph.pin_vertex = {"A": 3}
+    graph.crowding = {1: frozenset({0}), 2: frozenset()}
+    return graph
+
+
+@pytest.mark.parametrize("near_cost, far_cost", [(1.0, 5.0), (5.0, 1.0)])
+def test_a_bar_beside_the_net_own_metal2_is_given_up(near_cost, far_cost):
+    routes = Router(crowded_graph(near_cost, far_cost), ["A"]).run()
+    assert routes["A"].resources == {0, 2}
+
+
+def test_a_net_whose_every_bar_is_crowded_is_unreachable():
+    graph = crowded_graph(1.0, 5.0)
+    graph.crowding[2] = frozenset({0})
+    with pytest.raises(Unreachable):
+        Router(graph, ["A"]).run()
 
 
 def test_a_net_without_a_path_is_unreachable():

@@ -1,0 +1,135 @@
+"""The routability suite: ordinary netlists of our own, each drawn by the synthesiser.
+
+Every case is drawn once, in two spawned workers, within DEFAULT_SITES. A case passes when it
+routes, lies on the grid and every signal pin takes each Via1 of the platform at every track
+offset. A case in MISSES is a listed miss with a row in signoff/pending; it must still fail, so
+that a fix shows up here. Sites, area and seconds of each case are written to build/suite/summary.txt
+for the table in doc/synthesis.rst."""
+import multiprocessing
+import os
+import shutil
+import subprocess
+import sys
+import time
+from concurrent.futures import ProcessPoolExecutor
+from pathlib import Path
+
+import pytest
+import yaml
+
+from glueswitch.access import Limits, missing_access, read_macros, read_track_pitch, read_vias
+from glueswitch.lef import cell_lef
+from test_layout_rules import metal2_in_keepout, rail_keepout
+
+ROOT = Path(__file__).resolve().parent.parent
+CASES = Path(__file__).resolve().parent / "cases" / "layout"
+FIXTURES = Path(__file__).resolve().parent / "fixtures"
+SUMMARY = ROOT / "build" / "suite" / "summary.txt"
+BAND_REMOVED = Path(__file__).resolve().parent / "faults" / "metal2_band_removed.patch"
+SUITE = ["nand2", "nor2", "aoi22", "xor2", "mux2", "latch_r", "nor8_load", "mux4_tree", "dff_r"]
+MISSES = {}             # case -> its row in signoff/pending
+WORKERS = 2
+GRID = 5
+DIRECTIONS = {"input": "INPUT", "output": "OUTPUT", "inout": "INOUT", "power": "INOUT", "ground": "INOUT"}
+
+
+def draw(case):
+    """Runs in a worker: the layout or the error, the device count and the seconds."""
+    from glueswitch.synth import RoutingError, synthesise_file
+    description = yaml.safe_load((CASES / f"{case}.yaml").read_text())
+    ports = [port["name"] for port in description["ports"]]
+    devices = sum(1 for line in (CASES / f"{case}.cdl").read_text().splitlines() if line[:1] in "Mm")
+    start = time.process_time()
+    try:
+        layout = synthesise_file(CASES / f"{case}.cdl", case, ports)
+    except RoutingError as error:
+        return case, None, str(error), devices, time.process_time() - start
+    return case, layout, None, devices, time.process_time() - start
+
+
+@pytest.fixture(scope="session")
+def drawn():
+    context = multiprocessing.get_context("spawn")
+    with ProcessPoolExecutor(WORKERS, mp_context=context) as pool:
+        results = {case: rest for case, *rest in pool.map(draw, SUITE)}
+    lines = ["case       devices  sites  area_um2  cpu_s  outcome"]
+    for case in SUITE:
+        layout, error, devices, seconds = results[case]
+        if layout is None:
+            lines.append(f"{case:10s} {devices:7d}      -         -  {seconds:5.1f}  {error}")
+        else:
+            area = layout.width * layout.height / 1e6
+            lines.append(f"{case:10s} {devices:7d}  {layout.width // 480:5d}  {area:8.2f}  {seconds:5.1f}  routed")
+    SUMMARY.parent.mkdir(parents=True, exist_ok=True)
+    SUMMARY.write_text("\n".join(lines) + "\n")
+    return results
+
+
+@pytest.fixture(scope="module")
+def access():
+    vias = read_vias((FIXTURES / "sg13g2_tech.lef").read_text(), "sg13g2_tech.lef")
+    pitch = read_track_pitch((FIXTURES / "make_tracks.tcl").read_text(), "make_tracks.tcl")
+    return vias, pitch
+
+
+def test_every_case_is_ours_and_listed():
+    assert {path.stem for path in CASES.glob("*.cdl")} >= set(SUITE)
+    assert set(MISSES) <= set(SUITE)
+    pending = (ROOT / "signoff" / "pending").read_text()
+    for case, row in MISSES.items():
+        assert f"\n{row} " in "\n" + pending, f"{case}: no pending row {row}"
+
+
+@pytest.mark.parametrize("case", [case for case in SUITE if case not in MISSES])
+def test_case_routes_with_reachable_pins(case, drawn, access, rules):
+    layout, error, _, _ = drawn[case]
+    assert layout is not None, error
+    assert all(value % GRID == 0 for rect in layout.rects for value in (rect.x0, rect.y0, rect.x1, rect.y1))
+    description = yaml.safe_load((CASES / f"{case}.yaml").read_text())
+    directions = {port["name"]: DIRECTIONS[port["direction"]] for port in description["ports"]}
+    macro = read_macros(cell_lef(layout, directions), f"{case}.lef")[case]
+    vias, pitch = access
+    assert missing_access(macro, vias, Limits.from_rules(rules), pitch) == []
+
+
+@pytest.mark.parametrize("case", sorted(MISSES))
+def test_listed_miss_still_misses(case, drawn):
+    layout, _, _, _ = drawn[case]
+    assert layout is None, f"{case} routes now: take it off MISSES and its pending row"
+
+
+# RAIL KEEP-OUT ON DRAWN CELLS
+# Design review of the plan, finding R3
+@pytest.mark.parametrize("case", [case for case in SUITE if case not in MISSES])
+def test_metal2_clear_of_the_rails(case, drawn, rules):
+    layout = drawn[case][0]
+    assert metal2_in_keepout(layout, rail_keepout(rules)) == []
+
+
+BESIDE_A_RAIL = """
+import sys
+from pathlib import Path
+import yaml
+from glueswitch.synth import synthesise_file
+sys.path.insert(0, sys.argv[2])
+from test_layout_rules import metal2_in_keepout
+cases = Path(sys.argv[1])
+ports = [port["name"] for port in yaml.safe_load((cases / "xor2.yaml").read_text())["ports"]]
+layout = synthesise_file(cases / "xor2.cdl", "xor2", ports)
+print(len(metal2_in_keepout(layout, int(sys.argv[3]))))
+"""
+
+
+def test_without_the_band_xor2_lays_metal2_beside_a_rail(tmp_path, drawn, rules):
+    """The planted copy without the band draws xor2 with Metal2 in the keep-out (of the suite, only
+    xor2 did so in the runs made for this test; should it stop, another case must be found), so the test above
+    sees the band at work on a drawn cell and not only on planted rectangles."""
+    assert metal2_in_keepout(drawn["xor2"][0], rail_keepout(rules)) == []
+    for folder in ("glueswitch", "tech"):
+        shutil.copytree(ROOT / folder, tmp_path / folder)
+    subprocess.run(["git", "apply", str(BAND_REMOVED)], cwd=tmp_path, check=True)
+    env = dict(os.environ, PYTHONPATH=str(tmp_path))
+    found = subprocess.run([sys.executable, "-c", BESIDE_A_RAIL, str(CASES), str(Path(__file__).parent),
+                            str(rail_keepout(rules))], cwd=tmp_path, env=env, check=True,
+                           capture_output=True, text=True)
+    assert int(found.stdout.split()[-1]) > 0

@@ -21,17 +21,19 @@ The environment needs only the Python 3.12 interpreter under `/root/.pyenv` and 
 
 which reads `cells/cfgbit.cdl` (the schematic) and `cells/cfgbit.yaml` (the cell description) and prints the cell size and the synthesis time. `make` draws the cells in two worker processes (`--jobs 2`); each prints the time of its kit import once, and each cell's time leaves that import out. The synthesiser and the counts that bound it are described in `doc/synthesis.rst`.
 
+`make check` also draws the routability suite in `tests/cases/layout/`, ordinary netlists of our own from a NAND2 to a 32-device flip-flop, and checks that every pin of each takes the platform's Via1 at every Metal2 track offset; it writes the sites, area and CPU time of each case to `build/suite/summary.txt`.
+
 ## Layout
 
 | folder | holds |
 |---|---|
-| `glueswitch/` | the synthesiser: CDL reader, placement, routing graph, router, assembly, GDS and LEF writers |
+| `glueswitch/` | the synthesiser: CDL reader, placement, routing graph, router, assembly, GDS and LEF writers; the pin-access check |
 | `tech/` | `make_rules.py` and the rule table it generates from the kit's DRC deck |
 | `cells/` | CDL netlists and cell descriptions |
 | `lef/` | committed LEF of each cell and of GlueSite |
 | `study/` | the cfgbit write trial on the schematic |
 | `signoff/` | sign-off configuration, locked limits and the pending list |
-| `tests/` | unit tests; `cases/` holds our own inputs and `faults/` the planted faults |
+| `tests/` | unit tests; `cases/` holds our own inputs (`cases/layout/` the routability suite), `fixtures/` files taken from elsewhere and `faults/` the planted faults |
 | `doc/` | template numbers, the synthesiser and its counts, design review table, cell notes and CI step times |
 
 The template and the rule behind each of its edges are in `doc/template.rst`.
