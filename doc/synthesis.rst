@@ -66,17 +66,23 @@ The present cost starts at 0.5 per other net and grows by 1.6 a round. History g
 Results
 -------
 
-Sites and synthesis time per cell, as printed by ``glueswitch synth`` in one process pinned to one core (``taskset -c 4``) on commit 5002fa2. The time excludes the import of the GDS writer's kit, which each worker pays once (6 to 29 s in the runs made for ``doc/budget.rst``, 24 s in this one).
+The routability suite in ``tests/cases/layout/`` holds ordinary netlists of our own, sized as a library would size them. ``make check`` draws each case in two spawned workers, bounded only by the default of 40 sites (a suite case has no kit equivalent in its description), and writes its sites, area and CPU time to ``build/suite/summary.txt``. The figures below are that file from the ``make check`` of the CI run of commit cb298d0 (fresh clone, empty HOME, 8 cores, two workers); cfgbit's row is from ``make all`` in the same run, which bounds it at its kit equivalent. CPU time is the worker's own, without the kit import, which the suite does not need. The kit column is the area of the kit cells that do the same work, from the platform's LEF sizes; a kit cell is one row (3.78 um) high, so 2 of our sites hold as much area as 4 of its.
 
-================ ======= ===== ======== ======== =========================================
-cell             devices sites area um2 time s   kit equivalent
-================ ======= ===== ======== ======== =========================================
-cfgbit           14      9     32.66    2.0      sg13g2_dlhq_1 + sg13g2_inv_1, 36.3 um2
-inv_nand2        6       6     21.77    0.6      test case
-wide_latch       14      9     32.66    1.4      test case
-mux4_tree        11      15    54.43    3.9      test case
-================ ======= ===== ======== ======== =========================================
+================ ======= ===== ======== ====== ================================================
+case             devices sites area um2 CPU s  kit equivalent
+================ ======= ===== ======== ====== ================================================
+cfgbit           14      9     32.66    2.5    sg13g2_dlhq_1 + sg13g2_inv_1, 36.3 um2
+nand2            4       5     18.14    1.6    sg13g2_nand2_1, 7.26 um2
+nor2             4       4     14.52    0.8    sg13g2_nor2_1, 7.26 um2
+aoi22            8       6     21.77    5.1    sg13g2_a22oi_1, 10.89 um2
+xor2             12      10    36.29    30.8   sg13g2_xor2_1, 14.52 um2
+mux2             12      9     32.66    21.1   sg13g2_mux2_1, 18.14 um2
+latch_r          18      12    43.55    22.2   sg13g2_dlhrq_1, 27.22 um2
+nor8_load        9       9     32.66    31.9   two sg13g2_nor4_1 + sg13g2_and2_1, 30.84 um2
+mux4_tree        11      13    47.17    52.6   sg13g2_mux4_1, 38.1 um2
+dff_r            32      20    72.58    91.6   sg13g2_dfrbpq_1, 48.99 um2
+================ ======= ===== ======== ====== ================================================
 
-Before this router, cfgbit was 13 sites (47.2 um2) and took 98 s to synthesise in the CI run of commit 2a2e01c and 167 s in a run of commit b6d7a69 on this machine, and wide_latch was refused at 9 sites. The placer does not yet score rail crossings or gate-contact room, so the widths of cells other than cfgbit are not yet at their kit equivalents.
+Every case routes, and every signal pin of each takes each single-cut Via1 of the platform at every track offset. Only cfgbit is at or under its kit equivalent. The small gates keep their devices in one half of the double-height cell, so that half's rows set the width and the other half is empty; the larger cases need several widenings, each a full negotiation in Python, and so miss the plan's 10 s a cell. Both stand in ``signoff/pending`` (area:ordinary_netlists, runtime:large_cells).
 
-In scratch runs that are not committed, a 10-device XOR2 routed at 7 sites, a 12-device 2:1 mux with a local select inverter at 8 sites and an 18-device transparent latch at 15 sites. A 22-device 4:1 mux made of two 2:1 stages was refused after every count ran out (116 s). These stand in ``signoff/pending``.
+Before the router change, cfgbit was 13 sites (47.2 um2) and took 98 s to synthesise in the CI run of commit 2a2e01c. Before this placement change, the 2:1 mux routed at 8 sites, a latch without reset at 15 and a 22-device 4:1 mux of two 2:1 stages not at all (scratch runs, not committed); the pins were 0.16 um bars then, which left no room for a block's via.

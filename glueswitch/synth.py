@@ -9,7 +9,7 @@ from glueswitch.router import Congested, Router, RoutingError, Unreachable
 from glueswitch.rules import load_rules
 from glueswitch.template import SITE_WIDTH, build_template
 
-PLACEMENTS = 3              # best placements tried, best first
+PLACEMENTS = 3              # best placements tried, the narrowest pending one each time
 WIDENING_STEPS = 6          # stretches and inserted columns tried on one placement
 REPAIRS = 8                 # reroutes of a net whose notch or least area assembly could not mend
 STRETCH_STEP = 85           # nm added to a column gap where routing is most overused; two make a routing track

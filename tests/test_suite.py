@@ -121,9 +121,9 @@ print(len(metal2_in_keepout(layout, int(sys.argv[3]))))
 
 
 def test_without_the_band_xor2_lays_metal2_beside_a_rail(tmp_path, drawn, rules):
-    """The planted copy without the band draws xor2 with Metal2 in the keep-out (of the suite, only
-    xor2 did so in the runs made for this test; should it stop, another case must be found), so the test above
-    sees the band at work on a drawn cell and not only on planted rectangles."""
+    """The planted copy without the band draws xor2 with Metal2 in the keep-out, so the test above
+    sees the band at work on a drawn cell and not only on planted rectangles. Of the suite, only
+    xor2 did so in the runs made for this test; should it stop, another case must be found."""
     assert metal2_in_keepout(drawn["xor2"][0], rail_keepout(rules)) == []
     for folder in ("glueswitch", "tech"):
         shutil.copytree(ROOT / folder, tmp_path / folder)
