@@ -18,7 +18,8 @@ a router uses them to double a via that already lands, not to reach a pin.
 import math
 from dataclasses import dataclass, field
 
-from glueswitch.spacing import distance
+from glueswitch.graph import shift
+from glueswitch.spacing import covers, distance
 
 SUPPLY_USES = ("POWER", "GROUND")
 
@@ -194,10 +195,6 @@ class Limits:
         return cls(rules.nm("M1_b"), rules.nm("Mn_b"), rules["Mn_d"])
 
 
-def shift(rect, x, y):
-    return (rect[0] + x, rect[1] + y, rect[2] + x, rect[3] + y)
-
-
 def grown(rect, area_um2, grid=5):
     """A via's Metal2 grown evenly along its vertical track until it meets the least area."""
     width, height = rect[2] - rect[0], rect[3] - rect[1]
@@ -215,10 +212,6 @@ def mirrored(macro):
     pins = {name: Pin(pin.name, pin.use, [(layer, flip(rect)) for layer, rect in pin.rects])
             for name, pin in macro.pins.items()}
     return Macro(macro.name, macro.width, macro.height, pins, [(layer, flip(rect)) for layer, rect in macro.obs])
-
-
-def inside(inner, outer):
-    return outer[0] <= inner[0] and outer[1] <= inner[1] and inner[2] <= outer[2] and inner[3] <= outer[3]
 
 
 def access_points(macro, pin_name, via, limits, pitch, offset):
@@ -246,7 +239,7 @@ def access_points(macro, pin_name, via, limits, pitch, offset):
         for track in range(first, last + 1):
             x = offset + track * pitch
             metal1 = shift(via.metal1, x, y)
-            if not inside(metal1, bar):
+            if not covers(bar, metal1):
                 continue
             metal2 = grown(shift(via.metal2, x, y), limits.metal2_area)
             if any(distance(metal1, other) < limits.metal1_space for other in others_m1):

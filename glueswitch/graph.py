@@ -103,8 +103,7 @@ class RoutingGraph:
         self.pin_vertex = {}
         self.pin_room = PinRoom.from_rules(rules, rail_half)
         self.build_pins(pin_nets, pin_rows or self.pin_room.rows(self.rows["m1"], self.rail_rows))
-        self.conflicts = self.find_conflicts()
-        self.crowding = self.find_crowding()
+        self.conflicts, self.crowding = self.find_conflicts()
         self.vertex_x = [self.xs[i] if layer != "pin" else None for layer, i, _ in self.vertices]
         self.vertex_y = [self.rows[layer][j] if layer != "pin" else None for layer, _, j in self.vertices]
         self.least_cost = min(COST.values())
@@ -248,20 +247,27 @@ class RoutingGraph:
     # CONFLICTS
 
     def find_conflicts(self):
-        """Pairs of resources whose shapes on one layer come nearer than the kit's spacing."""
+        """Pairs of resources whose shapes on one layer come nearer than the kit's spacing, and for
+        each pin bar the resources whose drawn Metal2 comes within Mn.b of its keep-out.
+
+        The conflicts keep other nets apart; the second table (crowding) keeps the pin's own net
+        out of its keep-out as well."""
         space = spacing_rules(self.rules)
         count = len(self.resources)
         found = [np.arange(count, dtype=np.int64) * (count + 1)]      # every resource meets itself
+        crowded = []
         for layer, limit in space.items():
-            owners, rects = [], []
+            owners, rects, kept = [], [], []
             for number, resource in enumerate(self.resources):
-                for shape_layer, rect in resource.shapes + list(resource.keepout):
-                    if shape_layer == layer:
-                        owners.append(number)
-                        rects.append(rect)
+                for shapes, keepout in ((resource.shapes, False), (resource.keepout, True)):
+                    for shape_layer, rect in shapes:
+                        if shape_layer == layer:
+                            owners.append(number)
+                            rects.append(rect)
+                            kept.append(keepout)
             if not rects:
                 continue
-            owners = np.array(owners, dtype=np.int64)
+            owners, kept = np.array(owners, dtype=np.int64), np.array(kept)
             x0, y0, x1, y1 = np.array(rects, dtype=np.int64).T
             for start in range(0, len(owners), CONFLICT_CHUNK):
                 part = slice(start, start + CONFLICT_CHUNK)
@@ -269,6 +275,8 @@ class RoutingGraph:
                 dy = np.maximum(0, np.maximum(y0[None, :] - y1[part, None], y0[part, None] - y1[None, :]))
                 rows, cols = np.nonzero(dx * dx + dy * dy < limit * limit)
                 found.append(owners[rows + start] * count + owners[cols])
+                beside = kept[rows + start] & ~kept[cols]
+                crowded.append(owners[rows[beside] + start] * count + owners[cols[beside]])
         keys = np.unique(np.concatenate(found))
         first, second = keys // count, keys % count
         bounds = np.searchsorted(first, np.arange(count + 1))
@@ -278,34 +286,10 @@ class RoutingGraph:
             others = second[bounds[number]:bounds[number + 1]]
             others.remove(number)
             conflicts.append([number] + others)
-        return conflicts
-
-
-    def find_crowding(self):
-        """For each pin bar, the resources whose Metal2 comes within Mn.b of its keep-out.
-
-        The router's conflicts keep other nets out; these keep the pin's own net out as well."""
-        limit = spacing_rules(self.rules)["m2"]
-        owners, rects = [], []
-        for number, resource in enumerate(self.resources):
-            for layer, rect in resource.shapes:
-                if layer == "m2":
-                    owners.append(number)
-                    rects.append(rect)
-        crowding = {}
-        if not rects:
-            return crowding
-        owners = np.array(owners, dtype=np.int64)
-        x0, y0, x1, y1 = np.array(rects, dtype=np.int64).T
-        for number, resource in enumerate(self.resources):
-            found = set()
-            for _, box in resource.keepout:
-                dx = np.maximum(0, np.maximum(x0 - box[2], box[0] - x1))
-                dy = np.maximum(0, np.maximum(y0 - box[3], box[1] - y1))
-                found.update(owners[dx * dx + dy * dy < limit * limit].tolist())
-            if resource.keepout:
-                crowding[number] = frozenset(found)
-        return crowding
+        crowding = {number: set() for number, resource in enumerate(self.resources) if resource.keepout}
+        for key in np.unique(np.concatenate(crowded)).tolist() if crowded else []:
+            crowding[key // count].add(key % count)
+        return conflicts, {number: frozenset(found) for number, found in crowding.items()}
 
 
 def square(half):

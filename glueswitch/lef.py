@@ -1,3 +1,4 @@
+from glueswitch.cdl import SUPPLIES
 from glueswitch.template import SITE_WIDTH
 
 SITE_NAME = "GlueSite"
@@ -54,7 +55,7 @@ def cell_lef(layout, directions):
             lines.append("    USE SIGNAL ;")
         lines += ["    PORT", f"      LAYER {PIN_LAYER} ;"]
         port = {(rect.x0, rect.y0, rect.x1, rect.y1): rect for rect in layout.pins[net]}
-        if net not in ("VDD", "VSS"):
+        if net not in SUPPLIES:
             # all of a signal's Metal1 is the pin, so that none of it blocks a via on the bar as OBS
             for rect in layout.rects:
                 if rect.layer == f"{PIN_LAYER}.drawing" and rect.net == net:

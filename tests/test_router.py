@@ -40,10 +40,27 @@ def test_conflict_starts_just_inside_the_spacing(rules, layer, rule, nearer, con
     second = beside(first, rules.nm(rule) - nearer)
     graph = SimpleNamespace(rules=rules, resources=[Resource([(layer, first)], 1.0, None),
                                                     Resource([(layer, second)], 1.0, None)])
-    conflicts = RoutingGraph.find_conflicts(graph)
+    conflicts, crowding = RoutingGraph.find_conflicts(graph)
     assert (1 in conflicts[0]) is conflict
     assert (0 in conflicts[1]) is conflict
     assert conflicts[0][0] == 0 and conflicts[1][0] == 1
+    assert crowding == {}
+
+
+@pytest.mark.parametrize("nearer, crowded", [(0, False), (5, True)])
+def test_a_pin_keepout_is_crowded_just_inside_the_metal2_spacing(rules, nearer, crowded):
+    """Crowding is drawn Metal2 beside a keep-out, on either side of the wire; the same pair is a
+    conflict for two nets."""
+    keepout = (1000, 1000, 1000 + STRAP, 2000)
+    wire = beside(keepout, rules.nm("Mn_b") - nearer)
+    other_keepout = beside(wire, rules.nm("Mn_b") - nearer)
+    graph = SimpleNamespace(rules=rules, resources=[
+        Resource([("m1", keepout)], 1.0, None, covered=(0,), keepout=(("m2", keepout),)),
+        Resource([("m2", wire)], 1.0, None),
+        Resource([("m1", (5000, 5000, 5160, 5160))], 1.0, None, covered=(1,), keepout=(("m2", other_keepout),))])
+    conflicts, crowding = RoutingGraph.find_conflicts(graph)
+    assert crowding == {0: frozenset({1} if crowded else set()), 2: frozenset({1} if crowded else set())}
+    assert (1 in conflicts[0]) is crowded and (1 in conflicts[2]) is crowded
 
 
 # FIXED SHAPE LEGALITY

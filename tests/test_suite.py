@@ -18,6 +18,7 @@ import pytest
 import yaml
 
 from glueswitch.access import Limits, missing_access, read_macros, read_track_pitch, read_vias
+from glueswitch.cli import LEF_DIRECTIONS
 from glueswitch.lef import cell_lef
 from test_layout_rules import metal2_in_keepout, rail_keepout
 
@@ -30,15 +31,15 @@ SUITE = ["nand2", "nor2", "aoi22", "xor2", "mux2", "latch_r", "nor8_load", "mux4
 MISSES = {}             # case -> its row in signoff/pending
 WORKERS = 2
 GRID = 5
-DIRECTIONS = {"input": "INPUT", "output": "OUTPUT", "inout": "INOUT", "power": "INOUT", "ground": "INOUT"}
 
 
 def draw(case):
     """Runs in a worker: the layout or the error, the device count and the seconds."""
+    from glueswitch.cdl import read_subcircuit
     from glueswitch.synth import RoutingError, synthesise_file
     description = yaml.safe_load((CASES / f"{case}.yaml").read_text())
     ports = [port["name"] for port in description["ports"]]
-    devices = sum(1 for line in (CASES / f"{case}.cdl").read_text().splitlines() if line[:1] in "Mm")
+    devices = len(read_subcircuit(CASES / f"{case}.cdl", case).devices)
     start = time.process_time()
     try:
         layout = synthesise_file(CASES / f"{case}.cdl", case, ports)
@@ -86,7 +87,7 @@ def test_case_routes_with_reachable_pins(case, drawn, access, rules):
     assert layout is not None, error
     assert all(value % GRID == 0 for rect in layout.rects for value in (rect.x0, rect.y0, rect.x1, rect.y1))
     description = yaml.safe_load((CASES / f"{case}.yaml").read_text())
-    directions = {port["name"]: DIRECTIONS[port["direction"]] for port in description["ports"]}
+    directions = {port["name"]: LEF_DIRECTIONS[port["direction"]] for port in description["ports"]}
     macro = read_macros(cell_lef(layout, directions), f"{case}.lef")[case]
     vias, pitch = access
     assert missing_access(macro, vias, Limits.from_rules(rules), pitch) == []
