@@ -63,6 +63,9 @@ R15   medium   Widening at the cell sides took cfgbit to 13 sites, over the Gate
 R16   medium   At 20 s a cell in one process, ten cells and the Cnt_f       Every cell in under 10 s on one core, every attempt          cfgbit in 2.0 s on one core, and in 1.4 to 1.8 s in the
                fault's rebuild overrun the synthesis step.                  included; two worker processes; counts bound every search.   Cnt_f fault build, each without the kit import; see
                                                                                                                                          ``doc/budget.rst`` and ``doc/synthesis.rst`` for the runs.
+                                                                                                                                         Six cases of the routability suite take longer (dff_r 91.6
+                                                                                                                                         s of CPU in the CI run of cb298d0); open in
+                                                                                                                                         ``signoff/pending`` as runtime:large_cells.
 ===== ======== ============================================================ ============================================================ ============================================================
 
 Cases of the second reading
