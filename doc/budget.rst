@@ -34,6 +34,6 @@ Cnt_f fault, whole faults check          51 s       48 s
 
 The fault build's figures come from its ``build.log`` under ``build/signoff/glueswitch/faults/``. The kit import took between 6 and 29 s in the runs made for this note, and it is now most of the synthesis step and of the three slowest unit tests (a CLI test in the test process, two spawned workers, and the two hash-seed runs). A separate ``taskset -c 0,1 make check`` of the same tree took 101 s against the 2-minute budget. The same patched cfgbit, built with ``make views`` in a patched clone and checked with ``signoff run --only drc``, failed drc on the item cfgbit/Cnt.f (15 places), as the fault entry expects.
 
-The CI run of commit cb298d0 (fresh clone, empty HOME, 8 cores, no lock folder beside it) added the routability suite and the pin-access tests: ``make setup`` 18 s, ``make check`` 378 s, ``make all`` 33 s (kit import 27.1 s, cfgbit 2.5 s), ``signoff run`` 87 s (the Cnt_f fault 73 s of it), 517 s in all. ``make check`` is over its 2-minute budget already on 8 cores: the suite's nine cases take 258 s of CPU in two workers (``doc/synthesis.rst``), and the hash-seed test draws mux4_tree twice. It was not run on two cores for this note. Both stand in ``signoff/pending`` (runtime:unit_tests, runtime:large_cells).
+The CI run of commit cb298d0 (fresh clone, empty HOME, 8 cores, no lock folder beside it) added the routability suite and the pin-access tests: ``make setup`` 18 s, ``make check`` 378 s, ``make all`` 33 s (kit import 27.1 s, cfgbit 2.5 s), ``signoff run`` 87 s (the Cnt_f fault 73 s of it), 517 s in all. ``make check`` is over its 2-minute budget already on 8 cores: the suite's nine cases take 258 s of CPU in two workers (``doc/synthesis.rst``), and the hash-seed test draws mux4_tree twice. The CI run of commit 8e5713f (the same synthesiser, with the crowding table built in the conflict pass) ran under ``taskset -c 0,1`` on two cores: ``make setup`` 19 s, ``make check`` 369 s, ``make all`` 32 s (kit import 25.3 s, cfgbit 2.6 s), ``signoff run`` 85 s (the Cnt_f fault 59 s of it), 507 s in all, within the 60-minute budget but with ``make check`` three times its 2 minutes. Both stand in ``signoff/pending`` (runtime:unit_tests, runtime:large_cells).
 
 Before the router change, ``make all`` took 98 s for cfgbit and the Cnt_f fault 102 s of the sign-off run (CI run of commit 2a2e01c, 8 cores).
