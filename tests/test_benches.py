@@ -1,0 +1,206 @@
+"""The figures that the bench decks in benches/ print, against a second, plain simulation.
+
+signoff runs the decks on the extracted netlists and judges the rows; these tests run the same decks
+on the schematic at tt, with a header of our own in place of signoff's (models, temperature, supply
+and cell), and compare each kind of figure with a plain deck of one instance, tightly enough to catch
+a factor of 2, a swapped edge or the wrong node. Where a deck picks the worst of its instances, a
+netlist with one slow path is run with that path first and with it last.
+"""
+import shutil
+from pathlib import Path
+
+import pytest
+
+from glueswitch.spice import SpiceError, cdl_as_spice, run_deck
+
+ROOT = Path(__file__).resolve().parent.parent
+BENCHES = ROOT / "benches"
+CELLS = ROOT / "cells"
+VDD = 1.2                                   # tt, as in signoff/glueswitch.limits.toml
+
+pytestmark = pytest.mark.skipif(shutil.which("ngspice") is None, reason="never skipped in CI: .ci/run checks ngspice")
+
+
+def cell_netlist(cell, replace=()):
+    """The CDL of a cell for ngspice; each (old, new) of replace changes one device line, which must exist."""
+    text = (CELLS / f"{cell}.cdl").read_text()
+    for old, new in replace:
+        assert old in text, f"{cell}.cdl has no '{old}'"
+        text = text.replace(old, new)
+    return cdl_as_spice(text)
+
+
+def simulate(tmp_path, deck, netlists):
+    return run_deck(deck, netlists, tmp_path / f"run{len(list(tmp_path.glob('run*')))}", "tt", VDD, 25)
+
+
+def bench(tmp_path, name, cell, replace=()):
+    return simulate(tmp_path, (BENCHES / name).read_text(), [cell_netlist(cell, replace)])
+
+
+def plain(tmp_path, lines, cell, replace=()):
+    return simulate(tmp_path, "plain deck\n" + "\n".join(lines) + "\n.end\n", [cell_netlist(cell, replace)])
+
+
+# RMUX4_LR TREE NODE
+# The restorer of the planted fault (1.2 um at 0.3 um) holds the node up, so the figure is a ratioed
+# level that a plain operating point gives too: one instance passing a 0 from I0, with the node started
+# high by .nodeset, settles where the tree and the restorer balance.
+
+RESTORER = "MP1 TREE TREE_N VDD VDD sg13_lv_pmos m=1 w=300.00n l=300.00n ng=1"
+WIDE_RESTORER = [(RESTORER, RESTORER.replace("w=300.00n", "w=1200.00n"))]
+
+HELD_FIGHT = [
+    "Vsupply vdd 0 {vdd}",
+    "Vhigh high 0 {vdd}",
+    "X0 0 high high high 0 high 0 high z vdd 0 rmux4_lr",
+    ".nodeset v(x0.TREE)={vdd} v(z)={vdd}",
+    ".op",
+    ".control",
+    "run",
+    "print v(x0.TREE) / vdd",
+    "let tree = v(x0.TREE) / vdd",
+    "let out = v(z) / vdd",
+    'echo "tree = $&tree"',
+    'echo "out = $&out"',
+    ".endc",
+]
+
+
+def test_tree_node_of_a_stuck_cell_matches_its_operating_point(tmp_path):
+    figures = bench(tmp_path, "rmux4_lr_tree_low.sp", "rmux4_lr", WIDE_RESTORER)
+    held = plain(tmp_path, HELD_FIGHT, "rmux4_lr", WIDE_RESTORER)
+    assert 0.4 < held["tree"] < 0.95, held
+    assert figures["tree_low"] == pytest.approx(held["tree"], rel=0.05)
+    assert held["out"] > 0.9
+    assert figures["z_low"] == pytest.approx(held["out"], rel=0.05)
+
+
+def test_tree_node_of_the_cell_reaches_the_rail(tmp_path):
+    # A passing low ends at VSS: the sense inverter flips and the restorer turns off.
+    figures = bench(tmp_path, "rmux4_lr_tree_low.sp", "rmux4_lr")
+    assert 0 <= figures["tree_low"] < 0.01
+    assert figures["z_low"] < 0.01
+
+
+# One first-level device made too narrow to win against the restorer sticks only its own input.
+NARROW = {"I0": "MN0 LOW S0_N I0 VSS sg13_lv_nmos m=1 w=360.00n l=130.00n ng=1",
+          "I3": "MN3 HIGH S0 I3 VSS sg13_lv_nmos m=1 w=360.00n l=130.00n ng=1"}
+
+
+@pytest.mark.parametrize("path", ["I0", "I3"])
+def test_tree_node_figure_is_the_worst_instance(tmp_path, path):
+    line = NARROW[path]
+    replace = WIDE_RESTORER + [(line, line.replace("w=360.00n", "w=150.00n"))]
+    figures = bench(tmp_path, "rmux4_lr_tree_low.sp", "rmux4_lr", replace)
+    stuck = figures[f"tree{path[1]}"]
+    others = [figures[f"tree{k}"] for k in range(4) if k != int(path[1])]
+    assert stuck > max(others) + 0.02
+    assert figures["tree_low"] == pytest.approx(stuck / VDD, rel=1e-6)
+
+
+# RMUX4_LR DELAY
+
+def plain_delay(tmp_path, replace=()):
+    lines = [
+        "Vsupply vdd 0 {vdd}",
+        "Vin in 0 pwl(0 0 1n 0 1.1n {vdd} 31n {vdd} 31.1n 0)",
+        "X0 in 0 0 0 0 vdd 0 vdd z vdd 0 rmux4_lr",
+        "C0 z 0 10f",
+        ".tran 5p 41n",
+        ".meas tran up trig v(in) val={vdd/2} rise=1 targ v(z) val={vdd/2} rise=1",
+        ".meas tran down trig v(in) val={vdd/2} fall=1 targ v(z) val={vdd/2} fall=1",
+    ]
+    return plain(tmp_path, lines, "rmux4_lr", replace)
+
+
+def test_delay_matches_a_single_instance(tmp_path):
+    figures = bench(tmp_path, "rmux4_lr_delay.sp", "rmux4_lr")
+    single = plain_delay(tmp_path)
+    # The four paths differ by a few percent, and the figure is the slowest, so it may lie a little
+    # above the I0 path; rise and fall differ by more than twice, so a swapped edge fails.
+    assert figures["rise"] == pytest.approx(single["up"] * 1e9, rel=0.05)
+    assert figures["fall"] == pytest.approx(single["down"] * 1e9, rel=0.05)
+    assert figures["rise"] > 1.5 * figures["fall"]
+
+
+@pytest.mark.parametrize("path", ["I0", "I3"])
+def test_delay_figure_is_the_slowest_input(tmp_path, path):
+    line = NARROW[path]
+    figures = bench(tmp_path, "rmux4_lr_delay.sp", "rmux4_lr", [(line, line.replace("w=360.00n", "w=150.00n"))])
+    slow = figures[f"rise{path[1]}"]
+    others = [figures[f"rise{k}"] for k in range(4) if k != int(path[1])]
+    assert slow > 1.05 * max(others)
+    assert figures["rise"] == pytest.approx(slow * 1e9, rel=1e-6)
+
+
+def test_delay_of_a_stuck_cell_is_not_a_number(tmp_path):
+    # With the planted fault's restorer the operating point already holds Z high, so no edge of Z
+    # crosses 50%: every measure fails, and signoff reads the rows as having no value.
+    with pytest.raises(SpiceError, match="no figure"):
+        bench(tmp_path, "rmux4_lr_delay.sp", "rmux4_lr", WIDE_RESTORER)
+
+
+# PNOR8_SL LOW LEVEL AND ACTIVE CURRENT
+
+def plain_low(tmp_path, replace=()):
+    lines = [
+        "Vsupply vdd 0 {vdd}",
+        "Vhigh high 0 {vdd}",
+        "X0 high 0 0 0 0 0 0 0 0 z vdd 0 pnor8_sl",
+        ".op",
+        ".control",
+        "run",
+        "let low = v(z) / vdd",
+        "let draw = -i(Vsupply) * 1e6",
+        'echo "low = $&low"',
+        'echo "draw = $&draw"',
+        ".endc",
+    ]
+    return plain(tmp_path, lines, "pnor8_sl", replace)
+
+
+def test_low_level_and_current_match_an_operating_point(tmp_path):
+    figures = bench(tmp_path, "pnor8_sl_low.sp", "pnor8_sl")
+    point = plain_low(tmp_path)
+    assert 0.005 < point["low"] < 0.1
+    assert figures["z_low"] == pytest.approx(point["low"], rel=0.01)
+    assert 5 < point["draw"] < 100
+    assert figures["active_ua"] == pytest.approx(point["draw"], rel=0.01)
+
+
+PULL_DOWN = {"A0": "MN0 Z A0 VSS VSS sg13_lv_nmos m=1 w=420.00n l=130.00n ng=1",
+             "A7": "MN7 Z A7 VSS VSS sg13_lv_nmos m=1 w=420.00n l=130.00n ng=1"}
+
+
+@pytest.mark.parametrize("pin", ["A0", "A7"])
+def test_low_figure_is_the_worst_input(tmp_path, pin):
+    line = PULL_DOWN[pin]
+    figures = bench(tmp_path, "pnor8_sl_low.sp", "pnor8_sl", [(line, line.replace("w=420.00n", "w=150.00n"))])
+    weak = figures[f"z{pin[1]}_end"]
+    others = [figures[f"z{k}_end"] for k in range(8) if k != int(pin[1])]
+    assert weak > 1.5 * max(others)
+    assert figures["z_low"] == pytest.approx(weak / VDD, rel=1e-6)
+
+
+# THE RUNNER
+
+def test_a_failed_run_is_an_error(tmp_path):
+    with pytest.raises(SpiceError, match="exited"):
+        simulate(tmp_path, "broken deck\nX0 a b nosuchcell\n.tran 1n 2n\n.end\n", [])
+
+
+def test_a_run_that_prints_nothing_is_an_error(tmp_path):
+    with pytest.raises(SpiceError, match="no figure"):
+        simulate(tmp_path, "quiet deck\nR1 a 0 1k\nV1 a 0 1\n.op\n.end\n", [])
+
+
+def test_an_unknown_process_is_an_error(tmp_path):
+    with pytest.raises(SpiceError, match="unknown process"):
+        run_deck("deck\n.end\n", [], tmp_path, process="nokit")
+
+
+def test_a_missing_kit_is_an_error(tmp_path, monkeypatch):
+    monkeypatch.delenv("PDK_ROOT", raising=False)
+    with pytest.raises(SpiceError, match="PDK_ROOT"):
+        run_deck("deck\n.end\n", [], tmp_path)

@@ -27,14 +27,15 @@ which reads `cells/cfgbit.cdl` (the schematic) and `cells/cfgbit.yaml` (the cell
 
 | folder | holds |
 |---|---|
-| `glueswitch/` | the synthesiser: CDL reader, placement, routing graph, router, assembly, GDS and LEF writers; the pin-access check |
+| `glueswitch/` | the synthesiser: CDL reader, placement, routing graph, router, assembly, GDS and LEF writers; the pin-access check; a runner of the bench decks on a schematic for tests and studies |
 | `tech/` | `make_rules.py` and the rule table it generates from the kit's DRC deck |
-| `cells/` | CDL netlists and cell descriptions |
+| `cells/` | CDL netlists and cell descriptions of the release 1 cells: cfgbit, rmux4_lr and pnor8_sl |
+| `benches/` | ngspice decks that `signoff run` simulates on the extracted netlists at every corner, for the rows of `signoff/glueswitch.toml` |
 | `lef/` | committed LEF of each cell and of GlueSite |
-| `study/` | the cfgbit write trial on the schematic |
+| `study/` | the cfgbit write trial and the rmux4_lr delay-ratio study, both on the schematic |
 | `signoff/` | sign-off configuration, locked limits and the pending list |
 | `tests/` | unit tests; `cases/` holds our own inputs (`cases/layout/` the routability suite), `fixtures/` files taken from elsewhere and `faults/` the planted faults |
-| `doc/` | template numbers, the synthesiser and its counts, design review table, cell notes and CI step times |
+| `doc/` | template numbers, the synthesiser and its counts, design review table, cell notes (`cells.rst`, `cfgbit.rst`) and CI step times |
 
 The template and the rule behind each of its edges are in `doc/template.rst`.
 
@@ -47,3 +48,5 @@ signoff run signoff/glueswitch.toml
 ```
 
 A run is signed off only when its last line reads `SIGNOFF PASS`. Everything that is not met yet stands in `signoff/pending` with its reason, and CI prints that list on every run.
+
+While working on a bench, `signoff sim signoff/glueswitch.toml BENCH --corner CORNER` prints all that one bench deck prints (add `--at temp=-40,125` for the temperature sweep of the ratioed rows). The decks in `benches/` load no models and set no temperature; signoff supplies both for each corner of the configuration. `tests/test_benches.py` runs the same decks on the schematic at tt and compares each kind of figure with a plain simulation of one instance.
