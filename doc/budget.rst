@@ -37,3 +37,9 @@ The fault build's figures come from its ``build.log`` under ``build/signoff/glue
 The CI run of commit cb298d0 (fresh clone, empty HOME, 8 cores, no lock folder beside it) added the routability suite and the pin-access tests: ``make setup`` 18 s, ``make check`` 378 s, ``make all`` 33 s (kit import 27.1 s, cfgbit 2.5 s), ``signoff run`` 87 s (the Cnt_f fault 73 s of it), 517 s in all. ``make check`` is over its 2-minute budget already on 8 cores: the suite's nine cases take 258 s of CPU in two workers (``doc/synthesis.rst``), and the hash-seed test draws mux4_tree twice. The CI run of commit 8e5713f (the same synthesiser, with the crowding table built in the conflict pass) ran under ``taskset -c 0,1`` on two cores: ``make setup`` 19 s, ``make check`` 369 s, ``make all`` 32 s (kit import 25.3 s, cfgbit 2.6 s), ``signoff run`` 85 s (the Cnt_f fault 59 s of it), 507 s in all, within the 60-minute budget but with ``make check`` three times its 2 minutes. Both stand in ``signoff/pending`` (runtime:unit_tests, runtime:large_cells).
 
 Before the router change, ``make all`` took 98 s for cfgbit and the Cnt_f fault 102 s of the sign-off run (CI run of commit 2a2e01c, 8 cores).
+
+Release 1 cells
+---------------
+
+The CI run of commit 47e3220 (fresh clone, empty HOME, 8 cores, no lock folder beside it) added rmux4_lr and pnor8_sl, their three bench decks and two more faults: ``make setup`` 19 s, ``make check`` 383 s (the bench tests add about 20 s), ``make all`` 74 s (kit import 27.6 and 27.5 s in the two workers, cfgbit 2.3 s, rmux4_lr 28.8 s, pnor8_sl 38.0 s), ``signoff run`` 131 s, 608 s in all. Of the sign-off run, the spec check (eight rows on three decks) took 12 s and the faults check 116 s for its three faults, each of which rebuilds every cell with ``make views``: the label fault's build drew all three cells and lvs caught it, while the builds of the Cnt_f and restorer faults stopped in synthesis at rmux4_lr (``doc/cells.rst``). ``make all`` is within its 2 minutes; each release 1 cell but cfgbit is over the plan's 10 s (``runtime:large_cells``).
+

@@ -10,31 +10,46 @@ Findings of the first review
 id    severity failing case                                                 fix                                                          shown by
 ===== ======== ============================================================ ============================================================ ============================================================
 R1    high     A cell drawn to the first template numbers fails NW.d,       NMOS Activ 0.48 to 1.44 um and PMOS Activ 2.06 to 3.30 um,   ``tests/test_template.py`` (each edge and a case 5 nm past
-               pSD.j, pSD.i and Gat.d in both halves.                       every edge computed from the rule table.                     its rule); the drc check of ``signoff run`` passes for cfgbit.
+               pSD.j, pSD.i and Gat.d in both halves.                       every edge computed from the rule table.                     its rule); the drc check of ``signoff run`` passes for
+                                                                                                                                         cfgbit, rmux4_lr and pnor8_sl (``doc/cells.rst``).
 R2    high     dor8_k with its foot at the bottom never droops, so its      Foot between X and node N, N precharged while CLK = 0,       Open: dor8_k (release 3) with its droop row and fault.
                precharge fault cannot be caught.                            standby with CLK high.
-R3    high     The grid's Metal2 pad on a rail shorts a cell's Metal2 near  No cell Metal2 within 0.43 um of a rail centre; nets join     Inside the cell: the router's Metal2 band and
+R3    high     The grid's Metal2 pad on a rail shorts a cell's Metal2 near  No cell Metal2 within 0.43 um of a rail centre; nets join    Inside the cell: the router's Metal2 band and
                it, and the routed LVS fails.                                the halves in GatPoly through cuts in the well tie.          ``tests/test_layout_rules.py``. In the block: open until the
                                                                                                                                          routed check runs with an instance under a stripe.
-R4    high     The NMOS tree is 5 to 9 times slower at ss -40 C than at     ss_cold corner with its own Liberty; low sense threshold;    Open: rmux4_lr and the ss_cold delay row.
-               ss 125 C, and no Liberty shows it.                           ss_cold delay row.
+R4    high     The NMOS tree is 5 to 9 times slower at ss -40 C than at     ss_cold corner with its own Liberty; low sense threshold;    The rows ss_cold_delay_rise and ss_cold_delay_fall with
+               ss 125 C, and no Liberty shows it.                           ss_cold delay row.                                           their tt floors (``doc/cells.rst``). Fall holds (0.513 ns at
+                                                                                                                                         ss_cold against 0.288 ns at tt); rise misses, 11.02 ns
+                                                                                                                                         against 0.744 ns, 14.8 times (CI run of 47e3220), and
+                                                                                                                                         ``study/rmux4_lr_ratio.py`` finds 9.5 to 15.2 times over
+                                                                                                                                         twelve size sets, so the row stands in ``signoff/pending``.
+                                                                                                                                         The ss_cold Liberty is open (characteriser).
 R5    medium   pnor8_sl energy grows with the window, since the ratioed     Internal power less each end state's static current.         Open: characteriser.
                state draws 64 uA.
 R6    high     Characterisation at 0.3 s a run takes about 81 minutes.      One deck a table, one deck a bisection step, fixed side      Set-up of the environment only so far: 16 s on 8 cores and on
                                                                             states, time printed by CI.                                  2 cores (``make setup`` from nothing); see ``doc/budget.rst``.
                                                                                                                                          Characterisation itself is open.
-R7    high     A bench that loads its own models runs at another corner     Every corner a [[corner]] of the configuration; ratioed      Six corners are in the locked limits; the bench rows are open.
-               than it reads as.                                            rows sweep -40 C and 125 C.
-R8    medium   A Z low of 0.115 V passes a 0.12 V bench but fails logic.    One bound, 10% of the corner's VDD.                          Open: pnor8_sl low-level row.
+R7    high     A bench that loads its own models runs at another corner     Every corner a [[corner]] of the configuration; ratioed      The spec table of the CI run of 47e3220 lists tree_node_low,
+               than it reads as.                                            rows sweep -40 C and 125 C.                                  tree_node_low_z and pnor8_sl_low at all six corners, each at
+                                                                                                                                         -40 C and 125 C, and the delay rows at tt and ss_cold with
+                                                                                                                                         their reasons; the decks in ``benches/`` load no models and
+                                                                                                                                         set no temperature.
+R8    medium   A Z low of 0.115 V passes a 0.12 V bench but fails logic.    One bound, 10% of the corner's VDD.                          pnor8_sl_low, at most 0.1 of the corner's VDD: worst 0.046
+                                                                                                                                         at sf -40 C, 0.044 at sf 125 C and 0.035 to 0.038 at ss (CI
+                                                                                                                                         run of 47e3220). The logic check is open.
 R9    medium   A pin on one Metal2 track is off track at six of seven       Pins are horizontal Metal1 bars at least 0.71 um long.       ``tests/test_layout_rules.py``; the lef check lists the pins.
                site offsets.                                                                                                             Routing at every offset is open (block).
 R10   medium   The abutment check adds no kit cell beside GlueSite cells.   ``library.abuts`` names sg13g2_nand2_1, sg13g2_dfrbpq_1,     The abutment check of ``signoff run`` passes with these four
-                                                                            sg13g2_fill_1 and sg13g2_inv_1.                              kit cells beside cfgbit.
+                                                                            sg13g2_fill_1 and sg13g2_inv_1.                              kit cells beside cfgbit, rmux4_lr and pnor8_sl.
 R11   medium   cfgbit driving Q from its storage node needs 755 ps to       Q and Q_N buffered; write row at the largest load; leakage   cfgbit is buffered; the schematic write trial in
                write at 20 fF, and an un-forced operating point sits at     states forced with ``.ic`` and checked at a rail.            ``doc/cfgbit.rst`` (170 ps at worst). The write row and the
                mid-rail.                                                                                                                 leakage bench are open.
-R12   medium   Swapping S0 and S1 in the pin assignment only moves tracks,  The fault swaps the label texts after routing; each fault is  Open: rmux4_lr. The rule-table fault of this release was tried
-               and an unroutable order is a crash, not a catch.             tried with ``signoff run --only CHECK`` first.               as described under Faults below.
+R12   medium   Swapping S0 and S1 in the pin assignment only moves tracks,  The fault swaps the label texts after routing; each fault is ``tests/faults/select_labels_swapped.patch`` exchanges the
+               and an unroutable order is a crash, not a catch.             tried with ``signoff run --only CHECK`` first.               label texts after routing; tried with ``signoff run --only
+                                                                                                                                         lvs`` on a patched copy and in the faults check of the CI
+                                                                                                                                         run of 47e3220, lvs fails on the item rmux4_lr. The restorer
+                                                                                                                                         fault was tried the same way and its build stops
+                                                                                                                                         (``doc/cells.rst``), which is listed as a miss.
 ===== ======== ============================================================ ============================================================ ============================================================
 
 Findings of the router review
@@ -71,7 +86,7 @@ R16   medium   At 20 s a cell in one process, ten cells and the Cnt_f       Ever
 Cases of the second reading
 ---------------------------
 
-Nothing was simulated for these yet, because none of the parts they touch is built. Each stands in ``signoff/pending`` with its rule.
+Each case whose part is not built yet stands in ``signoff/pending`` with its rule.
 
 ===== ============================================================== =====================================================================
 case  failing case                                                   state
@@ -80,7 +95,8 @@ case  failing case                                                   state
       nodes low.                                                     and WE = 1, D = 1, RST = 1 must be a legal state for the logic check.
 2     A leakage bench that reads only VDD misses current between     Not built. Leakage is to be the net power of all sources, signal pins
       signal pins through off pass devices.                          included, over VDD, for our cells and the kit's alike.
-3     The tree node can meet 40% of VDD while the mux stays high.    Not built. The tree-node row must also see Z fall after a stored high.
+3     The tree node can meet 40% of VDD while the mux stays high.    Row tree_node_low_z reads Z in the tree-node run, after a stored high:
+                                                                     at most 0.1 of VDD, worst 1.6e-5 (CI run of 47e3220).
 4     Seven placed instances meet all seven track offsets only by    Not built. The block fixes seven instances of each cell at every site
       chance.                                                        index modulo seven, in R0 and MY.
 ===== ============================================================== =====================================================================
@@ -88,4 +104,6 @@ case  failing case                                                   state
 Faults
 ------
 
-The rule-table fault lowers Cnt_f from 0.11 to 0.07 um, and its build draws the cells again from that table. It is a ``[[fault]]`` entry that must fail drc.
+The rule-table fault lowers Cnt_f from 0.11 to 0.07 um, and its build draws the cells again from that table. It is a ``[[fault]]`` entry that must fail drc. It was caught by drc while cfgbit was the only cell. Since rmux4_lr was added its build stops: at the tighter contact pitch rmux4_lr does not route within its 10 sites, and a failed build is no catch (``glueswitch:faults:cnt_f_below_kit`` in ``signoff/pending``, CI run of 47e3220).
+
+The label fault of R12 is caught by lvs, and the restorer fault's build stops for the same reason as the rule-table fault's; ``doc/cells.rst`` gives both.

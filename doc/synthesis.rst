@@ -85,4 +85,16 @@ dff_r            32      20    72.58    91.6   sg13g2_dfrbpq_1, 48.99 um2
 
 Every case routes, and every signal pin of each takes each single-cut Via1 of the platform at every track offset. Only cfgbit is at or under its kit equivalent. The small gates keep their devices in one half of the double-height cell, so that half's rows set the width and the other half is empty; the larger cases need several widenings, each a full negotiation in Python, and so miss the plan's 10 s a cell. Both stand in ``signoff/pending`` (area:ordinary_netlists, runtime:large_cells).
 
+The release 1 cells, from ``make all`` in the CI run of commit 47e3220, each bounded at its kit equivalent:
+
+================ ======= ===== ======== ====== ================================================
+cell             devices sites area um2 CPU s  kit equivalent
+================ ======= ===== ======== ====== ================================================
+cfgbit           14      9     32.66    2.3    sg13g2_dlhq_1 + sg13g2_inv_1, 36.3 um2
+rmux4_lr         11      10    36.29    28.8   sg13g2_mux4_1, 38.1 um2
+pnor8_sl         10      10    36.29    38.0   two sg13g2_nor4_1 + sg13g2_and2_1 + sg13g2_nor2b_1, 39.92 um2
+================ ======= ===== ======== ====== ================================================
+
+rmux4_lr is the suite's mux4_tree with a narrower tree (0.36 um against 0.48 and 0.64 um) and its own inverters; at these sizes it routes within its 10 sites, where mux4_tree, unbounded, takes 13. It does so only just: with any other restorer width tried from 0.75 to 1.24 um, with other tree, sense or output widths, or at the Cnt_f fault's contact pitch, it does not route within 10 sites, so the restorer fault and the Cnt_f fault cannot be built (``routing:rmux4_lr_margin`` in ``signoff/pending``).
+
 Before the router change, cfgbit was 13 sites (47.2 um2) and took 98 s to synthesise in the CI run of commit 2a2e01c. Before this placement change, the 2:1 mux routed at 8 sites, a latch without reset at 15 and a 22-device 4:1 mux of two 2:1 stages not at all (scratch runs, not committed); the pins were 0.16 um bars then, which left no room for a block's via.

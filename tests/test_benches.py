@@ -7,6 +7,7 @@ a factor of 2, a swapped edge or the wrong node. Where a deck picks the worst of
 netlist with one slow path is run with that path first and with it last.
 """
 import shutil
+import subprocess
 from pathlib import Path
 
 import pytest
@@ -21,9 +22,17 @@ VDD = 1.2                                   # tt, as in signoff/glueswitch.limit
 pytestmark = pytest.mark.skipif(shutil.which("ngspice") is None, reason="never skipped in CI: .ci/run checks ngspice")
 
 
-def cell_netlist(cell, replace=()):
-    """The CDL of a cell for ngspice; each (old, new) of replace changes one device line, which must exist."""
-    text = (CELLS / f"{cell}.cdl").read_text()
+def cell_netlist(cell, replace=(), patch=None, scratch=None):
+    """The CDL of a cell for ngspice, from a copy with the fault patch applied where one is given;
+    each (old, new) of replace then changes one device line, which must exist."""
+    source = CELLS / f"{cell}.cdl"
+    if patch is not None:
+        copy = scratch / "patched" / "cells" / source.name
+        copy.parent.mkdir(parents=True, exist_ok=True)
+        shutil.copy(source, copy)
+        subprocess.run(["git", "apply", str(ROOT / "tests" / "faults" / patch)], cwd=scratch / "patched", check=True)
+        source = copy
+    text = source.read_text()
     for old, new in replace:
         assert old in text, f"{cell}.cdl has no '{old}'"
         text = text.replace(old, new)
@@ -34,21 +43,20 @@ def simulate(tmp_path, deck, netlists):
     return run_deck(deck, netlists, tmp_path / f"run{len(list(tmp_path.glob('run*')))}", "tt", VDD, 25)
 
 
-def bench(tmp_path, name, cell, replace=()):
-    return simulate(tmp_path, (BENCHES / name).read_text(), [cell_netlist(cell, replace)])
+def bench(tmp_path, name, cell, replace=(), patch=None):
+    return simulate(tmp_path, (BENCHES / name).read_text(), [cell_netlist(cell, replace, patch, tmp_path)])
 
 
-def plain(tmp_path, lines, cell, replace=()):
-    return simulate(tmp_path, "plain deck\n" + "\n".join(lines) + "\n.end\n", [cell_netlist(cell, replace)])
+def plain(tmp_path, lines, cell, patch=None):
+    return simulate(tmp_path, "plain deck\n" + "\n".join(lines) + "\n.end\n", [cell_netlist(cell, (), patch, tmp_path)])
 
 
 # RMUX4_LR TREE NODE
-# The restorer of the planted fault (1.2 um at 0.3 um) holds the node up, so the figure is a ratioed
-# level that a plain operating point gives too: one instance passing a 0 from I0, with the node started
-# high by .nodeset, settles where the tree and the restorer balance.
+# The restorer of the planted fault (tests/faults/restorer_widened.patch) holds the node up, so the
+# figure is a ratioed level that a plain operating point gives too: one instance passing a 0 from I0,
+# with the node started high by .nodeset, settles where the tree and the restorer balance.
 
-RESTORER = "MP1 TREE TREE_N VDD VDD sg13_lv_pmos m=1 w=300.00n l=300.00n ng=1"
-WIDE_RESTORER = [(RESTORER, RESTORER.replace("w=300.00n", "w=1200.00n"))]
+WIDE_RESTORER = "restorer_widened.patch"
 
 HELD_FIGHT = [
     "Vsupply vdd 0 {vdd}",
@@ -58,7 +66,6 @@ HELD_FIGHT = [
     ".op",
     ".control",
     "run",
-    "print v(x0.TREE) / vdd",
     "let tree = v(x0.TREE) / vdd",
     "let out = v(z) / vdd",
     'echo "tree = $&tree"',
@@ -68,8 +75,8 @@ HELD_FIGHT = [
 
 
 def test_tree_node_of_a_stuck_cell_matches_its_operating_point(tmp_path):
-    figures = bench(tmp_path, "rmux4_lr_tree_low.sp", "rmux4_lr", WIDE_RESTORER)
-    held = plain(tmp_path, HELD_FIGHT, "rmux4_lr", WIDE_RESTORER)
+    figures = bench(tmp_path, "rmux4_lr_tree_low.sp", "rmux4_lr", patch=WIDE_RESTORER)
+    held = plain(tmp_path, HELD_FIGHT, "rmux4_lr", patch=WIDE_RESTORER)
     assert 0.4 < held["tree"] < 0.95, held
     assert figures["tree_low"] == pytest.approx(held["tree"], rel=0.05)
     assert held["out"] > 0.9
@@ -91,8 +98,8 @@ NARROW = {"I0": "MN0 LOW S0_N I0 VSS sg13_lv_nmos m=1 w=360.00n l=130.00n ng=1",
 @pytest.mark.parametrize("path", ["I0", "I3"])
 def test_tree_node_figure_is_the_worst_instance(tmp_path, path):
     line = NARROW[path]
-    replace = WIDE_RESTORER + [(line, line.replace("w=360.00n", "w=150.00n"))]
-    figures = bench(tmp_path, "rmux4_lr_tree_low.sp", "rmux4_lr", replace)
+    replace = [(line, line.replace("w=360.00n", "w=150.00n"))]
+    figures = bench(tmp_path, "rmux4_lr_tree_low.sp", "rmux4_lr", replace, patch=WIDE_RESTORER)
     stuck = figures[f"tree{path[1]}"]
     others = [figures[f"tree{k}"] for k in range(4) if k != int(path[1])]
     assert stuck > max(others) + 0.02
@@ -101,7 +108,7 @@ def test_tree_node_figure_is_the_worst_instance(tmp_path, path):
 
 # RMUX4_LR DELAY
 
-def plain_delay(tmp_path, replace=()):
+def plain_delay(tmp_path):
     lines = [
         "Vsupply vdd 0 {vdd}",
         "Vin in 0 pwl(0 0 1n 0 1.1n {vdd} 31n {vdd} 31.1n 0)",
@@ -111,7 +118,7 @@ def plain_delay(tmp_path, replace=()):
         ".meas tran up trig v(in) val={vdd/2} rise=1 targ v(z) val={vdd/2} rise=1",
         ".meas tran down trig v(in) val={vdd/2} fall=1 targ v(z) val={vdd/2} fall=1",
     ]
-    return plain(tmp_path, lines, "rmux4_lr", replace)
+    return plain(tmp_path, lines, "rmux4_lr")
 
 
 def test_delay_matches_a_single_instance(tmp_path):
@@ -138,12 +145,12 @@ def test_delay_of_a_stuck_cell_is_not_a_number(tmp_path):
     # With the planted fault's restorer the operating point already holds Z high, so no edge of Z
     # crosses 50%: every measure fails, and signoff reads the rows as having no value.
     with pytest.raises(SpiceError, match="no figure"):
-        bench(tmp_path, "rmux4_lr_delay.sp", "rmux4_lr", WIDE_RESTORER)
+        bench(tmp_path, "rmux4_lr_delay.sp", "rmux4_lr", patch=WIDE_RESTORER)
 
 
 # PNOR8_SL LOW LEVEL AND ACTIVE CURRENT
 
-def plain_low(tmp_path, replace=()):
+def plain_low(tmp_path):
     lines = [
         "Vsupply vdd 0 {vdd}",
         "Vhigh high 0 {vdd}",
@@ -157,7 +164,7 @@ def plain_low(tmp_path, replace=()):
         'echo "draw = $&draw"',
         ".endc",
     ]
-    return plain(tmp_path, lines, "pnor8_sl", replace)
+    return plain(tmp_path, lines, "pnor8_sl")
 
 
 def test_low_level_and_current_match_an_operating_point(tmp_path):
