@@ -43,3 +43,5 @@ Release 1 cells
 
 The CI run of commit 47e3220 (fresh clone, empty HOME, 8 cores, no lock folder beside it) added rmux4_lr and pnor8_sl, their three bench decks and two more faults: ``make setup`` 19 s, ``make check`` 383 s (the bench tests add about 20 s), ``make all`` 74 s (kit import 27.6 and 27.5 s in the two workers, cfgbit 2.3 s, rmux4_lr 28.8 s, pnor8_sl 38.0 s), ``signoff run`` 131 s, 608 s in all. Of the sign-off run, the spec check (eight rows on three decks) took 12 s and the faults check 116 s for its three faults, each of which rebuilds every cell with ``make views``: the label fault's build drew all three cells and lvs caught it, while the builds of the Cnt_f and restorer faults stopped in synthesis at rmux4_lr (``doc/cells.rst``). ``make all`` is within its 2 minutes; each release 1 cell but cfgbit is over the plan's 10 s (``runtime:large_cells``).
 
+The CI run of commit c69dc76 (the same cells and benches, with docs) ran under ``taskset -c 0,1`` on two cores: ``make setup`` 16 s, ``make check`` 338 s, ``make all`` 78 s (kit import 25.5 and 25.4 s, cfgbit 2.2 s, rmux4_lr 30.8 s, pnor8_sl 44.9 s), ``signoff run`` 280 s (spec 42 s, faults 237 s), 714 s in all: within the 60-minute budget, with ``make check`` still near three times its 2 minutes.
+
