@@ -80,7 +80,7 @@ Widths and lengths in um, delays in ns, schematic only. The first row is the cel
 Faults:
 
 - ``tests/faults/select_labels_swapped.patch`` exchanges the S0 and S1 label texts after routing (design review, R12). Tried first with ``signoff run --only lvs`` on a patched copy, then in the faults check of the CI run of 47e3220: lvs fails on the item rmux4_lr ("in the layout, port S0 lacks 1 sg13_lv_nmos gate; in the layout, port S1 also has 1 sg13_lv_nmos gate"), so the fault is caught.
-- ``tests/faults/restorer_widened.patch`` widens MP1 to 1.2 um at its 0.3 um length. Tried first with ``signoff run --only spec`` on a patched copy: its build stops, because rmux4_lr with that restorer does not route within its 10 sites, and a failed build is no catch. The same netlist holds TREE at 0.736 of VDD with Z high in the tree-node deck at tt on the schematic, as ``tests/test_benches.py`` runs it, so the tree-node row would fail on it, and logic would too once it runs, since Z stays high while the selected input is low. Both misses stand in ``signoff/pending``.
+- ``tests/faults/restorer_widened.patch`` widens MP1 to 1.2 um at its 0.3 um length. Tried first with ``signoff run --only spec`` on a patched copy: its build stops, because rmux4_lr with that restorer does not route within its 10 sites, and a failed build is no catch. The same netlist holds TREE at 0.736 of VDD with Z high in the tree-node deck at tt on the schematic (one run of the helpers of ``tests/test_benches.py`` outside the tests, whose test holds it between 0.4 and 0.95), so the tree-node row would fail on it, and logic would too once it runs, since Z stays high while the selected input is low. Both misses stand in ``signoff/pending``.
 
 pnor8_sl
 --------

@@ -45,8 +45,10 @@ def resized(text, tree, sense_n, sense_p):
 def set_size(line, **sizes):
     words = line.split()
     for key, um in sizes.items():
-        index = next(k for k, word in enumerate(words) if word.startswith(f"{key}="))
-        words[index] = f"{key}={um * 1000:.2f}n"
+        found = [k for k, word in enumerate(words) if word.startswith(f"{key}=")]
+        if len(found) != 1:
+            raise ValueError(f"{words[0]} has no {key}=, or more than one")
+        words[found[0]] = f"{key}={um * 1000:.2f}n"
     return " ".join(words)
 
 

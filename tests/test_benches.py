@@ -90,7 +90,8 @@ def test_tree_node_of_the_cell_reaches_the_rail(tmp_path):
     assert figures["z_low"] < 0.01
 
 
-# One first-level device made too narrow to win against the restorer sticks only its own input.
+# With the planted fault's restorer every path sticks; a first-level device made narrower sticks its
+# own input higher than the other three, so the worst instance is known.
 NARROW = {"I0": "MN0 LOW S0_N I0 VSS sg13_lv_nmos m=1 w=360.00n l=130.00n ng=1",
           "I3": "MN3 HIGH S0 I3 VSS sg13_lv_nmos m=1 w=360.00n l=130.00n ng=1"}
 
@@ -211,3 +212,33 @@ def test_a_missing_kit_is_an_error(tmp_path, monkeypatch):
     monkeypatch.delenv("PDK_ROOT", raising=False)
     with pytest.raises(SpiceError, match="PDK_ROOT"):
         run_deck("deck\n.end\n", [], tmp_path)
+
+
+# THE RATIO STUDY
+# study/rmux4_lr_ratio.py runs the delay deck above on resized netlists; its resizing is tested here.
+
+def load_study():
+    import importlib.util
+    spec = importlib.util.spec_from_file_location("rmux4_lr_ratio", ROOT / "study" / "rmux4_lr_ratio.py")
+    module = importlib.util.module_from_spec(spec)
+    spec.loader.exec_module(module)
+    return module
+
+
+def test_study_resizes_only_the_tree_and_the_sense_inverter():
+    study = load_study()
+    original = (CELLS / "rmux4_lr.cdl").read_text().splitlines()
+    changed = study.resized("\n".join(original), 0.8, 2.0, (0.15, 0.5)).splitlines()
+    assert len(changed) == len(original)
+    sizes = {line.split()[0]: (line.split()[7], line.split()[8]) for line in changed if line.startswith("M")}
+    assert all(sizes[f"MN{k}"] == ("w=800.00n", "l=130.00n") for k in range(6))
+    assert sizes["MN6"] == ("w=2000.00n", "l=130.00n")
+    assert sizes["MP0"] == ("w=150.00n", "l=500.00n")
+    untouched = [line for line in original if line.split(" ", 1)[0] in ("MP1", "MN7", "MP2")]
+    assert all(line in changed for line in untouched)
+
+
+def test_study_refuses_a_device_line_without_the_size():
+    study = load_study()
+    with pytest.raises(ValueError, match="MN6 has no l="):
+        study.set_size("MN6 TREE_N TREE VSS VSS sg13_lv_nmos m=1 w=600.00n ng=1", w=0.6, l=0.13)
