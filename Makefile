@@ -29,6 +29,9 @@ setup: $(VENV)/.setup
 
 # ihp-gdsfactory also asks for gdsfactoryplus, which its layer map does not
 # need, so it goes in without dependencies after everything it imports.
+# The environment's bytecode is compiled once here, because PYTHONDONTWRITEBYTECODE is set on this
+# machine and every import of the kit would otherwise compile its sources again. aenum's _py2.py is
+# Python 2 and never imported.
 $(VENV)/.setup: pyproject.toml Makefile
 	@start=$$(date +%s); \
 	if [ "$$(cat $(VENV)/.packages 2>/dev/null)" != "$(UV_PACKAGE) $(PACKAGES) $(IHP_PACKAGE)" ]; then \
@@ -40,6 +43,8 @@ $(VENV)/.setup: pyproject.toml Makefile
 	  echo "$(UV_PACKAGE) $(PACKAGES) $(IHP_PACKAGE)" > $(VENV)/.packages; \
 	fi; \
 	$(UV) pip install --python $(PYTHON) -e '.[test]'; \
+	PYTHONWARNINGS=ignore $(PYTHON) -m compileall -q -j 0 -x '/aenum/_py2\.py$$' \
+	  "$$($(PYTHON) -c 'import sysconfig; print(sysconfig.get_path("purelib"))')"; \
 	touch $@; \
 	echo "setup: wall time $$(( $$(date +%s) - start )) s"
 

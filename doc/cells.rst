@@ -29,8 +29,8 @@ Four NMOS pass devices (MN0 to MN3, gates S0_N and S0) join the inputs in pairs 
 device type   w (um) l (um) role and reason
 ====== ====== ====== ====== ==================================================================================
 MN0-3  nmos   0.36   0.13   first level (S0). Narrow, so that a band keeps room for gate contacts: the cell
-                            routes within its 10 sites at these widths (``routing:rmux4_lr_margin`` in
-                            ``signoff/pending``: other widths did not)
+                            routes within its 10 sites at these widths, and other widths tried needed more
+                            (``doc/synthesis.rst``)
 MN4-5  nmos   0.36   0.13   second level (S1), as the first
 MN6    nmos   0.60   0.13   sense inverter pull-down, twice MP0 so that the threshold is low
 MP0    pmos   0.30   0.13   sense inverter pull-up
@@ -80,7 +80,8 @@ Widths and lengths in um, delays in ns, schematic only. The first row is the cel
 Faults:
 
 - ``tests/faults/select_labels_swapped.patch`` exchanges the S0 and S1 label texts after routing (design review, R12). Tried first with ``signoff run --only lvs`` on a patched copy, then in the faults check of the CI run of 47e3220: lvs fails on the item rmux4_lr ("in the layout, port S0 lacks 1 sg13_lv_nmos gate; in the layout, port S1 also has 1 sg13_lv_nmos gate"), so the fault is caught.
-- ``tests/faults/restorer_widened.patch`` widens MP1 to 1.2 um at its 0.3 um length. Tried first with ``signoff run --only spec`` on a patched copy: its build stops, because rmux4_lr with that restorer does not route within its 10 sites, and a failed build is no catch. The same netlist holds TREE at 0.736 of VDD with Z high in the tree-node deck at tt on the schematic (one run of the helpers of ``tests/test_benches.py`` outside the tests, whose test holds it between 0.4 and 0.95), so the tree-node row would fail on it, and logic would too once it runs, since Z stays high while the selected input is low. Both misses stand in ``signoff/pending``.
+- ``tests/faults/restorer_widened.patch`` widens MP1 to 1.2 um at its 0.3 um length. Its build draws rmux4_lr at 12 sites, over the kit area, which the synthesiser allows since widening is bounded by counts alone (design review, R17). Tried first with ``signoff run --only spec`` on a patched copy: tree_node_low fails at every one of its twelve points, from 0.68 to 0.85 of VDD (worst sf -40 C), and tree_node_low_z and the four delay rows fail too, because Z no longer falls.
+- ``tests/faults/cnt_f_below_kit.patch`` lowers Cnt_f in the rule table. Its build draws rmux4_lr at 11 sites and the other two cells within their kit areas. Tried first with ``signoff run --only drc`` on a patched copy: drc fails on Cnt.f in all three cells.
 
 pnor8_sl
 --------

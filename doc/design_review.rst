@@ -48,8 +48,8 @@ R12   medium   Swapping S0 and S1 in the pin assignment only moves tracks,  The 
                and an unroutable order is a crash, not a catch.             tried with ``signoff run --only CHECK`` first.               label texts after routing; tried with ``signoff run --only
                                                                                                                                          lvs`` on a patched copy and in the faults check of the CI
                                                                                                                                          run of 47e3220, lvs fails on the item rmux4_lr. The restorer
-                                                                                                                                         fault was tried the same way and its build stops
-                                                                                                                                         (``doc/cells.rst``), which is listed as a miss.
+                                                                                                                                         and Cnt_f faults, whose builds stopped until R17 was mended,
+                                                                                                                                         are caught as well (see R17).
 ===== ======== ============================================================ ============================================================ ============================================================
 
 Findings of the router review
@@ -83,6 +83,30 @@ R16   medium   At 20 s a cell in one process, ten cells and the Cnt_f       Ever
                                                                                                                                          ``signoff/pending`` as runtime:large_cells.
 ===== ======== ============================================================ ============================================================ ============================================================
 
+Findings at the review of main 553aa0f
+--------------------------------------
+
+Found by measurement on the landed cells rather than by a reader of the plan.
+
+===== ======== ============================================================ ============================================================ ============================================================
+id    severity failing case                                                 fix                                                          shown by
+===== ======== ============================================================ ============================================================ ============================================================
+R17   high     Widening stopped at the kit equivalent's area, so the        Widening is bounded by its counts and by ``max_sites``       ``tests/test_bad_input.py``: a case whose kit area is 0.07
+               restorer fault's rmux4_lr and the Cnt_f fault's rmux4_lr     alone. A cell over its kit area is drawn, ``make all``       um2 under its routed area is drawn and the run says it is
+               could not be drawn, and neither fault was caught.            prints by how much, and its area goal fails.                 over by that much; with ``max_sites`` one site short the run
+                                                                                                                                         stops with a net named. The faults check of the CI run of
+                                                                                                                                         FAULTRUN catches both faults (``doc/budget.rst``).
+R18   medium   The LEF listed each pin as the router's overlapping pieces   Merged pin and OBS shapes with the bar kept whole;           ``tests/test_lef.py``: no two rectangles of one pin or OBS
+               (cfgbit WE 30 rectangles, 35 overlapping pairs) and carried  ANTENNAGATEAREA and ANTENNADIFFAREA from the drawn layers.    layer overlap in the committed LEF of each cell; cfgbit's
+               no antenna areas.                                                                                                         figures equal gate areas summed from its CDL and diffusion
+                                                                                                                                         counted on a 5 nm raster; a missing, wrong or garbled figure
+                                                                                                                                         fails. The access test and the lef check of ``signoff run``
+                                                                                                                                         pass on the new LEF.
+R19   medium   R4's ss_cold bound is out of reach of an NMOS tree: the      The bound stays. rmux4_lr's row is a listed miss, and        ``study/rmux4_lr_ratio.py`` (table in ``doc/cells.rst``):
+               degraded high stops near the sense threshold at ss -40 C.    rmux4_tg (full swing) is the mux for paths where the cold    9.5 to 15.2 times over twelve size sets. The row stands in
+                                                                            corner matters.                                              ``signoff/pending``; rmux4_tg is not built.
+===== ======== ============================================================ ============================================================ ============================================================
+
 Cases of the second reading
 ---------------------------
 
@@ -104,6 +128,4 @@ case  failing case                                                   state
 Faults
 ------
 
-The rule-table fault lowers Cnt_f from 0.11 to 0.07 um, and its build draws the cells again from that table. It is a ``[[fault]]`` entry that must fail drc. It was caught by drc while cfgbit was the only cell. Since rmux4_lr was added its build stops: at the tighter contact pitch rmux4_lr does not route within its 10 sites, and a failed build is no catch (``glueswitch:faults:cnt_f_below_kit`` in ``signoff/pending``, CI run of 47e3220).
-
-The label fault of R12 is caught by lvs, and the restorer fault's build stops for the same reason as the rule-table fault's; ``doc/cells.rst`` gives both.
+The rule-table fault lowers Cnt_f from 0.11 to 0.07 um, and its build draws the cells again from that table; drc must fail. The label fault of R12 must fail lvs, and the restorer fault (MP1 of rmux4_lr widened from 0.3 to 1.2 um) the tree_node_low row. Each was tried first with ``signoff run --only CHECK`` on a patched copy, and each fails on an item, not by a stop. The builds of the Cnt_f and restorer faults draw rmux4_lr wider than its kit area, which only these variants need; their widths and times are in ``doc/budget.rst``.

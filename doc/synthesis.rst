@@ -29,6 +29,13 @@ Pins
 
 A signal pin is a Metal1 bar of the router's choosing, at least 0.71 um long and 0.29 um tall (V1.a plus twice V1.c1), on a Metal1 row whose centre lies at least 0.79 um from every rail centre (the grid pad's half-height, Mn.b and 0.36 um of via Metal2). Each bar carries a Metal2 keep-out that is never drawn: the Metal2 that a block's Via1 puts on any track over the bar, 0.36 um either side of the centre line (Mn.d over a 0.2 um wire) upright, and across the track as the platform's ``_s`` vias of the XX and YX kinds lie. Other nets' Metal2 keeps Mn.b from it through the router's conflicts. The pin's own net is kept out as well: a search whose path puts the net's Metal2 beside its own bar gives that bar up, or the new steps beside a bar it already holds, and searches again, which ends because each round gives up one more resource. Assembly checks the same room and never grows a fill or a least-area piece into it. The LEF pin lists every Metal1 shape of the net, so none of it is an obstruction to a via on the bar. These are findings R13 and R14 of the router review.
 
+LEF
+---
+
+The LEF macro is written from the same shape list as the GDS. A signal pin is every Metal1 shape of its net, a supply pin its rails, and all other Metal1 and Metal2 is OBS. Each layer of a pin and of the OBS is written as the merged metal cut into rectangles that neither overlap nor lie inside one another (design review, R18). The pin bar is cut out first and kept whole, so that a block's via lands on one rectangle. The kit's own LEF is looser than this: in 341 of its 521 groups of one pin or OBS layer some rectangles overlap (sg13g2_mux2_1's A1 has four rectangles with three overlapping pairs), counted by a script run once on the kit's ``sg13g2_stdcell.lef`` and not committed.
+
+Each signal pin carries the antenna areas of its net, taken from the drawn layers. ANTENNAGATEAREA (with ANTENNAMODEL OXIDE1) is the Activ under the net's GatPoly. ANTENNADIFFAREA is the device Activ outside every gate in the pieces whose contacts are on the net; a piece inside a series stack has no contact and counts for no pin. Inputs that drive gates get the gate area and outputs the diffusion area. The data inputs of rmux4_lr (I0 to I3) reach only the sources of pass devices, so they carry a diffusion area and no gate area. ``tests/test_lef.py`` checks that no two rectangles of a pin or OBS layer overlap in any committed LEF, and compares cfgbit's figures with gate areas summed from its CDL and diffusion areas counted on a 5 nm raster of the drawn cell.
+
 ``glueswitch/access.py`` checks the result as a block router sees it: it reads the cell's LEF macro, the single-cut Via1 definitions of the platform's tech LEF and the Metal2 pitch of its track file (copies in ``tests/fixtures``), places the cell at every track offset on the 5 nm grid (the seven site offsets among them) upright and mirrored, and needs, for each via and offset, one track where the via's Metal1 lies on a pin rectangle, keeps M1.b from other Metal1, and whose Metal2, grown along the track to Mn.d, keeps Mn.b from the cell's Metal2 and from the grid pad over each rail. Double-cut vias are not tried. ``tests/test_pin_access.py`` runs it on the committed LEF of every built cell and on planted bars just past each limit; ``tests/test_suite.py`` runs it on every suite case.
 
 Router
@@ -43,7 +50,7 @@ Placement and widening
 
 The placer scores what the router will need (plan, Synthesiser step 4). A net with devices or gates in both halves must cross the VDD rail in poly, which it can do only in a column where neither P row holds another net's device; the upper half is shifted against the lower so that each such net has a crossing column, and a placement that leaves a net without one scores 20 more (``place.CROSSING_MISSING``, five columns' worth). Gate columns of two nets never share a column in one half, so every gate keeps a contact site in the gap between its rows.
 
-The three best placements are tried narrowest first: each try is on whichever pending placement is narrowest at that moment, so the first layout that routes is the narrowest any of them reached. A try whose negotiation ends with a shared resource is stretched by 0.085 um at the column gaps that hold the most shared resources, one gap for every ten columns, so that a wide cell grows in proportion. A net with no legal path at all gets an empty column at the nearest place where no device is split. Negotiation stops early once eight rounds have passed without a new least count of shared resources. Widening stops at ``max_sites`` of the cell description, or else at the area of the kit equivalent, and the run then stops with the net named.
+The three best placements are tried narrowest first: each try is on whichever pending placement is narrowest at that moment, so the first layout that routes is the narrowest any of them reached. A try whose negotiation ends with a shared resource is stretched by 0.085 um at the column gaps that hold the most shared resources, one gap for every ten columns, so that a wide cell grows in proportion. A net with no legal path at all gets an empty column at the nearest place where no device is split. Negotiation stops early once eight rounds have passed without a new least count of shared resources. Widening is bounded by these counts, and by ``max_sites`` where the cell description gives it (else by 40 sites). The kit equivalent's area does not bound it (design review, R17): a cell that routes only above that area is drawn, ``make all`` prints by how much it is over, and the cell's area goal in ``signoff/glueswitch.toml`` fails. A net that is still not routed when the counts run out stops the run with the net named.
 
 Counts
 ------
@@ -85,7 +92,7 @@ dff_r            32      20    72.58    91.6   sg13g2_dfrbpq_1, 48.99 um2
 
 Every case routes, and every signal pin of each takes each single-cut Via1 of the platform at every track offset. Only cfgbit is at or under its kit equivalent. The small gates keep their devices in one half of the double-height cell, so that half's rows set the width and the other half is empty; the larger cases need several widenings, each a full negotiation in Python, and so miss the plan's 10 s a cell. Both stand in ``signoff/pending`` (area:ordinary_netlists, runtime:large_cells).
 
-The release 1 cells, from ``make all`` in the CI run of commit 47e3220, each bounded at its kit equivalent:
+The release 1 cells, from ``make all`` in the CI run of commit 47e3220, when widening was still bounded at the kit equivalent:
 
 ================ ======= ===== ======== ====== ================================================
 cell             devices sites area um2 CPU s  kit equivalent
@@ -95,6 +102,6 @@ rmux4_lr         11      10    36.29    28.8   sg13g2_mux4_1, 38.1 um2
 pnor8_sl         10      10    36.29    38.0   two sg13g2_nor4_1 + sg13g2_and2_1 + sg13g2_nor2b_1, 39.92 um2
 ================ ======= ===== ======== ====== ================================================
 
-rmux4_lr is the suite's mux4_tree with a narrower tree (0.36 um against 0.48 and 0.64 um) and its own inverters; at these sizes it routes within its 10 sites, where mux4_tree, unbounded, takes 13. It does so only just: with any other restorer width tried from 0.75 to 1.24 um, with other tree, sense or output widths, or at the Cnt_f fault's contact pitch, it does not route within 10 sites, so the restorer fault and the Cnt_f fault cannot be built (``routing:rmux4_lr_margin`` in ``signoff/pending``).
+rmux4_lr is the suite's mux4_tree with a narrower tree (0.36 um against 0.48 and 0.64 um) and its own inverters; at these sizes it routes within its 10 sites, where mux4_tree, unbounded, takes 13. It does so only just: with any other restorer width tried from 0.75 to 1.24 um, with other tree, sense or output widths, or at the Cnt_f fault's contact pitch, it does not route within 10 sites. Since widening is no longer stopped at the kit area, such variants are drawn wider: the restorer fault's rmux4_lr at 12 sites and the Cnt_f fault's at 11 (``doc/budget.rst``), so a resized rmux4_lr costs area over its kit equivalent.
 
 Before the router change, cfgbit was 13 sites (47.2 um2) and took 98 s to synthesise in the CI run of commit 2a2e01c. Before this placement change, the 2:1 mux routed at 8 sites, a latch without reset at 15 and a 22-device 4:1 mux of two 2:1 stages not at all (scratch runs, not committed); the pins were 0.16 um bars then, which left no room for a block's via.

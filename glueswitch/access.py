@@ -40,6 +40,7 @@ class Pin:
     name: str
     use: str
     rects: list = field(default_factory=list)       # (layer, rect)
+    antenna: dict = field(default_factory=dict)     # ANTENNAGATEAREA or ANTENNADIFFAREA -> um2
 
 
 @dataclass
@@ -127,7 +128,22 @@ def read_track_pitch(text, source, layer="Metal2"):
     raise AccessError(f"{source}: no make_tracks line for {layer}")
 
 
-MACRO_SKIP = ("CLASS", "ORIGIN", "FOREIGN", "SYMMETRY", "SITE", "DIRECTION", "SHAPE", "END")
+MACRO_SKIP = ("CLASS", "ORIGIN", "FOREIGN", "SYMMETRY", "SITE", "DIRECTION", "SHAPE", "END",
+              "ANTENNAMODEL")
+ANTENNA_AREAS = ("ANTENNAGATEAREA", "ANTENNADIFFAREA")
+
+
+def antenna_of(words, where):
+    """An antenna area in um2 from 'KEYWORD value [LAYER name] ;'."""
+    if words[-1] != ";" or len(words) not in (3, 5) or (len(words) == 5 and words[2].upper() != "LAYER"):
+        raise AccessError(f"{where}: {words[0]} needs 'value [LAYER name] ;'")
+    try:
+        value = float(words[1])
+    except ValueError:
+        raise AccessError(f"{where}: {words[0]} {words[1]!r} is not a number") from None
+    if not value >= 0:
+        raise AccessError(f"{where}: {words[0]} {words[1]} is not an area")
+    return value
 
 
 def read_macros(text, source):
@@ -152,6 +168,12 @@ def read_macros(text, source):
             macro.pins[pin.name] = pin
         elif keyword == "USE" and pin is not None:
             pin.use = words[1].upper()
+        elif keyword in ANTENNA_AREAS:
+            if pin is None:
+                raise AccessError(f"{where}: {words[0]} outside a pin")
+            if keyword in pin.antenna:
+                raise AccessError(f"{where}: a second {words[0]} in pin {pin.name}")
+            pin.antenna[keyword] = antenna_of(words, where)
         elif keyword == "PORT":
             target, layer = pin.rects, None
         elif keyword == "OBS":

@@ -12,7 +12,7 @@ from glueswitch.lef import cell_lef, site_lef
 from glueswitch.router import RoutingError
 from glueswitch.rules import load_rules
 from glueswitch.synth import synthesise_file
-from glueswitch.template import SITE_WIDTH, build_template
+from glueswitch.template import build_template
 
 LEF_DIRECTIONS = {"input": "INPUT", "output": "OUTPUT", "inout": "INOUT", "power": "INOUT",
                   "ground": "INOUT"}
@@ -35,16 +35,24 @@ def read_description(path):
     return description
 
 
-def site_limit(description, cell, rules):
-    """max_sites where the description gives it, else the most sites within the kit equivalent's area."""
-    if "max_sites" in description or "kit_equivalent" not in description:
-        return description.get("max_sites")
+def kit_area(description, cell):
+    """The kit equivalent's area in um2, or None where the description names none."""
+    if "kit_equivalent" not in description:
+        return None
     kit = description["kit_equivalent"]
     area = kit.get("area_um2") if isinstance(kit, dict) else None
     if not isinstance(area, (int, float)) or isinstance(area, bool) or not area > 0:
         raise NetlistError(f"{cell}: kit_equivalent area_um2 = {area!r} is not an area above 0")
-    site_area = SITE_WIDTH * build_template(rules).height / 1e6
-    return int(area / site_area + 1e-9)
+    return area
+
+
+def against_kit(area, kit):
+    """The cell's area beside its kit equivalent's, as make all prints it."""
+    if kit is None:
+        return "no kit equivalent"
+    if area > kit:
+        return f"kit equivalent {kit:.2f} um2, over it by {area - kit:.2f} um2 ({area / kit:.2f} times)"
+    return f"kit equivalent {kit:.2f} um2, {area / kit:.2f} times"
 
 
 def synth(args):
@@ -94,7 +102,8 @@ def synth_cell(args, cell, rules):
     description = read_description(cells / f"{cell}.yaml")
     ports = [port["name"] for port in description["ports"]]
     directions = {port["name"]: LEF_DIRECTIONS[port["direction"]] for port in description["ports"]}
-    layout = synthesise_file(cells / f"{cell}.cdl", cell, ports, rules, site_limit(description, cell, rules))
+    kit = kit_area(description, cell)
+    layout = synthesise_file(cells / f"{cell}.cdl", cell, ports, rules, description.get("max_sites"))
 
     gds_path = Path(args.gds_dir) / f"{cell}.gds"
     lef_path = Path(args.lef_dir) / f"{cell}.lef"
@@ -105,7 +114,7 @@ def synth_cell(args, cell, rules):
     (lef_path.parent / "glueswitch_site.lef").write_text(site_lef(build_template(rules).height))
     area = layout.width * layout.height / 1e6
     print(f"{cell}: {layout.width / 1000:.2f} x {layout.height / 1000:.2f} um, {area:.2f} um2, "
-          f"synthesised in {time.monotonic() - start:.1f} s", flush=True)
+          f"{against_kit(area, kit)}, synthesised in {time.monotonic() - start:.1f} s", flush=True)
 
 
 def job_count(text):

@@ -14,7 +14,7 @@ WIDENING_STEPS = 6          # stretches and inserted columns tried on one placem
 REPAIRS = 8                 # reroutes of a net whose notch or least area assembly could not mend
 STRETCH_STEP = 85           # nm added to a column gap where routing is most overused; two make a routing track
 GAPS_PER_STEP = 10          # columns for each gap stretched at one widening
-DEFAULT_SITES = 40          # widest cell drawn when neither max_sites nor a kit equivalent bounds it
+DEFAULT_SITES = 40          # widest cell drawn where the description gives no max_sites
 
 
 class Synthesiser:

@@ -59,9 +59,9 @@ def test_bad_input_stops_with_a_name(cell, names, tmp_path, capsys):
 
 
 def test_unroutable_net_is_named(tmp_path, capsys):
-    code, message, written = run_cli("kit_area_short", tmp_path, capsys)
+    code, message, written = run_cli("max_sites_short", tmp_path, capsys)
     assert code == 1
-    circuit = read_subcircuit(CASES / "kit_area_short.cdl", "kit_area_short")
+    circuit = read_subcircuit(CASES / "max_sites_short.cdl", "max_sites_short")
     named = re.findall(r"\bnet (\S+)", message)
     assert named and set(named) <= circuit.nets()
     assert "5 sites" in message
@@ -69,14 +69,29 @@ def test_unroutable_net_is_named(tmp_path, capsys):
 
 
 # KIT EQUIVALENT
-def test_kit_area_of_exactly_the_cell_is_enough(tmp_path, capsys):
-    description = (CASES / "kit_area_short.yaml").read_text().replace("area_um2: 21.7", "area_um2: 21.78")
+# The kit equivalent's area does not bound the width (design review, R17): a cell that routes only
+# above it is drawn, and the run says by how much it is over.
+def draw_with_kit_area(area, tmp_path, capsys):
+    description = (CASES / "kit_area_short.yaml").read_text().replace("area_um2: 21.7", f"area_um2: {area}")
     (tmp_path / "kit_area_short.yaml").write_text(description)
     (tmp_path / "kit_area_short.cdl").write_text((CASES / "kit_area_short.cdl").read_text())
     code = main(["synth", "kit_area_short", "--cells", str(tmp_path), "--gds-dir", str(tmp_path / "gds"),
                  "--lef-dir", str(tmp_path / "lef")])
-    assert code == 0, capsys.readouterr().err
-    assert "2.88 x 7.56 um" in capsys.readouterr().out
+    output = capsys.readouterr()
+    assert code == 0, output.err
+    return output.out
+
+
+def test_a_cell_over_its_kit_area_is_drawn(tmp_path, capsys):
+    output = draw_with_kit_area(21.7, tmp_path, capsys)
+    assert "2.88 x 7.56 um, 21.77 um2, kit equivalent 21.70 um2, over it by 0.07 um2 (1.00 times)" in output
+    assert (tmp_path / "lef" / "kit_area_short.lef").exists()
+
+
+def test_kit_area_of_exactly_the_cell_is_not_over(tmp_path, capsys):
+    output = draw_with_kit_area(21.78, tmp_path, capsys)
+    assert "21.77 um2, kit equivalent 21.78 um2, 1.00 times" in output
+    assert "over" not in output
 
 
 def test_kit_area_not_a_number(tmp_path, capsys):

@@ -5,4 +5,4 @@ ports:
   - {name: Z, direction: output}
   - {name: VDD, direction: power}
   - {name: VSS, direction: ground}
-kit_equivalent: {cells: [nokit_cell], area_um2: 21.7}   # 5 sites; the cell needs 6
+kit_equivalent: {cells: [nokit_cell], area_um2: 21.7}   # 5 sites; the cell is drawn at 6

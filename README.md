@@ -1,6 +1,17 @@
 # glueswitch
 
-glueswitch is a cell library and layout synthesiser for the configuration and routing fabric of an eFPGA on IHP SG13G2. It is meant for fabric designers who need low standby leakage. Each cell is two kit rows high (7.56 um), abuts the kit's sg13g2_stdcell cells in the same rows, and comes with GDS, LEF, Liberty and a Verilog model. The synthesiser turns a sized transistor netlist (CDL) into the GDS cell and its LEF macro.
+glueswitch is a cell library and layout synthesiser for the configuration and routing fabric of an eFPGA on IHP SG13G2. It is meant for fabric designers who need low standby leakage. Each cell is two kit rows high (7.56 um) and abuts the kit's sg13g2_stdcell cells in the same rows. The synthesiser turns a sized transistor netlist (CDL) into the GDS cell and its LEF macro.
+
+| view | state today |
+|---|---|
+| CDL schematic and cell description | `cells/`, for cfgbit, rmux4_lr and pnor8_sl |
+| GDS | built by `make` into `build/gds/`, not committed |
+| LEF | `lef/`, with merged pin and OBS shapes and the antenna areas of each signal pin |
+| Liberty (tt, ss, ss_cold) | not built yet, the characteriser is still to come |
+| Verilog model | not built yet, it follows the Liberty |
+| routed block | not built yet |
+
+`signoff/pending` lists these and every other open item, including the release 3 cells.
 
 ## Getting started
 
@@ -11,7 +22,7 @@ make          # Python 3.12 environment in .venv, then every view
 make check    # unit tests
 ```
 
-The environment needs only the Python 3.12 interpreter under `/root/.pyenv` and access to PyPI. Its package cache stays in `build/`, so it also works with an empty HOME. `make clean` removes `build/`.
+The environment needs only the Python 3.12 interpreter under `/root/.pyenv` and access to PyPI. Its package cache stays in `build/`, so it also works with an empty HOME. `make setup` compiles the environment's bytecode, because this machine sets PYTHONDONTWRITEBYTECODE and the kit import would otherwise compile its sources on every run. `make clean` removes `build/`.
 
 `make` draws every cell of `CELLS` into `build/gds/` and `build/lef/`. The committed LEF in `lef/` must equal the rebuilt one, and `make lef` copies a fresh build there after a change to the synthesiser or a netlist. One cell alone is drawn with
 
@@ -19,7 +30,7 @@ The environment needs only the Python 3.12 interpreter under `/root/.pyenv` and 
 .venv/bin/glueswitch synth cfgbit
 ```
 
-which reads `cells/cfgbit.cdl` (the schematic) and `cells/cfgbit.yaml` (the cell description) and prints the cell size and the synthesis time. `make` draws the cells in two worker processes (`--jobs 2`); each prints the time of its kit import once, and each cell's time leaves that import out. The synthesiser and the counts that bound it are described in `doc/synthesis.rst`.
+which reads `cells/cfgbit.cdl` (the schematic) and `cells/cfgbit.yaml` (the cell description) and prints the cell size, its area beside the kit equivalent's and the synthesis time. The kit equivalent does not bound the width: a cell that routes only above that area is still drawn, the line says by how much it is over, and its area goal in `signoff/glueswitch.toml` fails. A `max_sites` in the description is a hard stop. `make` draws the cells in two worker processes (`--jobs 2`); each prints the time of its kit import once, and each cell's time leaves that import out. The synthesiser and the counts that bound it are described in `doc/synthesis.rst`.
 
 `make check` also draws the routability suite in `tests/cases/layout/`, ordinary netlists of our own from a NAND2 to a 32-device flip-flop, and checks that every pin of each takes the platform's Via1 at every Metal2 track offset; it writes the sites, area and CPU time of each case to `build/suite/summary.txt`.
 
