@@ -7,6 +7,8 @@ BUILD := build
 CELLS = cfgbit rmux4_lr pnor8_sl
 
 PYTHON := $(VENV)/bin/python
+SITE_PACKAGES := $(VENV)/lib/python3.12/site-packages
+KIT_BYTECODE := $(SITE_PACKAGES)/ihp/__pycache__/__init__.cpython-312.pyc
 UV := $(VENV)/bin/uv
 UV_PACKAGE := uv==0.13.15
 PACKAGES := 'gdsfactory~=9.51.0' 'gplugins[sax]~=2.1.0' pdk-schema scikit-rf networkx pytest pyyaml
@@ -25,13 +27,10 @@ export PIP_NO_CACHE_DIR := 1
 all: views
 
 # ENVIRONMENT
-setup: $(VENV)/.setup
+setup: $(VENV)/.setup $(KIT_BYTECODE)
 
 # ihp-gdsfactory also asks for gdsfactoryplus, which its layer map does not
 # need, so it goes in without dependencies after everything it imports.
-# The environment's bytecode is compiled once here, because PYTHONDONTWRITEBYTECODE is set on this
-# machine and every import of the kit would otherwise compile its sources again. aenum's _py2.py is
-# Python 2 and never imported.
 $(VENV)/.setup: pyproject.toml Makefile
 	@start=$$(date +%s); \
 	if [ "$$(cat $(VENV)/.packages 2>/dev/null)" != "$(UV_PACKAGE) $(PACKAGES) $(IHP_PACKAGE)" ]; then \
@@ -43,10 +42,19 @@ $(VENV)/.setup: pyproject.toml Makefile
 	  echo "$(UV_PACKAGE) $(PACKAGES) $(IHP_PACKAGE)" > $(VENV)/.packages; \
 	fi; \
 	$(UV) pip install --python $(PYTHON) -e '.[test]'; \
-	PYTHONWARNINGS=ignore $(PYTHON) -m compileall -q -j 0 -x '/aenum/_py2\.py$$' \
-	  "$$($(PYTHON) -c 'import sysconfig; print(sysconfig.get_path("purelib"))')"; \
 	touch $@; \
 	echo "setup: wall time $$(( $$(date +%s) - start )) s"
+
+# The environment's bytecode is compiled here, because PYTHONDONTWRITEBYTECODE is set on this
+# machine and every import of the kit would otherwise compile its sources again. The target is a
+# file of that bytecode, so that a copy of the tree made without it (as signoff makes to plant a
+# fault) compiles it again before drawing. compileall leaves current files alone, so the target is
+# touched to stand newer than the setup. aenum's _py2.py is Python 2 and never imported.
+$(KIT_BYTECODE): $(VENV)/.setup
+	@start=$$(date +%s); \
+	PYTHONWARNINGS=ignore $(PYTHON) -m compileall -q -j 0 -x '/aenum/_py2\.py$$' $(SITE_PACKAGES); \
+	touch $@; \
+	echo "bytecode: wall time $$(( $$(date +%s) - start )) s"
 
 # VIEWS
 # Importing the GDS writer's kit takes most of a run, so two workers share the cells and each
