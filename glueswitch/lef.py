@@ -105,7 +105,8 @@ def cell_lef(layout, directions):
     """LEF macro from the same shape list as the GDS.
 
     A signal pin is all Metal1 of its net with the bar kept whole, a supply pin its rails, and every
-    other metal is OBS. Each layer of a pin or of OBS is written merged, as the kit's LEF is."""
+    other metal is OBS. Each layer of a pin or of OBS is written merged, with no rectangle overlapping
+    another."""
     name = layout.name
     gate, diffusion = antenna_areas(layout)
     lines = [

@@ -1,4 +1,4 @@
-"""LEF written as the kit writes it: merged pin and OBS shapes, antenna areas on signal pins.
+"""LEF with merged pin and OBS shapes and the antenna areas of each signal pin.
 
 Design review, R18. The gate areas are counted from the CDL, the diffusion areas on a 5 nm raster
 of the drawn cell, and both are compared with the committed LEF."""

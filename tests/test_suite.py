@@ -1,10 +1,10 @@
 """The routability suite: ordinary netlists of our own, each drawn by the synthesiser.
 
 Every case is drawn once, in two spawned workers, within DEFAULT_SITES. A case passes when it
-routes, lies on the grid and every signal pin takes each Via1 of the platform at every track
-offset. A case in MISSES is a listed miss with a row in signoff/pending; it must still fail, so
-that a fix shows up here. Sites, area and seconds of each case are written to build/suite/summary.txt
-for the table in doc/synthesis.rst."""
+routes, lies on the grid, every signal pin takes each Via1 of the platform at every track offset,
+and no two rectangles of one pin or OBS layer of its LEF overlap. A case in MISSES is a listed miss
+with a row in signoff/pending; it must still fail, so that a fix shows up here. Sites, area and
+seconds of each case are written to build/suite/summary.txt for the table in doc/synthesis.rst."""
 import multiprocessing
 import os
 import shutil
@@ -21,6 +21,7 @@ from glueswitch.access import Limits, missing_access, read_macros, read_track_pi
 from glueswitch.cli import LEF_DIRECTIONS
 from glueswitch.lef import cell_lef
 from test_layout_rules import metal2_in_keepout, rail_keepout
+from test_lef import overlapping_pairs, shape_groups
 
 ROOT = Path(__file__).resolve().parent.parent
 CASES = Path(__file__).resolve().parent / "cases" / "layout"
@@ -91,6 +92,8 @@ def test_case_routes_with_reachable_pins(case, drawn, access, rules):
     macro = read_macros(cell_lef(layout, directions), f"{case}.lef")[case]
     vias, pitch = access
     assert missing_access(macro, vias, Limits.from_rules(rules), pitch) == []
+    for group, rects in shape_groups(macro).items():
+        assert overlapping_pairs(rects) == [], f"{case} {group}"
 
 
 @pytest.mark.parametrize("case", sorted(MISSES))
