@@ -45,3 +45,27 @@ The CI run of commit 47e3220 (fresh clone, empty HOME, 8 cores, no lock folder b
 
 The CI run of commit c69dc76 (the same cells and benches, with docs) ran under ``taskset -c 0,1`` on two cores: ``make setup`` 16 s, ``make check`` 338 s, ``make all`` 78 s (kit import 25.5 and 25.4 s, cfgbit 2.2 s, rmux4_lr 30.8 s, pnor8_sl 44.9 s), ``signoff run`` 280 s (spec 42 s, faults 237 s), 714 s in all: within the 60-minute budget, with ``make check`` still near three times its 2 minutes.
 
+
+Widening without the kit-area stop, and compiled bytecode
+---------------------------------------------------------
+
+The kit import used to compile the sources of ihp-gdsfactory, gdsfactory, sax and their dependencies on every run, because this machine sets PYTHONDONTWRITEBYTECODE and nothing wrote bytecode. ``make setup`` now compiles the environment's bytecode once (the ``bytecode`` line of its output). The import alone, timed with ``python -c "import ihp"`` in a copy of the environment on this machine (8 cores, otherwise idle), took 38.3, 38.8 and 40.0 s without bytecode and 11.3 and 11.8 s with it. In ``make all`` the two workers' kit imports were 33.8 and 40.6 s on the tree of commit 553aa0f (a run in the work tree, not a CI run), and 8.5 and 8.7 s in the CI run of commit 3edf61b.
+
+signoff copies the tree to plant a fault and leaves the bytecode out of that copy. In the CI run of commit d44daa1, where only ``make setup`` compiled it, the fault builds' kit imports were 38.3 to 43.9 s again. The bytecode is therefore a make target of its own, a file of the kit's bytecode, so that a copy without it compiles it again before drawing. In the CI run of commit 3edf61b each fault build spent 44 s on that (three builds at once) and then 9.8 to 12.3 s on each kit import.
+
+Widening is no longer stopped at the kit equivalent's area (design review, R17), so the Cnt_f and restorer faults build again and both are caught. Their builds in the CI run of commit 3edf61b (fresh clone, empty HOME, 8 cores, with the lock folder beside it), from the ``build.log`` of each under ``build/signoff/glueswitch/faults/``:
+
+=========================== =========================================== ============ ============ ============
+fault build                 rmux4_lr                                    cfgbit       pnor8_sl     synthesis
+=========================== =========================================== ============ ============ ============
+Cnt_f below the kit value   11 sites, 5.28 x 7.56 um, 39.92 um2, 62.1 s 9 sites,     9 sites,     77 s
+                                                                        19.6 s       41.2 s
+restorer widened            12 sites, 5.76 x 7.56 um, 43.55 um2, 66.7 s 9 sites,     10 sites,    81 s
+                                                                        3.7 s        59.7 s
+S0 and S1 labels swapped    10 sites, 36.29 um2, 40.6 s                 9 sites,     10 sites,    76 s
+                                                                        3.7 s        58.3 s
+=========================== =========================================== ============ ============ ============
+
+Each cell's seconds leave out the kit import, and the synthesis column is the wall time of ``make views`` after the bytecode step. The faults check took 189 s for the three, which signoff runs side by side: drc fails on Cnt.f in all three cells of the first, spec fails on tree_node_low (0.68 to 0.85 of VDD) in the second, and lvs on rmux4_lr in the third. The whole CI run took 751 s: ``make setup`` 46 s (bytecode 19 s), ``make check`` 436 s, ``make all`` 57 s, ``signoff run`` 209 s. The host's speed differs from day to day: the same ``make all`` took 86 s in the CI run of commit d44daa1 on the same day (rmux4_lr 47.2 s against 28.5 s).
+
+The CI run of commit 404622b (the same synthesiser and LEF, with the suite's LEF checked for overlaps) ran under ``taskset -c 0,1`` on two cores: ``make setup`` 63 s (bytecode 42 s), ``make check`` 390 s, ``make all`` 63 s (kit import 8.4 and 8.5 s), ``signoff run`` 423 s, 941 s in all, within the 60-minute budget with ``make check`` still over its 2 minutes. The faults check took 378 s of the sign-off run. Its three builds ran side by side on the two cores, so each spent 52 to 82 s compiling the bytecode, 6.7 to 17.8 s on each kit import and 60 to 128 s drawing; the widths were those of the table above. For the faults check alone, the bytecode target made little difference on 8 cores: 204 s in the CI run of commit d44daa1 without it and 189 s in that of 3edf61b with it, on a host whose speed varied between the two runs.

@@ -26,8 +26,9 @@ R4    high     The NMOS tree is 5 to 9 times slower at ss -40 C than at     ss_c
                                                                                                                                          The ss_cold Liberty is open (characteriser).
 R5    medium   pnor8_sl energy grows with the window, since the ratioed     Internal power less each end state's static current.         Open: characteriser.
                state draws 64 uA.
-R6    high     Characterisation at 0.3 s a run takes about 81 minutes.      One deck a table, one deck a bisection step, fixed side      Set-up of the environment only so far: 16 s on 8 cores and on
-                                                                            states, time printed by CI.                                  2 cores (``make setup`` from nothing); see ``doc/budget.rst``.
+R6    high     Characterisation at 0.3 s a run takes about 81 minutes.      One deck a table, one deck a bisection step, fixed side      Set-up of the environment only so far, bytecode included: 46 s
+                                                                            states, time printed by CI.                                  on 8 cores and 63 s on 2 cores (``make setup`` from nothing,
+                                                                                                                                         CI runs of 3edf61b and 404622b); see ``doc/budget.rst``.
                                                                                                                                          Characterisation itself is open.
 R7    high     A bench that loads its own models runs at another corner     Every corner a [[corner]] of the configuration; ratioed      The spec table of the CI run of 47e3220 lists tree_node_low,
                than it reads as.                                            rows sweep -40 C and 125 C.                                  tree_node_low_z and pnor8_sl_low at all six corners, each at
@@ -95,7 +96,9 @@ R17   high     Widening stopped at the kit equivalent's area, so the        Wide
                restorer fault's rmux4_lr and the Cnt_f fault's rmux4_lr     alone. A cell over its kit area is drawn, ``make all``       um2 under its routed area is drawn and the run says it is
                could not be drawn, and neither fault was caught.            prints by how much, and its area goal fails.                 over by that much; with ``max_sites`` one site short the run
                                                                                                                                          stops with a net named. The faults check of the CI run of
-                                                                                                                                         FAULTRUN catches both faults (``doc/budget.rst``).
+                                                                                                                                         3edf61b draws the restorer fault's rmux4_lr at 12 sites and
+                                                                                                                                         the Cnt_f fault's at 11, and catches both
+                                                                                                                                         (``doc/budget.rst``).
 R18   medium   The LEF listed each pin as the router's overlapping pieces   Merged pin and OBS shapes with the bar kept whole;           ``tests/test_lef.py``: no two rectangles of one pin or OBS
                (cfgbit WE 30 rectangles, 35 overlapping pairs) and carried  ANTENNAGATEAREA and ANTENNADIFFAREA from the drawn layers.    layer overlap in the committed LEF of each cell; cfgbit's
                no antenna areas.                                                                                                         figures equal gate areas summed from its CDL and diffusion
