@@ -2,7 +2,6 @@
 
 Design review, R18. The gate areas are counted from the CDL, the diffusion areas on a 5 nm raster
 of the drawn cell, and both are compared with the committed LEF."""
-import tomllib
 from pathlib import Path
 
 import numpy
@@ -15,14 +14,11 @@ from glueswitch.cdl import SUPPLIES, read_subcircuit
 from glueswitch.lef import antenna_areas, merged_rects
 from glueswitch.shapes import CellLayout
 from glueswitch.synth import synthesise_file
+from test_pin_access import built_cells
 
 ROOT = Path(__file__).resolve().parent.parent
 RASTER = 5                  # nm, the manufacturing grid
 TOLERANCE = 0.00005         # um2, half the last digit the LEF writes
-
-
-def built_cells():
-    return tomllib.loads((ROOT / "signoff" / "glueswitch.toml").read_text())["library"]["cells"]
 
 
 def committed_macro(cell):
