@@ -22,7 +22,10 @@ export UV_SYSTEM_CERTS := 1
 export UV_PYTHON_DOWNLOADS := never
 export PIP_NO_CACHE_DIR := 1
 
-.PHONY: all setup check views lef clean
+JOBS ?= $(shell nproc)
+TYPICAL_LIB := $(BUILD)/lib/glueswitch_typ_1p20V_25C.lib
+
+.PHONY: all setup check views lef characterise lib clean
 
 all: views
 
@@ -69,6 +72,25 @@ views: setup
 # Committed LEF is refreshed from a fresh build on purpose, never edited.
 lef: views
 	cp $(BUILD)/lef/*.lef lef/
+
+# CHARACTERISATION
+# The tables come from ngspice on the netlists that signoff extract takes from the GDS, so the cells
+# are drawn first where build/gds lacks one. Each ngspice run has one thread, JOBS of them at a time.
+characterise: setup
+	@start=$$(date +%s); \
+	for cell in $(CELLS); do \
+	  [ -f $(BUILD)/gds/$$cell.gds ] || { $(MAKE) --no-print-directory views; break; }; \
+	done; \
+	signoff extract signoff/glueswitch.toml; \
+	$(PYTHON) -m glueswitch.cli characterise --jobs $(JOBS) --lib-dir $(BUILD)/lib $(CELLS); \
+	$(PYTHON) -m glueswitch.cli verilog --lib $(TYPICAL_LIB) --out-dir $(BUILD)/verilog $(CELLS); \
+	echo "characterisation: wall time $$(( $$(date +%s) - start )) s"
+
+# Committed Liberty and Verilog are refreshed from a fresh characterisation on purpose, never edited.
+lib: characterise
+	mkdir -p lib verilog
+	cp $(BUILD)/lib/*.lib lib/
+	cp $(BUILD)/verilog/*.v verilog/
 
 # TESTS
 check: setup

@@ -1,5 +1,6 @@
 import argparse
 import multiprocessing
+import os
 import sys
 import time
 from pathlib import Path
@@ -117,6 +118,43 @@ def synth_cell(args, cell, rules):
           f"{against_kit(area, kit)}, synthesised in {time.monotonic() - start:.1f} s", flush=True)
 
 
+def characterise_cells(args):
+    from glueswitch.characterise import CharacteriseError, characterise, read_corners
+    from glueswitch.liberty import library_text
+
+    start = time.monotonic()
+    try:
+        corners = read_corners(args.limits, args.corners)
+        figures, timings = characterise(args.cells_to_characterise, corners, args.extracted, args.cells,
+                                        args.lef_dir, args.work, args.jobs)
+    except CharacteriseError as error:
+        print(f"glueswitch: {error}", file=sys.stderr)
+        return 1
+    out = Path(args.lib_dir)
+    out.mkdir(parents=True, exist_ok=True)
+    for corner in corners:
+        path = out / f"{corner.library}.lib"
+        path.write_text(library_text(corner, figures[corner.name], "glueswitch characterise"))
+        print(f"{corner.name}: {path}, {timings.get(corner.name, 0.0):.1f} s of ngspice runs", flush=True)
+    print(f"characterised {len(args.cells_to_characterise)} cells at {len(corners)} corners with "
+          f"{args.jobs} workers in {time.monotonic() - start:.1f} s", flush=True)
+    return 0
+
+
+def verilog_models(args):
+    from glueswitch.libread import LibertyError
+    from glueswitch.verilog import VerilogError, write_verilog
+
+    try:
+        paths = write_verilog(args.cells_to_model, args.cells, args.lib, args.out_dir)
+    except (LibertyError, VerilogError, OSError) as error:
+        print(f"glueswitch: {error}", file=sys.stderr)
+        return 1
+    for path in paths:
+        print(f"wrote {path}", flush=True)
+    return 0
+
+
 def job_count(text):
     try:
         count = int(text)
@@ -138,7 +176,27 @@ def main(argv=None):
     command.add_argument("--lef-dir", default="build/lef")
     command.add_argument("--jobs", type=job_count, default=1, metavar="N",
                          help="worker processes, each importing the kit once (default: 1)")
+    command = commands.add_parser("characterise", help="Liberty tables from ngspice on the extracted netlists")
+    command.add_argument("cells_to_characterise", nargs="+", metavar="CELL")
+    command.add_argument("--cells", default="cells", help="folder of cell descriptions")
+    command.add_argument("--corners", nargs="+", default=["tt", "ss", "ss_cold"], metavar="CORNER")
+    command.add_argument("--limits", default="signoff/glueswitch.limits.toml", help="file of the corners")
+    command.add_argument("--extracted", default="build/extracted", help="folder of signoff extract's netlists")
+    command.add_argument("--lef-dir", default="lef", help="folder of the LEF that gives each cell's area")
+    command.add_argument("--lib-dir", default="build/lib")
+    command.add_argument("--work", default="build/characterise", help="folder of the ngspice runs")
+    command.add_argument("--jobs", type=job_count, default=os.cpu_count() or 1, metavar="N",
+                         help="ngspice runs at a time (default: one a core)")
+    command = commands.add_parser("verilog", help="Verilog models with specify delays from the typical Liberty")
+    command.add_argument("cells_to_model", nargs="+", metavar="CELL")
+    command.add_argument("--cells", default="cells", help="folder of cell descriptions")
+    command.add_argument("--lib", required=True, help="typical Liberty")
+    command.add_argument("--out-dir", default="build/verilog")
     args = parser.parse_args(argv)
+    if args.command == "characterise":
+        return characterise_cells(args)
+    if args.command == "verilog":
+        return verilog_models(args)
     try:
         return synth(args)
     except CELL_FAILURES as error:

@@ -45,7 +45,8 @@ def run_deck(deck, netlists, folder, process="tt", vdd=1.2, temp=25, timeout=600
     init = spiceinit()
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
-    shutil.copy(init, folder / ".spiceinit")
+    # One thread a run: ngspice otherwise evaluates the models on two, whatever OMP_NUM_THREADS says.
+    (folder / ".spiceinit").write_text("set num_threads=1\n" + init.read_text())
     (folder / "cells.spice").write_text("\n".join(netlists) + "\n")
     title, _, body = deck.partition("\n")
     header = [title, f".lib cornerMOSlv.lib mos_{process}", f".temp {temp}", f".param vdd={vdd}",

@@ -1,0 +1,803 @@
+"""Characterises the built cells with ngspice on the netlists that `signoff extract` writes.
+
+Every table of an arc is one deck of parallel instances, each with its own supply, input sources and
+load. The input rises in the first half of the run and falls in the second, so that one deck gives
+both edges. Decks run in a pool of workers, one folder and one ngspice thread each.
+"""
+import concurrent.futures
+import os
+import re
+import shutil
+import subprocess
+import time
+import tomllib
+from dataclasses import dataclass, field
+from pathlib import Path
+
+import yaml
+
+from glueswitch.logic import Function, LogicError, assignments, cube_text
+
+# GRID AND THRESHOLDS
+SLEWS_NS = (0.02, 0.06, 0.2, 0.6, 2.0)     # input slew, 20% to 80%
+LOADS_PF = (0.001, 0.003, 0.01, 0.03, 0.1)
+GRID_RATIO = 4                              # neighbouring points differ by less than this
+DELAY_SHARE = 0.5
+SLEW_LOW, SLEW_HIGH = 0.2, 0.8
+SETTLED_SHARE = 0.1                         # an output within 10% of its rail has settled
+
+# COUNTS
+WINDOWS_NS = (40, 160, 640)                 # half periods tried in turn until every output settles
+MAX_SIDE_STATES = 8                         # side states sampled for the slowest, by a fixed list
+LEAKAGE_NS = 100                            # settling time before the static currents are read
+START_NS = 1.0                              # first input edge
+MARGIN_NS = 0.5                             # a window opens this long before its edge
+HELPER_RAMP_NS = 0.1                        # ramp of an input that is not the arc's own
+INTEGRATOR_PF = 1.0
+
+# ngspice's default charge tolerance (10 fC) is larger than the charge on most nodes of a cell, so it
+# lets the step grow through an edge and reads delays 6% short; 0.1 fC and trtol=1 read within 0.4%
+# of a run with a 1 ps step.
+OPTIONS = ".options trtol=1 chgtol=1e-16"
+
+PROCESS_WORDS = {"tt": "typ", "ss": "slow", "ff": "fast"}
+CHARACTERISED = ("tt", "ss", "ss_cold")
+
+
+class CharacteriseError(Exception):
+    pass
+
+
+class MissingFigures(CharacteriseError):
+    pass
+
+
+# CORNERS
+@dataclass(frozen=True)
+class Corner:
+    name: str
+    process: str
+    vdd: float
+    temp: float
+
+    @property
+    def library(self):
+        """The Liberty name, as the kit names its own: glueswitch_typ_1p20V_25C."""
+        if self.process not in PROCESS_WORDS:
+            raise CharacteriseError(f"corner {self.name}: no Liberty name for process {self.process}")
+        volts = f"{self.vdd:.2f}".replace(".", "p")
+        temp = f"{self.temp:g}".replace("-", "m")
+        return f"glueswitch_{PROCESS_WORDS[self.process]}_{volts}V_{temp}C"
+
+
+def read_corners(limits, names=CHARACTERISED):
+    try:
+        data = tomllib.loads(Path(limits).read_text())
+    except (OSError, tomllib.TOMLDecodeError) as error:
+        raise CharacteriseError(f"{limits}: cannot read the corners ({error})") from None
+    corners = {entry.get("name"): entry for entry in data.get("corner", [])}
+    chosen = []
+    for name in names:
+        if name not in corners:
+            raise CharacteriseError(f"{limits}: no corner {name}")
+        entry = corners[name]
+        try:
+            chosen.append(Corner(name, entry["process"], float(entry["vdd"]), float(entry["temp"])))
+        except (KeyError, TypeError, ValueError):
+            raise CharacteriseError(f"{limits}: corner {name} needs process, vdd and temp") from None
+    return chosen
+
+
+def check_grid(values, what):
+    """Positive, rising, and each point less than GRID_RATIO times the one before."""
+    if len(values) < 2:
+        raise CharacteriseError(f"{what} grid has {len(values)} point(s), at least 2 are needed")
+    for low, high in zip(values, values[1:]):
+        if not 0 < low < high:
+            raise CharacteriseError(f"{what} grid must be positive and rising: {low:g} then {high:g}")
+        if high >= GRID_RATIO * low:
+            raise CharacteriseError(f"{what} grid: {high:g} is {high / low:.2f} times {low:g}, "
+                                    f"the limit is under {GRID_RATIO}")
+
+
+# CELL DESCRIPTIONS
+@dataclass
+class CellModel:
+    name: str
+    inputs: list
+    outputs: dict                       # pin: Function of inputs (and of the latch state)
+    followers: dict                     # pin: the input whose complement it is, by the legal condition
+    legal: Function = None
+    latch: dict = None
+    state_nodes: dict = field(default_factory=dict)
+    leakage_states: list = field(default_factory=list)
+
+    @property
+    def free_inputs(self):
+        return [pin for pin in self.inputs if pin not in self.followers]
+
+    def complete(self, values):
+        """Inputs of a state that the description leaves out are 0, and followers take the complement."""
+        full = {pin: int(values.get(pin, 0)) for pin in self.free_inputs}
+        for pin, leader in self.followers.items():
+            full[pin] = 1 - full[leader]
+        return full
+
+
+def read_cell(path):
+    path = Path(path)
+    try:
+        description = yaml.safe_load(path.read_text())
+    except (OSError, yaml.YAMLError) as error:
+        raise CharacteriseError(f"{path}: cannot read the cell description ({error})") from None
+    if not isinstance(description, dict) or not isinstance(description.get("ports"), list):
+        raise CharacteriseError(f"{path}: the cell description has no port list")
+    name = description.get("name", path.stem)
+    inputs = [port["name"] for port in description["ports"] if port.get("direction") == "input"]
+    outputs = {}
+    try:
+        for port in description["ports"]:
+            if port.get("direction") == "output":
+                if "function" not in port:
+                    raise CharacteriseError(f"{name}: output {port['name']} has no function")
+                outputs[port["name"]] = Function(str(port["function"]))
+        legal = Function(description["legal"]) if "legal" in description else None
+    except LogicError as error:
+        raise CharacteriseError(f"{name}: {error}") from None
+    if not inputs or not outputs:
+        raise CharacteriseError(f"{name}: a cell needs an input and an output")
+
+    latch = description.get("latch")
+    known = set(inputs) | ({latch["state"]} if latch else set())
+    for pin, function in outputs.items():
+        unknown = set(function.names) - known
+        if unknown:
+            raise CharacteriseError(f"{name}: the function of {pin} names {', '.join(sorted(unknown))}, "
+                                    f"which is no input")
+    if latch and not {latch.get("enable"), latch.get("data")} <= set(inputs):
+        raise CharacteriseError(f"{name}: the latch's enable and data must be inputs")
+
+    cell = CellModel(name, inputs, outputs, _followers(name, inputs, outputs, legal), legal, latch,
+                     description.get("state_nodes", {}))
+    for key in ("standby", "active_leakage"):
+        for state in description.get(key, []):
+            cell.leakage_states.append(_leakage_state(cell, state))
+    if not cell.leakage_states:
+        raise CharacteriseError(f"{name}: the description lists no standby state for the leakage")
+    return cell
+
+
+def _followers(name, inputs, outputs, legal):
+    """Inputs that the legal condition ties to the complement of another, which no function reads."""
+    if legal is None:
+        return {}
+    read = set().union(*(function.names for function in outputs.values()))
+    states = [values for values in assignments(inputs) if legal(values)]
+    if not states:
+        raise CharacteriseError(f"{name}: no input state meets the legal condition")
+    followers = {}
+    for pin in inputs:
+        if pin in read:
+            continue
+        leaders = [other for other in inputs if other in read
+                   and all(values[pin] != values[other] for values in states)]
+        if leaders:
+            followers[pin] = leaders[0]
+    return followers
+
+
+def _leakage_state(cell, state):
+    state = dict(state)
+    stored = None
+    if cell.latch:
+        stored = state.pop(cell.latch["state"], None)
+        if stored is None:
+            raise CharacteriseError(f"{cell.name}: leakage state {state} gives no stored value")
+    unknown = set(state) - set(cell.free_inputs)
+    if unknown:
+        raise CharacteriseError(f"{cell.name}: leakage state names {', '.join(sorted(unknown))}, "
+                                f"which is no free input")
+    values = cell.complete(state)
+    if cell.legal and not cell.legal(values):
+        raise CharacteriseError(f"{cell.name}: leakage state {state} breaks the legal condition")
+    return {"inputs": values, "stored": stored}
+
+
+# ARCS
+@dataclass(frozen=True)
+class Arc:
+    related: str
+    outputs: tuple                      # (pin, sense) pairs measured together
+    when: tuple = ()                    # literals (pin, value)
+    side_states: tuple = ((),)          # each a tuple of (pin, value) for the other free inputs
+    timing_type: str = "combinational"
+
+    def label(self, cell):
+        text = f"{cell} {self.related} to {'/'.join(pin for pin, _ in self.outputs)}"
+        return text + (f" when {cube_text(self.when)}" if self.when else "")
+
+
+def find_arcs(cell):
+    if cell.latch:
+        return _latch_arcs(cell)
+    arcs = []
+    for output, function in cell.outputs.items():
+        for pin in cell.free_inputs:
+            if pin in function.names:
+                arcs.extend(_input_arcs(cell, output, function, pin))
+    return arcs
+
+
+def _input_arcs(cell, output, function, pin):
+    others = [other for other in cell.free_inputs if other != pin]
+    senses = {}
+    for values in assignments(others):
+        low, high = function({**values, pin: 0}), function({**values, pin: 1})
+        if low != high:
+            senses[tuple(values.items())] = "positive_unate" if high else "negative_unate"
+    if not senses:
+        return []
+    if len(set(senses.values())) == 1:
+        return [Arc(pin, ((output, next(iter(senses.values()))),), (), _sample(list(senses)))]
+
+    # A pin of both senses gets one arc for each largest cube of states that share a sense.
+    groups = {}
+    for state, sense in senses.items():
+        cube = list(state)
+        for literal in list(cube):
+            trial = [item for item in cube if item != literal]
+            names = [name for name, _ in trial]
+            free = [name for name in others if name not in names]
+            covered = [tuple({**dict(trial), **extra}.items()) for extra in assignments(free)]
+            if all(senses.get(tuple((name, dict(item)[name]) for name in others)) == sense
+                   for item in covered):
+                cube = trial
+        groups.setdefault((sense, tuple(cube)), []).append(state)
+    return [Arc(pin, ((output, sense),), cube, _sample(states))
+            for (sense, cube), states in sorted(groups.items(), key=lambda item: (item[0][1], item[0][0]))]
+
+
+def _sample(states):
+    """At most MAX_SIDE_STATES states, evenly spaced through the enumeration order."""
+    if len(states) <= MAX_SIDE_STATES:
+        return tuple(states)
+    step = (len(states) - 1) / (MAX_SIDE_STATES - 1)
+    return tuple(states[round(index * step)] for index in range(MAX_SIDE_STATES))
+
+
+def _latch_arcs(cell):
+    enable, data = cell.latch["enable"], cell.latch["data"]
+    senses = {}
+    for pin, function in cell.outputs.items():
+        stored = function({cell.latch["state"]: 1})
+        senses[pin] = "positive_unate" if stored else "negative_unate"
+    outputs = tuple(senses.items())
+    return [Arc(data, outputs, (), (((enable, 1),),)),
+            Arc(enable, tuple((pin, "non_unate") for pin in senses), (), ((),), "rising_edge")]
+
+
+# DECKS
+@dataclass
+class Point:
+    slew: float
+    load: float
+    state: tuple
+
+
+def ramp(slew_ns):
+    """The full straight ramp whose 20% to 80% time is the slew."""
+    return slew_ns / (SLEW_HIGH - SLEW_LOW)
+
+
+def edges(cell, arc, window):
+    """Each edge of the arc's input: (start, end of its window, rises), in ns."""
+    first, second = START_NS, START_NS + window
+    if arc.timing_type == "rising_edge":
+        return [(first, START_NS + window / 2 - MARGIN_NS, True),
+                (second, START_NS + 2 * window - MARGIN_NS, True)]
+    return [(first, second - MARGIN_NS, True), (second, START_NS + 2 * window - MARGIN_NS, False)]
+
+
+def output_edges(cell, arc, pin, sense):
+    """Whether the output rises in each of the two windows."""
+    if arc.timing_type == "rising_edge":
+        stored = cell.outputs[pin]({cell.latch["state"]: 1})
+        return [stored, not stored]         # a 1 is written first, then a 0
+    rises = sense == "positive_unate"
+    return [rises, not rises]
+
+
+def subckt_ports(netlist, cell):
+    match = re.search(rf"(?im)^\.subckt\s+{re.escape(cell)}\s+(.*)$", netlist)
+    if not match:
+        raise CharacteriseError(f"{cell}: the netlist has no subcircuit {cell}")
+    return match.group(1).split()
+
+
+def pwl(points):
+    return "pwl(" + " ".join(f"{t:.6g}n {v:.6g}" for t, v in points) + ")"
+
+
+def edge_deck(cell, arc, corner, points, ports, window):
+    """A deck of one instance a point, and the names of the figures it must print."""
+    vdd = corner.vdd
+    lines = [f"* {arc.label(cell.name)} at {corner.name}, {len(points)} points, half period {window} ns"]
+    measures, expected, initial = [], [], []
+    windows = edges(cell, arc, window)
+    stop = START_NS + 2 * window
+    for k, point in enumerate(points):
+        node = {pin: f"n{k}_{pin}".lower() for pin in ports}
+        node["VDD"], node["VSS"] = f"vdd{k}", "0"
+        lines.append(f"Vdd{k} vdd{k} 0 {vdd:g}")
+        levels = dict(point.state)
+        sources = _arc_sources(cell, arc, point, window, vdd, levels)
+        for pin in cell.inputs:
+            lines.append(f"V{k}_{pin} {node[pin]} 0 {sources[pin]}")
+        lines.append(f"X{k} {' '.join(node[port] for port in ports)} {cell.name}")
+        for pin, _ in arc.outputs:
+            lines.append(f"C{k}_{pin} {node[pin]} 0 {point.load:g}p")
+
+        related = node[arc.related]
+        switching = [arc.related] + [pin for pin, leader in cell.followers.items() if leader == arc.related]
+        for e, (start, end, rises) in enumerate(windows):
+            opened = start - MARGIN_NS
+            edge = "rise" if rises else "fall"
+            for pin, sense in arc.outputs:
+                out = node[pin]
+                out_rises = output_edges(cell, arc, pin, sense)[e]
+                out_edge = "rise" if out_rises else "fall"
+                low, high = (SLEW_LOW, SLEW_HIGH) if out_rises else (SLEW_HIGH, SLEW_LOW)
+                measures += [
+                    f".meas tran d{e}_{k}_{pin} trig v({related}) val={DELAY_SHARE * vdd:g} {edge}=1 "
+                    f"td={opened:g}n targ v({out}) val={DELAY_SHARE * vdd:g} {out_edge}=1 td={opened:g}n",
+                    f".meas tran s{e}_{k}_{pin} trig v({out}) val={low * vdd:g} {out_edge}=1 td={opened:g}n "
+                    f"targ v({out}) val={high * vdd:g} {out_edge}=1 td={opened:g}n",
+                    f".meas tran a{e}_{k}_{pin} find v({out}) at={opened:g}n",
+                    f".meas tran b{e}_{k}_{pin} find v({out}) at={end:g}n"]
+                expected += [f"{kind}{e}_{k}_{pin}" for kind in "dsab"]
+            measures += [
+                f".meas tran qa{e}_{k} find v(q{k}_vdd) at={opened:g}n",
+                f".meas tran qb{e}_{k} find v(q{k}_vdd) at={end:g}n",
+                f".meas tran ia{e}_{k} find i(vdd{k}) at={opened:g}n",
+                f".meas tran ib{e}_{k} find i(vdd{k}) at={end:g}n"]
+            expected += [f"qa{e}_{k}", f"qb{e}_{k}", f"ia{e}_{k}", f"ib{e}_{k}"]
+            for pin in switching:
+                measures += [f".meas tran ca{e}_{k}_{pin} find v(q{k}_{pin}) at={opened:g}n",
+                             f".meas tran cb{e}_{k}_{pin} find v(q{k}_{pin}) at={end:g}n"]
+                expected += [f"ca{e}_{k}_{pin}", f"cb{e}_{k}_{pin}"]
+        if arc.timing_type == "rising_edge":
+            # the enable's own fall, while the data input still holds
+            opened, end = START_NS + window / 2 - MARGIN_NS, START_NS + 0.7 * window
+            measures += [f".meas tran ca2_{k}_{arc.related} find v(q{k}_{arc.related}) at={opened:g}n",
+                         f".meas tran cb2_{k}_{arc.related} find v(q{k}_{arc.related}) at={end:g}n"]
+            expected += [f"ca2_{k}_{arc.related}", f"cb2_{k}_{arc.related}"]
+
+        # Charges are read off integrators (a current-controlled source into 1 pF, 1 mV a femtocoulomb),
+        # because ngspice's integ measure misread an input's charge after a fast edge by a factor of 7.
+        for source, name in [(f"Vdd{k}", "vdd")] + [(f"V{k}_{pin}", pin) for pin in switching]:
+            integrator = f"q{k}_{name}".lower()
+            lines.append(f"F{integrator} 0 {integrator} {source} 1")
+            lines.append(f"C{integrator} {integrator} 0 {INTEGRATOR_PF:g}p")
+            initial.append(f".ic v({integrator})=0")
+    lines.append(OPTIONS)
+    lines.append(f".tran 1n {stop:g}n")
+    if cell.latch and arc.timing_type == "rising_edge":
+        lines += _initial_state(cell, len(points), 0, corner)
+    lines += initial + measures
+    lines.append(".end")
+    return "\n".join(lines) + "\n", [name.lower() for name in expected]
+
+
+def _arc_sources(cell, arc, point, window, vdd, levels):
+    """The source of each input for one instance: DC for side inputs, PWL for the switching ones."""
+    full = ramp(point.slew)
+    sources = {}
+    if arc.timing_type == "rising_edge":
+        data = cell.latch["data"]
+        first, second, fall = START_NS, START_NS + window, START_NS + window / 2
+        sources[arc.related] = pwl([(0, 0), (first, 0), (first + full, vdd), (fall, vdd),
+                                    (fall + full, 0), (second, 0), (second + full, vdd)])
+        change = START_NS + 0.75 * window
+        sources[data] = pwl([(0, vdd), (change, vdd), (change + HELPER_RAMP_NS, 0)])
+    else:
+        first, second = START_NS, START_NS + window
+        rise = [(0, 0), (first, 0), (first + full, vdd), (second, vdd), (second + full, 0)]
+        sources[arc.related] = pwl(rise)
+        for pin, leader in cell.followers.items():
+            if leader == arc.related:
+                sources[pin] = pwl([(t, vdd - v) for t, v in rise])
+    for pin in cell.inputs:
+        if pin in sources:
+            continue
+        if pin in levels:
+            value = levels[pin]
+        elif pin in cell.followers and cell.followers[pin] in levels:
+            value = 1 - levels[cell.followers[pin]]
+        elif pin in cell.followers and cell.followers[pin] == arc.related:
+            continue
+        else:
+            value = 0
+        sources[pin] = f"{value * vdd:g}"
+    return sources
+
+
+def _initial_state(cell, count, stored, corner):
+    lines = []
+    if not cell.state_nodes:
+        raise CharacteriseError(f"{cell.name}: the description gives no state_nodes to force the latch")
+    for k in range(count):
+        for name, node in cell.state_nodes.items():
+            value = stored if name == cell.latch["state"] else 1 - stored
+            lines.append(f".ic v(x{k}.{node.lower()})={value * corner.vdd:g}")
+    return lines
+
+
+def leakage_deck(cell, corner, ports):
+    lines = [f"* {cell.name} leakage at {corner.name}, {len(cell.leakage_states)} states"]
+    measures, expected, ics = [], [], []
+    vdd = corner.vdd
+    for k, state in enumerate(cell.leakage_states):
+        node = {pin: f"n{k}_{pin}".lower() for pin in ports}
+        node["VDD"], node["VSS"] = f"vdd{k}", "0"
+        lines.append(f"Vdd{k} vdd{k} 0 {vdd:g}")
+        for pin in cell.inputs:
+            lines.append(f"V{k}_{pin} {node[pin]} 0 {state['inputs'][pin] * vdd:g}")
+        lines.append(f"X{k} {' '.join(node[port] for port in ports)} {cell.name}")
+        if state["stored"] is not None:
+            for name, net in cell.state_nodes.items():
+                value = state["stored"] if name == cell.latch["state"] else 1 - state["stored"]
+                ics.append(f".ic v(x{k}.{net.lower()})={value * vdd:g}")
+        for source in [f"vdd{k}"] + [f"v{k}_{pin}" for pin in cell.inputs]:
+            measures.append(f".meas tran i_{source} find i({source}) at={LEAKAGE_NS}n")
+            expected.append(f"i_{source}")
+        for pin in cell.outputs:
+            measures.append(f".meas tran l{k}_{pin} find v({node[pin]}) at={LEAKAGE_NS}n")
+            expected.append(f"l{k}_{pin}")
+    lines.append(OPTIONS)
+    lines.append(f".tran 1n {LEAKAGE_NS}n")
+    lines += ics + measures + [".end"]
+    return "\n".join(lines) + "\n", [name.lower() for name in expected]
+
+
+# RUNS
+NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
+FIGURE = re.compile(r"(?m)^\s*([A-Za-z_]\w*)\s*=\s*(\S+)")
+
+
+def read_figures(text, expected, what):
+    """The expected 'name = number' lines of an ngspice log; a missing or garbled one fails."""
+    found = {}
+    for name, value in FIGURE.findall(text):
+        name = name.lower()
+        if name in found or name not in expected:
+            continue
+        if not re.fullmatch(NUMBER, value):
+            raise CharacteriseError(f"{what}: ngspice printed {name} = {value!r}, which is no number")
+        found[name] = float(value)
+    missing = [name for name in expected if name not in found]
+    if missing:
+        shown = ", ".join(missing[:4]) + (f" and {len(missing) - 4} more" if len(missing) > 4 else "")
+        raise MissingFigures(f"{what}: ngspice printed no {shown}")
+    return found
+
+
+def spiceinit_text():
+    pdk_root = os.environ.get("PDK_ROOT")
+    if not pdk_root:
+        raise CharacteriseError("PDK_ROOT is not set, so the kit's models cannot be found")
+    path = Path(pdk_root, "ihp-sg13g2", "libs.tech", "ngspice", ".spiceinit")
+    if not path.is_file():
+        raise CharacteriseError(f"no {path}")
+    # One thread a run: ngspice otherwise evaluates the models on two.
+    return "set num_threads=1\n" + path.read_text()
+
+
+def run_ngspice(deck, folder, corner, netlist, what):
+    """Runs a deck under the kit's models at the corner and returns what ngspice printed."""
+    if shutil.which("ngspice") is None:
+        raise CharacteriseError("ngspice is not on PATH")
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    (folder / ".spiceinit").write_text(spiceinit_text())
+    title, _, body = deck.partition("\n")
+    header = [title, f".lib cornerMOSlv.lib mos_{corner.process}", f".temp {corner.temp:g}",
+              f".include {Path(netlist).resolve()}"]
+    (folder / "deck.sp").write_text("\n".join(header) + "\n" + body)
+    environment = dict(os.environ, PDK="ihp-sg13g2", OMP_NUM_THREADS="1")
+    result = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=folder, capture_output=True, text=True,
+                            env=environment)
+    (folder / "run.log").write_text(result.stdout + result.stderr)
+    if result.returncode != 0:
+        raise CharacteriseError(f"{what}: ngspice exited {result.returncode}, see {folder}/run.log")
+    return result.stdout
+
+
+# MEASUREMENT
+@dataclass
+class EdgeResult:
+    delay: float                # ns
+    slew: float                 # ns
+    energy: float               # pJ, internal
+
+
+def instance_results(figures, cell, arc, corner, points, window):
+    """Per point: the edge results of each output, and the charge drawn by each switching input.
+
+    Raises CharacteriseError where an output did not start or end at its rail; the caller then tries
+    a longer window."""
+    vdd = corner.vdd
+    windows = edges(cell, arc, window)
+    results = []
+    for k, point in enumerate(points):
+        outputs = {}
+        charges = {}
+        for e, (start, end, rises) in enumerate(windows):
+            opened = start - MARGIN_NS
+            middle = start + ramp(point.slew) * DELAY_SHARE
+            charge = -_charge(figures, f"qa{e}_{k}", f"qb{e}_{k}")
+            before, after = -figures[f"ia{e}_{k}"], -figures[f"ib{e}_{k}"]
+            static = before * (middle - opened) + after * (end - middle)
+            energy = vdd * (charge - static * 1e-9)
+            for pin, sense in arc.outputs:
+                out_rises = output_edges(cell, arc, pin, sense)[e]
+                start_level = figures[f"a{e}_{k}_{pin}".lower()]
+                end_level = figures[f"b{e}_{k}_{pin}".lower()]
+                if abs(start_level - (0 if out_rises else vdd)) > SETTLED_SHARE * vdd or \
+                        abs(end_level - (vdd if out_rises else 0)) > SETTLED_SHARE * vdd:
+                    raise Unsettled(f"{arc.label(cell.name)} at {corner.name}: {pin} is at "
+                                    f"{start_level:.3f} V and {end_level:.3f} V around edge {e + 1} of "
+                                    f"point {k} (slew {point.slew:g} ns, load {point.load:g} pF)")
+                # A ratioed output rises from its low level, not from 0 V, so the load takes its swing.
+                if out_rises:
+                    energy -= point.load * 1e-12 * vdd * (end_level - start_level)
+                outputs[(pin, e)] = [figures[f"d{e}_{k}_{pin}".lower()] * 1e9,
+                                     figures[f"s{e}_{k}_{pin}".lower()] * 1e9]
+            for (pin, edge_index), figure in list(outputs.items()):
+                if edge_index == e:
+                    figure.append(energy * 1e12 if pin == arc.outputs[0][0] else 0.0)
+            for name in [arc.related] + [p for p, leader in cell.followers.items() if leader == arc.related]:
+                charges[(name, e)] = -_charge(figures, f"ca{e}_{k}_{name}", f"cb{e}_{k}_{name}")
+        if arc.timing_type == "rising_edge":
+            charges[(arc.related, 2)] = -_charge(figures, f"ca2_{k}_{arc.related}", f"cb2_{k}_{arc.related}")
+        results.append(({key: EdgeResult(*value) for key, value in outputs.items()}, charges))
+    return results
+
+
+def _charge(figures, opened, end):
+    """The charge into a source's + node between two readings of its integrator, in coulombs."""
+    return (figures[end.lower()] - figures[opened.lower()]) * INTEGRATOR_PF * 1e-12
+
+
+class Unsettled(CharacteriseError):
+    pass
+
+
+def simulate_points(cell, arc, corner, points, netlist, ports, folder):
+    """Runs the deck over the windows in turn until every output settles; the count bounds the tries.
+
+    An output that has not crossed a threshold leaves its measure unprinted, which also calls for the
+    next window; a garbled figure or a failed run stops at once."""
+    what = f"{arc.label(cell.name)} at {corner.name}"
+    last = None
+    for window in WINDOWS_NS:
+        deck, expected = edge_deck(cell, arc, corner, points, ports, window)
+        text = run_ngspice(deck, Path(folder) / f"w{window:g}", corner, netlist, what)
+        try:
+            figures = read_figures(text, expected, what)
+            return instance_results(figures, cell, arc, corner, points, window)
+        except (Unsettled, MissingFigures) as error:
+            last = error
+    tried = ", ".join(f"{window:g}" for window in WINDOWS_NS)
+    raise CharacteriseError(f"{last} (half periods tried: {tried} ns)")
+
+
+def slowest_states(delays):
+    """For each (output, window), the side state of the largest delay.
+
+    delays maps a side state to {(output, window): delay}; ties keep the first state."""
+    chosen = {}
+    for state, figures in delays.items():
+        for key, delay in figures.items():
+            if key not in chosen or delay > chosen[key][1]:
+                chosen[key] = (state, delay)
+    return {key: state for key, (state, _) in chosen.items()}
+
+
+def leakage_results(figures, cell, corner):
+    vdd = corner.vdd
+    results = []
+    for k, state in enumerate(cell.leakage_states):
+        levels = dict(state["inputs"])
+        if state["stored"] is not None:
+            levels[cell.latch["state"]] = state["stored"]
+        for pin, function in cell.outputs.items():
+            level = figures[f"l{k}_{pin}".lower()]
+            target = vdd if function(levels) else 0
+            if abs(level - target) > SETTLED_SHARE * vdd:
+                raise CharacteriseError(f"{cell.name} leakage at {corner.name}: {pin} is at {level:.3f} V "
+                                        f"in state {when_text(cell, state)}, not at its rail")
+        power = vdd * -figures[f"i_vdd{k}"]
+        for pin in cell.inputs:
+            power += state["inputs"][pin] * vdd * -figures[f"i_v{k}_{pin}".lower()]
+        results.append((when_text(cell, state), power * 1e12))
+    return results
+
+
+def when_text(cell, state):
+    literals = [(pin, state["inputs"][pin]) for pin in cell.inputs]
+    if state["stored"] is not None:
+        for pin, function in cell.outputs.items():
+            if function.names == [cell.latch["state"]]:
+                literals.append((pin, int(function({cell.latch["state"]: state["stored"]}))))
+                break
+    return cube_text(literals)
+
+
+# CAMPAIGN
+@dataclass
+class Job:
+    cell: CellModel
+    corner: Corner
+    netlist: Path
+    ports: list
+
+
+def run_jobs(tasks, jobs):
+    """Runs (key, function, arguments) tasks in a pool and returns {key: result}, failing on the first error."""
+    results = {}
+    with concurrent.futures.ThreadPoolExecutor(max_workers=jobs) as pool:
+        futures = {pool.submit(function, *arguments): key for key, function, arguments in tasks}
+        for future in concurrent.futures.as_completed(futures):
+            error = future.exception()
+            if error is not None:
+                for other in futures:
+                    other.cancel()
+                raise error
+            results[futures[future]] = future.result()
+    return results
+
+
+def characterise(cells, corners, extracted, cells_dir, lef_dir, work, jobs):
+    """Every table, capacitance and leakage of the cells at the corners, as {corner: [cell figures]}."""
+    check_grid(SLEWS_NS, "slew")
+    check_grid(LOADS_PF, "load")
+    work = Path(work)
+    job_list = []
+    for corner in corners:
+        for name in cells:
+            netlist = Path(extracted) / f"{name}.spice"
+            if not netlist.is_file():
+                raise CharacteriseError(f"{name}: no extracted netlist {netlist}; run signoff extract first")
+            cell = read_cell(Path(cells_dir) / f"{name}.yaml")
+            job_list.append(Job(cell, corner, netlist, subckt_ports(netlist.read_text(), name)))
+    timings = {}
+
+    def timed(corner, function, *arguments):
+        start = time.monotonic()
+        result = function(*arguments)
+        timings[corner] = timings.get(corner, 0.0) + time.monotonic() - start
+        return result
+
+    # side states at the middle of the grid, and leakage
+    middle = (SLEWS_NS[len(SLEWS_NS) // 2], LOADS_PF[len(LOADS_PF) // 2])
+    tasks = []
+    for job in job_list:
+        folder = work / job.corner.name / job.cell.name
+        tasks.append(((job.cell.name, job.corner.name, "leakage"), timed,
+                      (job.corner.name, _leakage, job, folder / "leakage")))
+        for index, arc in enumerate(find_arcs(job.cell)):
+            if len(arc.side_states) > 1:
+                points = [Point(*middle, state) for state in arc.side_states]
+                tasks.append(((job.cell.name, job.corner.name, "states", index), timed,
+                              (job.corner.name, simulate_points, job.cell, arc, job.corner, points,
+                               job.netlist, job.ports, folder / f"arc{index}_states")))
+    first = run_jobs(tasks, jobs)
+
+    # whole tables for the slowest state of each edge
+    tasks, chosen = [], {}
+    for job in job_list:
+        folder = work / job.corner.name / job.cell.name
+        for index, arc in enumerate(find_arcs(job.cell)):
+            key = (job.cell.name, job.corner.name, "states", index)
+            if key in first:
+                delays = {state: {name: figure.delay for name, figure in result[0].items()}
+                          for state, result in zip(arc.side_states, first[key])}
+                chosen[(job.cell.name, job.corner.name, index)] = slowest_states(delays)
+            else:
+                chosen[(job.cell.name, job.corner.name, index)] = {
+                    (pin, e): arc.side_states[0] for pin, _ in arc.outputs for e in (0, 1)}
+            for number, state in enumerate(sorted(set(chosen[(job.cell.name, job.corner.name, index)].values()))):
+                points = [Point(slew, load, state) for slew in SLEWS_NS for load in LOADS_PF]
+                tasks.append(((job.cell.name, job.corner.name, "table", index, state), timed,
+                              (job.corner.name, simulate_points, job.cell, arc, job.corner, points,
+                               job.netlist, job.ports, folder / f"arc{index}_table{number}")))
+    second = run_jobs(tasks, jobs)
+
+    figures = {corner.name: [] for corner in corners}
+    for job in job_list:
+        figures[job.corner.name].append(
+            _cell_figures(job, first, second, chosen, Path(lef_dir) / f"{job.cell.name}.lef"))
+    return figures, timings
+
+
+def _leakage(job, folder):
+    what = f"{job.cell.name} leakage at {job.corner.name}"
+    deck, expected = leakage_deck(job.cell, job.corner, job.ports)
+    text = run_ngspice(deck, folder, job.corner, job.netlist, what)
+    return leakage_results(read_figures(text, expected, what), job.cell, job.corner)
+
+
+def lef_area(path):
+    try:
+        match = re.search(r"SIZE\s+(\S+)\s+BY\s+(\S+)\s*;", Path(path).read_text())
+    except OSError as error:
+        raise CharacteriseError(f"{path}: cannot read the cell's LEF ({error})") from None
+    if not match:
+        raise CharacteriseError(f"{path}: no SIZE in the cell's LEF")
+    return float(match.group(1)) * float(match.group(2))
+
+
+def _cell_figures(job, first, second, chosen, lef):
+    cell, corner = job.cell, job.corner
+    rise_charge, fall_charge = {}, {}
+    timing, power = {pin: [] for pin in cell.outputs}, {pin: [] for pin in cell.outputs}
+
+    # A pass-tree input that falls against the restorer draws charge for as long as its ramp lasts,
+    # so capacitance is read at the middle slew of the grid, the largest over states and loads.
+    middle = SLEWS_NS[len(SLEWS_NS) // 2]
+
+    def note_charges(arc, results, slews):
+        for (_, charges), slew in zip(results, slews):
+            if slew != middle:
+                continue
+            for (pin, e), charge in charges.items():
+                rises = edges(cell, arc, WINDOWS_NS[0])[e][2] if e < 2 else False
+                if pin != arc.related:
+                    rises = not rises
+                store = rise_charge if rises else fall_charge
+                store[pin] = max(store.get(pin, 0.0), charge if rises else -charge)
+
+    for index, arc in enumerate(find_arcs(cell)):
+        states_key = (cell.name, corner.name, "states", index)
+        if states_key in first:
+            note_charges(arc, first[states_key], [middle] * len(arc.side_states))
+        picks = chosen[(cell.name, corner.name, index)]
+        tables = {}
+        for state in set(picks.values()):
+            results = second[(cell.name, corner.name, "table", index, state)]
+            note_charges(arc, results, [slew for slew in SLEWS_NS for _ in LOADS_PF])
+            tables[state] = results
+        for pin, sense in arc.outputs:
+            rises = output_edges(cell, arc, pin, sense)
+            rise_window, fall_window = rises.index(True), rises.index(False)
+            group = {"related": arc.related, "sense": sense, "type": arc.timing_type,
+                     "when": cube_text(arc.when) if arc.when else None}
+            for label, window in (("rise", rise_window), ("fall", fall_window)):
+                results = tables[picks[(pin, window)]]
+                group[f"cell_{label}"] = _matrix(results, pin, window, "delay")
+                group[f"{label}_transition"] = _matrix(results, pin, window, "slew")
+            timing[pin].append(group)
+            if pin == arc.outputs[0][0]:
+                power[pin].append({
+                    "related": arc.related, "when": group["when"],
+                    "rise_power": _matrix(tables[picks[(pin, rise_window)]], pin, rise_window, "energy"),
+                    "fall_power": _matrix(tables[picks[(pin, fall_window)]], pin, fall_window, "energy")})
+
+    missing = [pin for pin in cell.inputs if pin not in rise_charge or pin not in fall_charge]
+    if missing:
+        raise CharacteriseError(f"{cell.name} at {corner.name}: no capacitance measured for "
+                                f"{', '.join(missing)}")
+    pins = [{"name": pin, "direction": "input",
+             "rise_capacitance": rise_charge[pin] / corner.vdd * 1e12,
+             "fall_capacitance": fall_charge[pin] / corner.vdd * 1e12} for pin in cell.inputs]
+    for pin, function in cell.outputs.items():
+        pins.append({"name": pin, "direction": "output", "function": function.text,
+                     "timing": timing[pin], "power": power[pin]})
+    return {"name": cell.name, "area": lef_area(lef), "pins": pins, "latch": cell.latch,
+            "leakage": first[(cell.name, corner.name, "leakage")]}
+
+
+def _matrix(results, pin, window, quantity):
+    values = [getattr(figures[(pin, window)], quantity) for figures, _ in results]
+    width = len(LOADS_PF)
+    return [values[row * width:(row + 1) * width] for row in range(len(SLEWS_NS))]

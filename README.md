@@ -7,8 +7,8 @@ glueswitch is a cell library and layout synthesiser for the configuration and ro
 | CDL schematic and cell description | `cells/`, for cfgbit, rmux4_lr and pnor8_sl |
 | GDS | built by `make` into `build/gds/`, not committed |
 | LEF | `lef/`, with merged pin and OBS shapes and the antenna areas of each signal pin |
-| Liberty (tt, ss, ss_cold) | not built yet, the characteriser is still to come |
-| Verilog model | not built yet, it follows the Liberty |
+| Liberty (tt, ss, ss_cold) | `lib/`, from ngspice runs on the extracted netlists; cfgbit's setup, hold and pulse width are still to come |
+| Verilog model | `verilog/`, with specify delays from the typical Liberty |
 | routed block | not built yet |
 
 `signoff/pending` lists these and every other open item, including the release 3 cells.
@@ -32,21 +32,24 @@ The environment needs only the Python 3.12 interpreter under `/root/.pyenv` and 
 
 which reads `cells/cfgbit.cdl` (the schematic) and `cells/cfgbit.yaml` (the cell description) and prints the cell size, its area beside the kit equivalent's and the synthesis time. The kit equivalent does not bound the width: a cell that routes only above that area is still drawn, the line says by how much it is over, and its area goal in `signoff/glueswitch.toml` fails. A `max_sites` in the description is a hard stop. `make` draws the cells in two worker processes (`--jobs 2`); each prints the time of its kit import once, and each cell's time leaves that import out. The synthesiser and the counts that bound it are described in `doc/synthesis.rst`.
 
+`make lib` characterises the cells at tt, ss and ss_cold and writes the Liberty to `lib/` and the Verilog models to `verilog/`; `make characterise` writes both under `build/` only, as CI does. Either first runs `signoff extract` for the netlists it simulates, and draws the cells if `build/gds/` lacks one. Each ngspice run has one thread, and `JOBS` of them run at a time (default: every core). The committed files must equal the rebuilt ones, so a change to a cell or to the characteriser is followed by `make lib`. The method, its figures and the delays beside the kit's are in `doc/characterisation.rst`.
+
 `make check` also draws the routability suite in `tests/cases/layout/`, ordinary netlists of our own from a NAND2 to a 32-device flip-flop, and checks that every pin of each takes the platform's Via1 at every Metal2 track offset; it writes the sites, area and CPU time of each case to `build/suite/summary.txt`.
 
 ## Layout
 
 | folder | holds |
 |---|---|
-| `glueswitch/` | the synthesiser: CDL reader, placement, routing graph, router, assembly, GDS and LEF writers; the pin-access check; a runner of the bench decks on a schematic for tests and studies |
+| `glueswitch/` | the synthesiser: CDL reader, placement, routing graph, router, assembly, GDS and LEF writers; the pin-access check; the characteriser with its Liberty writer and the Verilog model writer; a runner of the bench decks on a schematic for tests and studies |
 | `tech/` | `make_rules.py` and the rule table it generates from the kit's DRC deck |
 | `cells/` | CDL netlists and cell descriptions of the release 1 cells: cfgbit, rmux4_lr and pnor8_sl |
 | `benches/` | ngspice decks that `signoff run` simulates on the extracted netlists at every corner, for the rows of `signoff/glueswitch.toml` |
 | `lef/` | committed LEF of each cell and of GlueSite |
-| `study/` | the cfgbit write trial and the rmux4_lr delay-ratio study, both on the schematic |
+| `lib/`, `verilog/` | committed Liberty at tt, ss and ss_cold, and a Verilog model of each cell, both generated |
+| `study/` | the cfgbit write trial and the rmux4_lr delay-ratio study, both on the schematic, and the delays of the kit equivalents beside ours |
 | `signoff/` | sign-off configuration, locked limits and the pending list |
 | `tests/` | unit tests; `cases/` holds our own inputs (`cases/layout/` the routability suite), `fixtures/` files taken from elsewhere and `faults/` the planted faults |
-| `doc/` | template numbers, the synthesiser and its counts, design review table, cell notes (`cells.rst`, `cfgbit.rst`) and CI step times |
+| `doc/` | template numbers, the synthesiser and its counts, the characteriser, design review table, cell notes (`cells.rst`, `cfgbit.rst`) and CI step times |
 
 The template and the rule behind each of its edges are in `doc/template.rst`.
 
