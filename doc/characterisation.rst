@@ -35,6 +35,27 @@ Charges are read off integrators in the deck (a current-controlled current sourc
 
 The Verilog model of each cell (``glueswitch verilog``) takes its function from the description and its specify delays from the typical Liberty, each the table entry at 0.06 ns and 0.01 pF.
 
+Delay beside the kit
+--------------------
+
+The table gives the delay at 0.06 ns input slew and 10 fF load, named by the output's edge. Our figures are the worst input of each cell in the committed Liberty of commit 66f7ba2 (I1 for rmux4_lr and A7 for pnor8_sl, at every corner). The kit has no Liberty at ss_cold, so its figures all come from ngspice runs of the kit's own transistor netlists, which carry no parasitics, by ``study/kit_delay.py`` in the work tree of commit 66f7ba2. The kit equivalent of pnor8_sl is its description's chain: two sg13g2_nor4_1, sg13g2_and2_1 and sg13g2_nor2b_1, driven at A0 through all three stages.
+
+======= ==== ========= ============= ===== ========= ============ =====
+corner  edge rmux4_lr  sg13g2_mux4_1 ratio pnor8_sl  kit chain    ratio
+             I to Z    A0 to X             A to Z    A0 to Z
+======= ==== ========= ============= ===== ========= ============ =====
+tt      rise 0.741 ns  0.192 ns      3.85  0.394 ns  0.384 ns     1.03
+tt      fall 0.288 ns  0.219 ns      1.31  0.102 ns  0.197 ns     0.52
+ss      rise 1.517 ns  0.304 ns      4.99  0.649 ns  0.603 ns     1.08
+ss      fall 0.471 ns  0.341 ns      1.38  0.155 ns  0.301 ns     0.52
+ss_cold rise 10.962 ns 0.305 ns      35.95 0.481 ns  0.610 ns     0.79
+ss_cold fall 0.512 ns  0.351 ns      1.46  0.157 ns  0.300 ns     0.52
+======= ==== ========= ============= ===== ========= ============ =====
+
+rmux4_lr's ss_cold delay is 14.80 times its tt delay on the rising edge (10.962 ns against 0.741 ns) and 1.78 times on the falling edge (0.512 ns against 0.288 ns), where the plan asks for at most three times. The rise is the listed miss of ``doc/cells.rst`` (the degraded high through the NMOS tree), and it stands in ``signoff/pending`` as the row ss_cold_delay_rise. pnor8_sl's fall is half the chain's because it has one stage where the chain has three; its rise is the pseudo-NMOS load and is as slow as the chain.
+
+The same study puts sg13g2_mux4_1 A0 to X from our run beside the kit's own Liberty, interpolated at the same point: 0.192 against 0.187 ns rising and 0.219 against 0.209 ns falling at tt, and 0.304 against 0.290 ns and 0.341 against 0.319 ns at ss. Our runs are 3% to 7% slower although they lack the layout's parasitics, so the kit's column is a close guide and not an exact one. ``tests/test_kit_delay.py`` holds the tt figure within 25% of the kit's Liberty and checks that both agree on which edge is slower.
+
 What is checked, and by whom
 ----------------------------
 

@@ -17,19 +17,29 @@ R2    high     dor8_k with its foot at the bottom never droops, so its      Foot
 R3    high     The grid's Metal2 pad on a rail shorts a cell's Metal2 near  No cell Metal2 within 0.43 um of a rail centre; nets join    Inside the cell: the router's Metal2 band and
                it, and the routed LVS fails.                                the halves in GatPoly through cuts in the well tie.          ``tests/test_layout_rules.py``. In the block: open until the
                                                                                                                                          routed check runs with an instance under a stripe.
-R4    high     The NMOS tree is 5 to 9 times slower at ss -40 C than at     ss_cold corner with its own Liberty; low sense threshold;    The rows ss_cold_delay_rise and ss_cold_delay_fall with
-               ss 125 C, and no Liberty shows it.                           ss_cold delay row.                                           their tt floors (``doc/cells.rst``). Fall holds (0.513 ns at
+R4    high     The NMOS tree is 5 to 9 times slower at ss -40 C than at ss  ss_cold corner with its own Liberty; low sense threshold;    The rows ss_cold_delay_rise and ss_cold_delay_fall with
+               125 C, and no Liberty shows it.                              ss_cold delay row.                                           their tt floors (``doc/cells.rst``). Fall holds (0.513 ns at
                                                                                                                                          ss_cold against 0.288 ns at tt); rise misses, 11.02 ns
                                                                                                                                          against 0.744 ns, 14.8 times (CI run of 47e3220), and
                                                                                                                                          ``study/rmux4_lr_ratio.py`` finds 9.5 to 15.2 times over
                                                                                                                                          twelve size sets, so the row stands in ``signoff/pending``.
-                                                                                                                                         The ss_cold Liberty is open (characteriser).
-R5    medium   pnor8_sl energy grows with the window, since the ratioed     Internal power less each end state's static current.         Open: characteriser.
-               state draws 64 uA.
-R6    high     Characterisation at 0.3 s a run takes about 81 minutes.      One deck a table, one deck a bisection step, fixed side      Set-up of the environment only so far, bytecode included: 46 s
-                                                                            states, time printed by CI.                                  on 8 cores and 63 s on 2 cores (``make setup`` from nothing,
-                                                                                                                                         CI runs of 3edf61b and 404622b); see ``doc/budget.rst``.
-                                                                                                                                         Characterisation itself is open.
+                                                                                                                                         The ss_cold Liberty (commit 66f7ba2) gives 10.96 ns rise and
+                                                                                                                                         0.512 ns fall for I1 to Z at 0.06 ns and 10 fF
+                                                                                                                                         (``doc/characterisation.rst``).
+R5    medium   pnor8_sl energy grows with the window, since the ratioed     Internal power less each end state's static current.         The characteriser subtracts the static current of the state
+               state draws 64 uA.                                                                                                        before the edge up to the input's 50% point and of the state
+                                                                                                                                         after it from there on (``doc/characterisation.rst``).
+                                                                                                                                         ``tests/test_characterise.py``: an ideal cell with a 10 fF
+                                                                                                                                         internal capacitor and a static resistor gives 14.4 fJ
+                                                                                                                                         within 2% at two loads and two half periods. The arcs check
+                                                                                                                                         passes pnor8_sl's energy at tt, ss and ss_cold (7.79 fJ
+                                                                                                                                         against 7.79 fJ in ngspice at tt).
+R6    high     Characterisation at 0.3 s a run takes about 81 minutes.      One deck a table, one deck a bisection step, fixed side      One deck of 25 instances a table, side states at one point
+                                                                            states, time printed by CI.                                  first, a pool of one-thread ngspice runs. Three corners took
+                                                                                                                                         316 s on two cores (``taskset -c 0,1``, two workers) and 94
+                                                                                                                                         s on 8 cores (``doc/budget.rst``). A deck of 25 instances
+                                                                                                                                         gains less than the plan's figure: 4.4 s against 25 runs of
+                                                                                                                                         0.21 s on rmux4_lr (``doc/characterisation.rst``).
 R7    high     A bench that loads its own models runs at another corner     Every corner a [[corner]] of the configuration; ratioed      The spec table of the CI run of 47e3220 lists tree_node_low,
                than it reads as.                                            rows sweep -40 C and 125 C.                                  tree_node_low_z and pnor8_sl_low at all six corners, each at
                                                                                                                                          -40 C and 125 C, and the delay rows at tt and ss_cold with
@@ -37,7 +47,8 @@ R7    high     A bench that loads its own models runs at another corner     Ever
                                                                                                                                          set no temperature.
 R8    medium   A Z low of 0.115 V passes a 0.12 V bench but fails logic.    One bound, 10% of the corner's VDD.                          pnor8_sl_low, at most 0.1 of the corner's VDD: worst 0.046
                                                                                                                                          at sf -40 C, 0.044 at sf 125 C and 0.035 to 0.038 at ss (CI
-                                                                                                                                         run of 47e3220). The logic check is open.
+                                                                                                                                         run of 47e3220). The logic check passes pnor8_sl at all six
+                                                                                                                                         corners on the Verilog model.
 R9    medium   A pin on one Metal2 track is off track at six of seven       Pins are horizontal Metal1 bars at least 0.71 um long.       ``tests/test_layout_rules.py``; the lef check lists the pins.
                site offsets.                                                                                                             Routing at every offset is open (block).
 R10   medium   The abutment check adds no kit cell beside GlueSite cells.   ``library.abuts`` names sg13g2_nand2_1, sg13g2_dfrbpq_1,     The abutment check of ``signoff run`` passes with these four
@@ -108,6 +119,10 @@ R18   medium   The LEF listed each pin as the router's overlapping pieces   Merg
 R19   medium   R4's ss_cold bound is out of reach of an NMOS tree: the      The bound stays. rmux4_lr's row is a listed miss, and        ``study/rmux4_lr_ratio.py`` (table in ``doc/cells.rst``):
                degraded high stops near the sense threshold at ss -40 C.    rmux4_tg (full swing) is the mux for paths where the cold    9.5 to 15.2 times over twelve size sets. The row stands in
                                                                             corner matters.                                              ``signoff/pending``; rmux4_tg is not built.
+R20   medium   rmux4_lr's I0 falling against the restorer draws charge for  Pin capacitance is read at the grid's middle slew (0.2 ns),  The arcs check passes every pin's capacitance at tt, ss and
+               as long as its ramp lasts: 9.2 fF at 0.02 ns and 19.9 fF at  the largest over side states and loads.                      ss_cold (I0 at tt: 9.63 fF against 0.95 to 9.74 fF).
+               2 ns (tt). The plan's largest value, 19.9 fF, failed the
+               arcs check, whose ngspice range was 0.95 to 9.74 fF.
 ===== ======== ============================================================ ============================================================ ============================================================
 
 Cases of the second reading

@@ -16,6 +16,7 @@ from pathlib import Path
 
 import yaml
 
+from glueswitch import spice
 from glueswitch.logic import Function, LogicError, assignments, cube_text
 
 # GRID AND THRESHOLDS
@@ -482,14 +483,10 @@ def read_figures(text, expected, what):
 
 
 def spiceinit_text():
-    pdk_root = os.environ.get("PDK_ROOT")
-    if not pdk_root:
-        raise CharacteriseError("PDK_ROOT is not set, so the kit's models cannot be found")
-    path = Path(pdk_root, "ihp-sg13g2", "libs.tech", "ngspice", ".spiceinit")
-    if not path.is_file():
-        raise CharacteriseError(f"no {path}")
-    # One thread a run: ngspice otherwise evaluates the models on two.
-    return "set num_threads=1\n" + path.read_text()
+    try:
+        return spice.spiceinit_text()
+    except spice.SpiceError as error:
+        raise CharacteriseError(str(error)) from None
 
 
 def run_ngspice(deck, folder, corner, netlist, what):

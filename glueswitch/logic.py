@@ -1,125 +1,125 @@
-"""Boolean functions of the cell descriptions, in Liberty's syntax: ! & | ^, 0, 1 and parentheses.
-
-As in Liberty, ! binds tightest, then ^, then &, then |.
+"""Boolean functions of the cell descriptions and the Liberty: ! and ' for not, ^, & * or a space for
+and, | + for or, 0, 1 and parentheses.
 """
 import itertools
 import re
 
-TOKEN = re.compile(r"\s*(?:([A-Za-z_][A-Za-z_0-9]*)|([01])|([!&|^()]))")
+EXPRESSION_TOKEN = re.compile(r"\s*(?:([A-Za-z_][A-Za-z0-9_]*)|([01])|([!'&*|+^()]))")
 
 
 class LogicError(ValueError):
     pass
 
 
+# EXPRESSIONS
+# Nodes are ("name", NAME), ("const", 0 or 1), ("not", NODE) and (OPERATOR, [NODE, ...]) for
+# and, or and xor. As in Liberty, ^ binds tighter than &.
+
+def parse_expression(text):
+    tokens, position = [], 0
+    text = text.rstrip()
+    while position < len(text):
+        match = EXPRESSION_TOKEN.match(text, position)
+        if not match:
+            raise LogicError(f"cannot read {text[position:].strip()!r} in the expression {text!r}")
+        position = match.end()
+        name, constant, operator = match.groups()
+        tokens.append(("name", name) if name else ("const", int(constant)) if constant
+                      else ("op", operator))
+    tokens.append(("end", None))
+    at = 0
+
+    def peek():
+        return tokens[at]
+
+    def take():
+        nonlocal at
+        at += 1
+        return tokens[at - 1]
+
+    def chain(kind, operand, symbols, implicit=False):
+        operands = [operand()]
+        while True:
+            kind_next, value = peek()
+            if kind_next == "op" and value in symbols:
+                take()
+            elif not (implicit and (kind_next in ("name", "const") or value in ("(", "!"))):
+                break
+            operands.append(operand())
+        return operands[0] if len(operands) == 1 else (kind, operands)
+
+    def any_of():
+        return chain("or", every, "|+")
+
+    def every():
+        return chain("and", either, "&*", implicit=True)
+
+    def either():
+        return chain("xor", factor, "^")
+
+    def factor():
+        kind, value = take()
+        if kind == "op" and value == "!":
+            node = ("not", factor())
+        elif kind == "op" and value == "(":
+            node = any_of()
+            if take() != ("op", ")"):
+                raise LogicError(f"unbalanced parentheses in the expression {text!r}")
+        elif kind in ("name", "const"):
+            node = (kind, value)
+        else:
+            raise LogicError(f"unexpected {value or 'end'!r} in the expression {text!r}")
+        while peek() == ("op", "'"):
+            take()
+            node = ("not", node)
+        return node
+
+    node = any_of()
+    if peek()[0] != "end":
+        raise LogicError(f"unexpected {peek()[1]!r} in the expression {text!r}")
+    return node
+
+
+def names_in(node):
+    kind, value = node
+    if kind == "name":
+        return {value}
+    if kind == "const":
+        return set()
+    if kind == "not":
+        return names_in(value)
+    return set().union(*(names_in(operand) for operand in value))
+
+
+def evaluate(node, values):
+    kind, value = node
+    if kind == "name":
+        return values[value]
+    if kind == "const":
+        return value
+    if kind == "not":
+        return 1 - evaluate(value, values)
+    results = [evaluate(operand, values) for operand in value]
+    if kind == "and":
+        return int(all(results))
+    if kind == "or":
+        return int(any(results))
+    return sum(results) % 2
+
+
 class Function:
+    """A parsed function that evaluates to a bool over a dict of 0 and 1."""
+
     def __init__(self, text):
         self.text = text
-        self.tokens = _tokens(text)
-        self.position = 0
-        self.tree = self._or()
-        if self.position != len(self.tokens):
-            raise LogicError(f"{text!r}: unexpected {self.tokens[self.position][1]!r}")
-        self.names = sorted(_names(self.tree))
+        self.tree = parse_expression(text)
+        self.names = sorted(names_in(self.tree))
 
     def __call__(self, values):
         missing = [name for name in self.names if name not in values]
         if missing:
             raise LogicError(f"{self.text!r}: no value for {', '.join(missing)}")
-        return _evaluate(self.tree, values)
-
-    # PARSER
-    def _peek(self):
-        return self.tokens[self.position][1] if self.position < len(self.tokens) else None
-
-    def _take(self):
-        token = self.tokens[self.position]
-        self.position += 1
-        return token
-
-    def _or(self):
-        node = self._and()
-        while self._peek() == "|":
-            self._take()
-            node = ("|", node, self._and())
-        return node
-
-    def _and(self):
-        node = self._xor()
-        while self._peek() == "&":
-            self._take()
-            node = ("&", node, self._xor())
-        return node
-
-    def _xor(self):
-        node = self._unary()
-        while self._peek() == "^":
-            self._take()
-            node = ("^", node, self._unary())
-        return node
-
-    def _unary(self):
-        if self.position >= len(self.tokens):
-            raise LogicError(f"{self.text!r}: ends where an operand was expected")
-        kind, value = self._take()
-        if value == "!":
-            return ("!", self._unary())
-        if value == "(":
-            node = self._or()
-            if self._peek() != ")":
-                raise LogicError(f"{self.text!r}: a parenthesis is not closed")
-            self._take()
-            return node
-        if kind == "name":
-            return ("name", value)
-        if kind == "constant":
-            return ("constant", value == "1")
-        raise LogicError(f"{self.text!r}: unexpected {value!r}")
-
-
-def _tokens(text):
-    tokens = []
-    position = 0
-    text = text.rstrip()
-    while position < len(text):
-        match = TOKEN.match(text, position)
-        if not match or match.end() == position:
-            raise LogicError(f"{text!r}: cannot read from {text[position:].strip()!r}")
-        name, constant, operator = match.groups()
-        if name:
-            tokens.append(("name", name))
-        elif constant:
-            tokens.append(("constant", constant))
-        else:
-            tokens.append(("operator", operator))
-        position = match.end()
-    if not tokens:
-        raise LogicError("an empty function")
-    return tokens
-
-
-def _names(node):
-    if node[0] == "name":
-        return {node[1]}
-    if node[0] == "constant":
-        return set()
-    return set().union(*(_names(child) for child in node[1:]))
-
-
-def _evaluate(node, values):
-    kind = node[0]
-    if kind == "name":
-        return bool(values[node[1]])
-    if kind == "constant":
-        return node[1]
-    if kind == "!":
-        return not _evaluate(node[1], values)
-    left, right = _evaluate(node[1], values), _evaluate(node[2], values)
-    if kind == "&":
-        return left and right
-    if kind == "|":
-        return left or right
-    return left != right
+        return bool(evaluate(self.tree, {name: int(values[name]) for name in self.names}))
 
 
 def assignments(names):

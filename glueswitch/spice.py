@@ -28,6 +28,12 @@ def spiceinit():
     return path
 
 
+def spiceinit_text():
+    """The kit's .spiceinit with one thread a run: ngspice otherwise evaluates the models on two,
+    whatever OMP_NUM_THREADS says."""
+    return "set num_threads=1\n" + spiceinit().read_text()
+
+
 def cdl_as_spice(text):
     """A CDL netlist as ngspice reads it: the kit's MOS models are subcircuits, so M becomes XM."""
     return re.sub(r"(?m)^M", "XM", text)
@@ -45,8 +51,7 @@ def run_deck(deck, netlists, folder, process="tt", vdd=1.2, temp=25, timeout=600
     init = spiceinit()
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
-    # One thread a run: ngspice otherwise evaluates the models on two, whatever OMP_NUM_THREADS says.
-    (folder / ".spiceinit").write_text("set num_threads=1\n" + init.read_text())
+    (folder / ".spiceinit").write_text(spiceinit_text())
     (folder / "cells.spice").write_text("\n".join(netlists) + "\n")
     title, _, body = deck.partition("\n")
     header = [title, f".lib cornerMOSlv.lib mos_{process}", f".temp {temp}", f".param vdd={vdd}",

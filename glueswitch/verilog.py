@@ -1,18 +1,17 @@
 import itertools
 import math
-import re
 from pathlib import Path
 
 import yaml
 
 from glueswitch.libread import cell_pins, find_cell, find_table, pin_timings, read_liberty
+from glueswitch.logic import LogicError, evaluate, names_in, parse_expression
 
 ROOT = Path(__file__).resolve().parents[1]
 SLEW_NS = 0.06          # input slew of every specify delay and timing check
 LOAD_PF = 0.01          # output load of every specify delay
 SUPPLY_DIRECTIONS = ("power", "ground")
 SIGNAL_DIRECTIONS = ("input", "output")
-EXPRESSION_TOKEN = re.compile(r"\s*(?:([A-Za-z_][A-Za-z0-9_]*)|([01])|([!'&*|+^()]))")
 VERILOG_OPERATORS = {"and": " & ", "or": " | ", "xor": " ^ "}
 CONSTRAINTS = {"setup_rising": ("$setup", "posedge"), "setup_falling": ("$setup", "negedge"),
                "hold_rising": ("$hold", "posedge"), "hold_falling": ("$hold", "negedge"),
@@ -25,103 +24,8 @@ class VerilogError(ValueError):
     pass
 
 
-# LIBERTY EXPRESSIONS
-# Nodes are ("name", NAME), ("const", 0 or 1), ("not", NODE) and (OPERATOR, [NODE, ...]) for
-# and, or and xor. Liberty binds ^ tighter than &, the reverse of Verilog, so every operand that
-# is itself an operation is written in parentheses.
-
-def parse_expression(text):
-    tokens, position = [], 0
-    text = text.rstrip()
-    while position < len(text):
-        match = EXPRESSION_TOKEN.match(text, position)
-        if not match:
-            raise VerilogError(f"cannot read {text[position:].strip()!r} in the expression {text!r}")
-        position = match.end()
-        name, constant, operator = match.groups()
-        tokens.append(("name", name) if name else ("const", int(constant)) if constant
-                      else ("op", operator))
-    tokens.append(("end", None))
-    at = 0
-
-    def peek():
-        return tokens[at]
-
-    def take():
-        nonlocal at
-        at += 1
-        return tokens[at - 1]
-
-    def chain(kind, operand, symbols, implicit=False):
-        operands = [operand()]
-        while True:
-            kind_next, value = peek()
-            if kind_next == "op" and value in symbols:
-                take()
-            elif not (implicit and (kind_next in ("name", "const") or value in ("(", "!"))):
-                break
-            operands.append(operand())
-        return operands[0] if len(operands) == 1 else (kind, operands)
-
-    def any_of():
-        return chain("or", every, "|+")
-
-    def every():
-        return chain("and", either, "&*", implicit=True)
-
-    def either():
-        return chain("xor", factor, "^")
-
-    def factor():
-        kind, value = take()
-        if kind == "op" and value == "!":
-            node = ("not", factor())
-        elif kind == "op" and value == "(":
-            node = any_of()
-            if take() != ("op", ")"):
-                raise VerilogError(f"unbalanced parentheses in the expression {text!r}")
-        elif kind in ("name", "const"):
-            node = (kind, value)
-        else:
-            raise VerilogError(f"unexpected {value or 'end'!r} in the expression {text!r}")
-        while peek() == ("op", "'"):
-            take()
-            node = ("not", node)
-        return node
-
-    node = any_of()
-    if peek()[0] != "end":
-        raise VerilogError(f"unexpected {peek()[1]!r} in the expression {text!r}")
-    return node
-
-
-def names_in(node):
-    kind, value = node
-    if kind == "name":
-        return {value}
-    if kind == "const":
-        return set()
-    if kind == "not":
-        return names_in(value)
-    return set().union(*(names_in(operand) for operand in value))
-
-
-def evaluate(node, values):
-    kind, value = node
-    if kind == "name":
-        return values[value]
-    if kind == "const":
-        return value
-    if kind == "not":
-        return 1 - evaluate(value, values)
-    results = [evaluate(operand, values) for operand in value]
-    if kind == "and":
-        return int(all(results))
-    if kind == "or":
-        return int(any(results))
-    return sum(results) % 2
-
-
+# Liberty binds ^ tighter than &, the reverse of Verilog, so every operand that is itself an
+# operation is written in parentheses.
 def verilog_expression(node, renames=None):
     renames = renames or {}
     kind, value = node
@@ -188,7 +92,7 @@ def checked_expression(text, allowed, cell, what):
         raise VerilogError(f"{cell}: {what} has no expression")
     try:
         node = parse_expression(text)
-    except VerilogError as error:
+    except LogicError as error:
         raise VerilogError(f"{cell}: {what}: {error}") from None
     unknown = names_in(node) - set(allowed)
     if unknown:

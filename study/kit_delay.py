@@ -5,13 +5,13 @@ import sys
 import time
 from bisect import bisect_right
 from concurrent.futures import ThreadPoolExecutor
-from dataclasses import dataclass
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
 from glueswitch.libread import LibertyError, cell_pins, find_cell, find_table, pin_timings, read_liberty  # noqa: E402
+from glueswitch.characterise import read_corners  # noqa: E402
 from glueswitch.spice import SpiceError, run_deck  # noqa: E402
 
 SLEW_NS = 0.06
@@ -36,21 +36,10 @@ class StudyError(Exception):
     pass
 
 
-@dataclass(frozen=True)
-class Corner:
-    name: str
-    process: str
-    vdd: float
-    temp: float
-    our_liberty: str
-    kit_liberty: str | None   # the kit has no Liberty at ss_cold
-
-
-CORNERS = (
-    Corner("tt", "tt", 1.2, 25, "glueswitch_typ_1p20V_25C.lib", "sg13g2_stdcell_typ_1p20V_25C.lib"),
-    Corner("ss", "ss", 1.08, 125, "glueswitch_slow_1p08V_125C.lib", "sg13g2_stdcell_slow_1p08V_125C.lib"),
-    Corner("ss_cold", "ss", 1.08, -40, "glueswitch_slow_1p08V_m40C.lib", None),
-)
+# The kit has no Liberty at ss_cold.
+KIT_LIBERTY = {"tt": "sg13g2_stdcell_typ_1p20V_25C.lib", "ss": "sg13g2_stdcell_slow_1p08V_125C.lib",
+               "ss_cold": None}
+CORNERS = tuple(read_corners(ROOT / "signoff" / "glueswitch.limits.toml", tuple(KIT_LIBERTY)))
 
 
 # KIT FILES
@@ -267,7 +256,7 @@ def liberty_check_table(results):
     header = [["corner", "edge", "ngspice", "kit Liberty", "difference"]]
     rows = []
     for corner in CORNERS:
-        if corner.kit_liberty is None:
+        if KIT_LIBERTY[corner.name] is None:
             continue
         for edge in EDGES:
             simulated = results[corner.name]["kit"]["mux"][edge]["A0"]
@@ -286,13 +275,13 @@ def main():
         runs = {corner.name: pool.submit(simulate, corner, build / corner.name) for corner in CORNERS}
         results = {}
         for corner in CORNERS:
-            library = read_liberty(ROOT / "lib" / corner.our_liberty)
+            library = read_liberty(ROOT / "lib" / f"{corner.library}.lib")
             check_library(library, corner)
             results[corner.name] = {
                 "ours": {"mux": liberty_delays(library, "rmux4_lr", MUX_INPUTS, "Z", grid_value),
                          "nor": liberty_delays(library, "pnor8_sl", NOR_INPUTS, "Z", grid_value)}}
-            if corner.kit_liberty is not None:
-                kit_library = read_liberty(kit_file("lib", corner.kit_liberty))
+            if KIT_LIBERTY[corner.name] is not None:
+                kit_library = read_liberty(kit_file("lib", KIT_LIBERTY[corner.name]))
                 check_library(kit_library, corner)
                 results[corner.name]["kit_liberty"] = liberty_delays(
                     kit_library, "sg13g2_mux4_1", ("A0",), "X", bilinear)

@@ -105,21 +105,14 @@ def test_ngspice_exit_fails(pnor8_sl, tmp_path):
     assert "Could not find include file no_such_file.sp" in (tmp_path / "run.log").read_text()
 
 
-def test_unsettled_output_fails_after_its_windows(pnor8_sl, tmp_path, monkeypatch):
-    # In a 1 ns half period Z crosses its middle but is not yet near its rail.
-    monkeypatch.setattr(characterise, "WINDOWS_NS", (1,))
+# In a 1 ns half period Z crosses its middle but is not yet near its rail; in 0.05 ns it crosses
+# nothing, so its measures are missing.
+@pytest.mark.parametrize("window, reading", [(1, "Z is at .*"), (0.05, "ngspice printed no .*")])
+def test_output_that_does_not_settle_fails_after_its_windows(pnor8_sl, tmp_path, monkeypatch, window, reading):
+    monkeypatch.setattr(characterise, "WINDOWS_NS", (window,))
     point = Point(0.2, 0.01, pnor8_sl["arc"].side_states[0])
-    with pytest.raises(CharacteriseError, match=r"^pnor8_sl A0 to Z at tt: Z is at .* "
-                                                r"\(half periods tried: 1 ns\)$"):
-        simulate_points(pnor8_sl["cell"], pnor8_sl["arc"], TT, [point], pnor8_sl["netlist"],
-                        pnor8_sl["ports"], tmp_path)
-
-
-def test_output_that_never_crosses_fails_after_its_windows(pnor8_sl, tmp_path, monkeypatch):
-    monkeypatch.setattr(characterise, "WINDOWS_NS", (0.05,))
-    point = Point(0.2, 0.01, pnor8_sl["arc"].side_states[0])
-    with pytest.raises(CharacteriseError, match=r"^pnor8_sl A0 to Z at tt: ngspice printed no .* "
-                                                r"\(half periods tried: 0.05 ns\)$"):
+    with pytest.raises(CharacteriseError, match=rf"^pnor8_sl A0 to Z at tt: {reading} "
+                                                rf"\(half periods tried: {window:g} ns\)$"):
         simulate_points(pnor8_sl["cell"], pnor8_sl["arc"], TT, [point], pnor8_sl["netlist"],
                         pnor8_sl["ports"], tmp_path)
 

@@ -186,7 +186,7 @@ def test_the_kit_netlist_holds_the_four_cells():
 
 def test_the_deck_at_tt_agrees_with_the_kit_liberty(tmp_path):
     simulated, _ = study.simulate(TT, tmp_path)
-    library = read_liberty(study.kit_file("lib", TT.kit_liberty))
+    library = read_liberty(study.kit_file("lib", study.KIT_LIBERTY["tt"]))
     study.check_library(library, TT)
     tabled = study.liberty_delays(library, "sg13g2_mux4_1", ("A0",), "X", study.bilinear)
     for edge in study.EDGES:
