@@ -69,3 +69,12 @@ S0 and S1 labels swapped    10 sites, 36.29 um2, 40.6 s                 9 sites,
 Each cell's seconds leave out the kit import, and the synthesis column is the wall time of ``make views`` after the bytecode step. The faults check took 189 s for the three, which signoff runs side by side: drc fails on Cnt.f in all three cells of the first, spec fails on tree_node_low (0.68 to 0.85 of VDD) in the second, and lvs on rmux4_lr in the third. The whole CI run took 751 s: ``make setup`` 46 s (bytecode 19 s), ``make check`` 436 s, ``make all`` 57 s, ``signoff run`` 209 s. The host's speed differs from day to day: the same ``make all`` took 86 s in the CI run of commit d44daa1 on the same day (rmux4_lr 47.2 s against 28.5 s).
 
 The CI run of commit 404622b (the same synthesiser and LEF, with the suite's LEF checked for overlaps) ran under ``taskset -c 0,1`` on two cores: ``make setup`` 63 s (bytecode 42 s), ``make check`` 390 s, ``make all`` 63 s (kit import 8.4 and 8.5 s), ``signoff run`` 423 s, 941 s in all, within the 60-minute budget with ``make check`` still over its 2 minutes. The faults check took 378 s of the sign-off run. Its three builds ran side by side on the two cores, so each spent 52 to 82 s compiling the bytecode, 6.7 to 17.8 s on each kit import and 60 to 128 s drawing; the widths were those of the table above. For the faults check alone, the bytecode target made little difference on 8 cores: 204 s in the CI run of commit d44daa1 without it and 189 s in that of 3edf61b with it, on a host whose speed varied between the two runs.
+
+Characterisation
+----------------
+
+``make characterise`` is a CI step of its own since commit 66f7ba2. The CI run of that commit ran under ``taskset -c 0,1`` on two cores (fresh clone, empty HOME, the lock folder beside it): ``make setup`` 85 s (bytecode 55 s), ``make check`` 484 s, ``make all`` 72 s, ``make characterise`` 302 s, ``signoff run`` 648 s, 1593 s in all, within the 60-minute budget. The characterisation step is the extraction and Verilog steps and 297 s of the characteriser itself, two ngspice runs at a time, within its 10 minutes for three corners. Its ngspice runs took 217 s at tt, 192 s at ss and 181 s at ss_cold, summed over each corner's runs. Of the sign-off run, logic took 142 s, arcs 169 s and the faults check 474 s.
+
+Each corner alone, on the tree of commit c88050d in the work tree, took 32.8 s (tt), 36.5 s (ss) and 35.6 s (ss_cold) with 8 workers on this machine, and 109.5 s, 119.8 s and 91.0 s with two workers under ``taskset -c 0,1``. Every one of these runs wrote Liberty equal to the committed files.
+
+The tests of the characteriser, the Verilog writer and the kit study took 12 s under ``taskset -c 0,1`` (94 tests). ``make check`` took 484 s in the two-core CI run of 66f7ba2 against 390 s in that of 404622b; the new tests account for 12 s of the difference, and we have not traced the rest (the same step took 338 to 436 s in earlier CI runs). It stays over its 2 minutes (``runtime:unit_tests``).

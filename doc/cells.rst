@@ -106,4 +106,4 @@ pnor8_sl_low             at most 0.1 of VDD, 6 corners  0.033 to 0.046 of VDD; w
 pnor8_sl_active_current  none (printed)                 13.1 uA (ss 125 C) to 39.4 uA (ff_hot -40 C) printed
 ======================== ============================== ============================================ ================
 
-The bound is 10% of the corner's own VDD, the one that the logic check reads a 0 by (design review, R8), so the row is written as a fraction of VDD and holds at 1.08 V and 1.32 V alike. The active current is the static draw of the ratioed low; the characteriser is to write it as a leakage state with its ``when`` (design review, R5), and it is not standby. The load length was chosen for a low level under half the bar at the worst corner; the rise time of Z that it costs has no bench yet.
+The bound is 10% of the corner's own VDD, the one that the logic check reads a 0 by (design review, R8), so the row is written as a fraction of VDD and holds at 1.08 V and 1.32 V alike. The active current is the static draw of the ratioed low. The Liberty writes it as a leakage state with its ``when`` (28.1 uW at tt, ``lib/glueswitch_typ_1p20V_25C.lib``), and it is not standby. The load length was chosen for a low level under half the bar at the worst corner; the rise time of Z that it costs has no bench yet.

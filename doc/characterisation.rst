@@ -30,10 +30,15 @@ ngspice's default charge tolerance (10 fC) is larger than the charge of most nod
 Charges are read off integrators in the deck (a current-controlled current source into 1 pF per measured source), not with ngspice's ``integ`` measure. On pnor8_sl A0 at the 0.02 ns slew that measure gave an input charge of 8.8 fC on the falling edge, where the integrator and a trapezoid sum over the written waveform both gave 1.2 fC.
 
 - Pin capacitance is the charge that the pin's source gives over an edge divided by VDD, at the middle slew (0.2 ns), the largest over side states and loads, separately for rise and fall. A pass-tree input that falls against rmux4_lr's restorer draws charge for as long as its ramp lasts, so its fall charge grows with the slew (9.2 fF at 0.02 ns, 19.9 fF at 2 ns, tt).
-- Internal energy is the supply's charge times VDD over the edge's half period, less the static current of the state before the edge up to the input's 50% point and of the state after it from there on, less the load's charge on a rising output (C times VDD times the output's swing, which for pnor8_sl starts at its low level). It does not grow with the half period, although pnor8_sl with SL = 0 and an input high draws about 64 uA at tt. A cell with two outputs (cfgbit) has the whole energy on its first output, Q.
+- Internal energy is the supply's charge times VDD over the edge's half period, less the static current of the state before the edge up to the input's 50% point and of the state after it from there on, less the load's charge on a rising output (C times VDD times the output's swing, which for pnor8_sl starts at its low level). It does not grow with the half period, although pnor8_sl with SL = 0 and an input high draws 23 uA at tt (its leakage state of 28.1 uW at 1.2 V). A cell with two outputs (cfgbit) has the whole energy on its first output, Q.
 - Leakage is written for every state of the description (standby and, for pnor8_sl, the active state), as the power of all sources, signal pins included, 100 ns after the start. Each output must then be at its rail. ``cell_leakage_power`` is the mean of the states.
 
 The Verilog model of each cell (``glueswitch verilog``) takes its function from the description and its specify delays from the typical Liberty, each the table entry at 0.06 ns and 0.01 pF.
+
+Run time
+--------
+
+Each corner alone took 32.8 s at tt, 36.5 s at ss and 35.6 s at ss_cold with 8 workers on this machine (8 cores), and 109.5 s, 119.8 s and 91.0 s with two workers on two cores (``taskset -c 0,1``), on the tree of commit c88050d. In the two-core CI run of commit 66f7ba2, the three corners together took 297 s and the whole ``make characterise`` step 302 s, against the plan's 10 minutes. A corner is 29 table decks, 12 side-state decks and 3 leakage decks. A deck of 25 rmux4_lr instances took 4.4 s where one instance alone took 0.21 s, so the parallel instances save less here than the plan's figure (2.6 s against 12.3 s for 30 points); the tolerances above count for more.
 
 Delay beside the kit
 --------------------

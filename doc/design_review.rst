@@ -32,14 +32,16 @@ R5    medium   pnor8_sl energy grows with the window, since the ratioed     Inte
                                                                                                                                          ``tests/test_characterise.py``: an ideal cell with a 10 fF
                                                                                                                                          internal capacitor and a static resistor gives 14.4 fJ
                                                                                                                                          within 2% at two loads and two half periods. The arcs check
-                                                                                                                                         passes pnor8_sl's energy at tt, ss and ss_cold (7.79 fJ
-                                                                                                                                         against 7.79 fJ in ngspice at tt).
+                                                                                                                                         passes pnor8_sl's energy at tt, ss and ss_cold (at tt, A3
+                                                                                                                                         rise plus fall 7.84 fJ against 6.86 fJ in its ngspice run,
+                                                                                                                                         CI run of 66f7ba2).
 R6    high     Characterisation at 0.3 s a run takes about 81 minutes.      One deck a table, one deck a bisection step, fixed side      One deck of 25 instances a table, side states at one point
-                                                                            states, time printed by CI.                                  first, a pool of one-thread ngspice runs. Three corners took
-                                                                                                                                         316 s on two cores (``taskset -c 0,1``, two workers) and 94
-                                                                                                                                         s on 8 cores (``doc/budget.rst``). A deck of 25 instances
-                                                                                                                                         gains less than the plan's figure: 4.4 s against 25 runs of
-                                                                                                                                         0.21 s on rmux4_lr (``doc/characterisation.rst``).
+                                                                            states, time printed by CI.                                  first, a pool of one-thread ngspice runs. ``make
+                                                                                                                                         characterise`` took 302 s for three corners in the two-core
+                                                                                                                                         CI run of 66f7ba2 (``doc/budget.rst``). A deck of 25
+                                                                                                                                         instances gains less than the plan's figure: 4.4 s against
+                                                                                                                                         25 runs of 0.21 s on rmux4_lr
+                                                                                                                                         (``doc/characterisation.rst``).
 R7    high     A bench that loads its own models runs at another corner     Every corner a [[corner]] of the configuration; ratioed      The spec table of the CI run of 47e3220 lists tree_node_low,
                than it reads as.                                            rows sweep -40 C and 125 C.                                  tree_node_low_z and pnor8_sl_low at all six corners, each at
                                                                                                                                          -40 C and 125 C, and the delay rows at tt and ss_cold with

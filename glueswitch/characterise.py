@@ -1,9 +1,3 @@
-"""Characterises the built cells with ngspice on the netlists that `signoff extract` writes.
-
-Every table of an arc is one deck of parallel instances, each with its own supply, input sources and
-load. The input rises in the first half of the run and falls in the second, so that one deck gives
-both edges. Decks run in a pool of workers, one folder and one ngspice thread each.
-"""
 import concurrent.futures
 import os
 import re
@@ -37,8 +31,8 @@ HELPER_RAMP_NS = 0.1                        # ramp of an input that is not the a
 INTEGRATOR_PF = 1.0
 
 # ngspice's default charge tolerance (10 fC) is larger than the charge on most nodes of a cell, so it
-# lets the step grow through an edge and reads delays 6% short; 0.1 fC and trtol=1 read within 0.4%
-# of a run with a 1 ps step.
+# lets the step grow through an edge and read rmux4_lr's delay 10% short in a trial; 0.1 fC and
+# trtol=1 read it within 0.4% of a run with a 1 ps step.
 OPTIONS = ".options trtol=1 chgtol=1e-16"
 
 PROCESS_WORDS = {"tt": "typ", "ss": "slow", "ff": "fast"}
@@ -320,7 +314,10 @@ def pwl(points):
 
 
 def edge_deck(cell, arc, corner, points, ports, window):
-    """A deck of one instance a point, and the names of the figures it must print."""
+    """A deck of one instance a point, and the names of the figures it must print.
+
+    Each instance has its own supply, input sources and load. The arc's input rises at START_NS and
+    falls (or, for an enable, rises again) a half period later, so one deck gives both edges."""
     vdd = corner.vdd
     lines = [f"* {arc.label(cell.name)} at {corner.name}, {len(points)} points, half period {window} ns"]
     measures, expected, initial = [], [], []

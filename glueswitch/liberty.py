@@ -1,4 +1,3 @@
-"""Writes the Liberty of one corner from the characteriser's figures."""
 from statistics import mean
 
 from glueswitch.characterise import LOADS_PF, SLEWS_NS, SLEW_HIGH, SLEW_LOW, DELAY_SHARE

@@ -1,9 +1,7 @@
-"""Boolean functions of the cell descriptions and the Liberty: ! and ' for not, ^, & * or a space for
-and, | + for or, 0, 1 and parentheses.
-"""
 import itertools
 import re
 
+# Liberty's syntax: ! and ' for not, ^, then & * or a space for and, then | + for or.
 EXPRESSION_TOKEN = re.compile(r"\s*(?:([A-Za-z_][A-Za-z0-9_]*)|([01])|([!'&*|+^()]))")
 
 
