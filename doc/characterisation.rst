@@ -64,6 +64,6 @@ The same study puts sg13g2_mux4_1 A0 to X from our run beside the kit's own Libe
 What is checked, and by whom
 ----------------------------
 
-signoff's logic, liberty and arcs checks judge the Liberty and Verilog at each corner with a Liberty. Its arcs check simulates again one grid point of each table, the slowest side state, pin capacitance, three leakage states and each input's rise plus fall energy. Our own tests (``tests/test_characterise.py``, ``tests/test_verilog.py``) cover what signoff does not: the grid's factor limit, the choice of the slowest side state, failed, missing and garbled ngspice output, one delay against a deck of one instance written by hand, the internal energy of an ideal cell against its hand value (14.4 fJ), and which table entry each specify delay is.
+signoff's logic, liberty and arcs checks judge the Liberty and Verilog at each corner with a Liberty. Its arcs check simulates again one grid point of each table, the slowest side state, pin capacitance, three leakage states and each input's rise plus fall energy. Our own tests (``tests/test_characterise.py``, ``tests/test_liberty.py``, ``tests/test_verilog.py``) cover what signoff does not: the grid's factor limit, the choice of the slowest side state, failed, missing and garbled ngspice output, one delay against a plain deck of one instance (``tests/cases/characterise/pnor8_sl_a0.sp``), the internal energy of an ideal cell against its worked value (C V^2 of its 10 fF internal capacitor, 14.4 fJ), and which table entry each specify delay is.
 
 cfgbit's setup and hold of D against WE, and its least WE pulse width, are not characterised yet. Until they are, the Liberty of cfgbit lacks them and the liberty check fails its completeness item (``signoff/pending``).

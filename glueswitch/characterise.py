@@ -8,9 +8,9 @@ import tomllib
 from dataclasses import dataclass, field
 from pathlib import Path
 
-import yaml
-
 from glueswitch import spice
+from glueswitch.cdl import NetlistError
+from glueswitch.description import read_description
 from glueswitch.logic import Function, LogicError, assignments, cube_text
 
 # GRID AND THRESHOLDS
@@ -122,11 +122,9 @@ class CellModel:
 def read_cell(path):
     path = Path(path)
     try:
-        description = yaml.safe_load(path.read_text())
-    except (OSError, yaml.YAMLError) as error:
-        raise CharacteriseError(f"{path}: cannot read the cell description ({error})") from None
-    if not isinstance(description, dict) or not isinstance(description.get("ports"), list):
-        raise CharacteriseError(f"{path}: the cell description has no port list")
+        description = read_description(path)
+    except NetlistError as error:
+        raise CharacteriseError(str(error)) from None
     name = description.get("name", path.stem)
     inputs = [port["name"] for port in description["ports"] if port.get("direction") == "input"]
     outputs = {}

@@ -5,9 +5,8 @@ import sys
 import time
 from pathlib import Path
 
-import yaml
-
 from glueswitch.cdl import NetlistError
+from glueswitch.description import read_description
 from glueswitch.gds import import_ihp, write_gds
 from glueswitch.lef import cell_lef, site_lef
 from glueswitch.router import RoutingError
@@ -18,22 +17,6 @@ from glueswitch.template import build_template
 LEF_DIRECTIONS = {"input": "INPUT", "output": "OUTPUT", "inout": "INOUT", "power": "INOUT",
                   "ground": "INOUT"}
 CELL_FAILURES = (NetlistError, RoutingError, ValueError, KeyError)
-
-
-def read_description(path):
-    try:
-        description = yaml.safe_load(Path(path).read_text())
-    except (OSError, yaml.YAMLError) as error:
-        raise NetlistError(f"{path}: cannot read the cell description ({error})") from None
-    if not isinstance(description, dict) or not isinstance(description.get("ports"), list):
-        raise NetlistError(f"{path}: the cell description has no port list")
-    for index, port in enumerate(description["ports"]):
-        if not isinstance(port, dict) or not isinstance(port.get("name"), str):
-            raise NetlistError(f"{path}: port entry {index + 1} needs a name and a direction")
-        if port.get("direction") not in LEF_DIRECTIONS:
-            raise NetlistError(f"{path}: port {port['name']} has direction {port.get('direction')!r}, "
-                               f"not one of {', '.join(LEF_DIRECTIONS)}")
-    return description
 
 
 def kit_area(description, cell):

@@ -23,7 +23,7 @@ TT = study.CORNERS[0]
 
 
 # INTERPOLATION
-# By hand at slew 1.5 and load 12, a quarter and a fifth of the way along: 1 + 0.25 * (5 - 1) = 2 at
+# Worked at slew 1.5 and load 12, a quarter and a fifth of the way along: 1 + 0.25 * (5 - 1) = 2 at
 # load 10 and 2 + 0.25 * (10 - 2) = 4 at load 20, so 2 + 0.2 * (4 - 2) = 2.4.
 
 def test_bilinear_inside_the_grid():
