@@ -168,7 +168,7 @@ def main(argv=None):
     command.add_argument("--lef-dir", default="lef", help="folder of the LEF that gives each cell's area")
     command.add_argument("--lib-dir", default="build/lib")
     command.add_argument("--work", default="build/characterise", help="folder of the ngspice runs")
-    command.add_argument("--jobs", type=job_count, default=os.cpu_count() or 1, metavar="N",
+    command.add_argument("--jobs", type=job_count, default=len(os.sched_getaffinity(0)), metavar="N",
                          help="ngspice runs at a time (default: one a core)")
     command = commands.add_parser("verilog", help="Verilog models with specify delays from the typical Liberty")
     command.add_argument("cells_to_model", nargs="+", metavar="CELL")
