@@ -75,6 +75,8 @@ Characterisation
 
 ``make characterise`` is a CI step of its own since commit 66f7ba2. The CI run of that commit ran under ``taskset -c 0,1`` on two cores (fresh clone, empty HOME, the lock folder beside it): ``make setup`` 85 s (bytecode 55 s), ``make check`` 484 s, ``make all`` 72 s, ``make characterise`` 302 s, ``signoff run`` 648 s, 1593 s in all, within the 60-minute budget. The characterisation step is the extraction and Verilog steps and 297 s of the characteriser itself, two ngspice runs at a time, within its 10 minutes for three corners. Its ngspice runs took 217 s at tt, 192 s at ss and 181 s at ss_cold, summed over each corner's runs. Of the sign-off run, logic took 142 s, arcs 169 s and the faults check 474 s.
 
+The CI run of commit 1fbe0a3 (the same characteriser, fresh clone, empty HOME, 8 cores, the lock folder beside it) took 995 s in all: ``make setup`` 39 s, ``make check`` 502 s, ``make all`` 78 s, ``make characterise`` 112 s (the characteriser 105.5 s with 8 workers), ``signoff run`` 263 s (faults 204 s).
+
 Each corner alone, on the tree of commit c88050d in the work tree, took 32.8 s (tt), 36.5 s (ss) and 35.6 s (ss_cold) with 8 workers on this machine, and 109.5 s, 119.8 s and 91.0 s with two workers under ``taskset -c 0,1``. Every one of these runs wrote Liberty equal to the committed files.
 
 The tests of the characteriser, the Verilog writer and the kit study took 12 s under ``taskset -c 0,1`` (94 tests). ``make check`` took 484 s in the two-core CI run of 66f7ba2 against 390 s in that of 404622b; the new tests account for 12 s of the difference, and we have not traced the rest (the same step took 338 to 436 s in earlier CI runs). It stays over its 2 minutes (``runtime:unit_tests``).
