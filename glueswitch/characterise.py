@@ -3,6 +3,7 @@ import os
 import re
 import shutil
 import subprocess
+import threading
 import time
 import tomllib
 from dataclasses import dataclass, field
@@ -542,16 +543,16 @@ def instance_results(figures, cell, arc, corner, points, window):
                 # A ratioed output rises from its low level, not from 0 V, so the load takes its swing.
                 if out_rises:
                     energy -= point.load * 1e-12 * vdd * (end_level - start_level)
-                outputs[(pin, e)] = [figures[f"d{e}_{k}_{pin}".lower()] * 1e9,
-                                     figures[f"s{e}_{k}_{pin}".lower()] * 1e9]
-            for (pin, edge_index), figure in list(outputs.items()):
-                if edge_index == e:
-                    figure.append(energy * 1e12 if pin == arc.outputs[0][0] else 0.0)
+            # the whole energy goes on the first output
+            for pin, _ in arc.outputs:
+                outputs[(pin, e)] = EdgeResult(figures[f"d{e}_{k}_{pin}".lower()] * 1e9,
+                                               figures[f"s{e}_{k}_{pin}".lower()] * 1e9,
+                                               energy * 1e12 if pin == arc.outputs[0][0] else 0.0)
             for name in [arc.related] + [p for p, leader in cell.followers.items() if leader == arc.related]:
                 charges[(name, e)] = -_charge(figures, f"ca{e}_{k}_{name}", f"cb{e}_{k}_{name}")
         if arc.timing_type == "rising_edge":
             charges[(arc.related, 2)] = -_charge(figures, f"ca2_{k}_{arc.related}", f"cb2_{k}_{arc.related}")
-        results.append(({key: EdgeResult(*value) for key, value in outputs.items()}, charges))
+        results.append((outputs, charges))
     return results
 
 
@@ -632,6 +633,7 @@ class Job:
     corner: Corner
     netlist: Path
     ports: list
+    arcs: list
 
 
 def run_jobs(tasks, jobs):
@@ -655,19 +657,21 @@ def characterise(cells, corners, extracted, cells_dir, lef_dir, work, jobs):
     check_grid(LOADS_PF, "load")
     work = Path(work)
     job_list = []
-    for corner in corners:
-        for name in cells:
-            netlist = Path(extracted) / f"{name}.spice"
-            if not netlist.is_file():
-                raise CharacteriseError(f"{name}: no extracted netlist {netlist}; run signoff extract first")
-            cell = read_cell(Path(cells_dir) / f"{name}.yaml")
-            job_list.append(Job(cell, corner, netlist, subckt_ports(netlist.read_text(), name)))
+    for name in cells:
+        netlist = Path(extracted) / f"{name}.spice"
+        if not netlist.is_file():
+            raise CharacteriseError(f"{name}: no extracted netlist {netlist}; run signoff extract first")
+        cell = read_cell(Path(cells_dir) / f"{name}.yaml")
+        ports, arcs = subckt_ports(netlist.read_text(), name), find_arcs(cell)
+        job_list += [Job(cell, corner, netlist, ports, arcs) for corner in corners]
     timings = {}
+    lock = threading.Lock()
 
     def timed(corner, function, *arguments):
         start = time.monotonic()
         result = function(*arguments)
-        timings[corner] = timings.get(corner, 0.0) + time.monotonic() - start
+        with lock:
+            timings[corner] = timings.get(corner, 0.0) + time.monotonic() - start
         return result
 
     # side states at the middle of the grid, and leakage
@@ -677,7 +681,7 @@ def characterise(cells, corners, extracted, cells_dir, lef_dir, work, jobs):
         folder = work / job.corner.name / job.cell.name
         tasks.append(((job.cell.name, job.corner.name, "leakage"), timed,
                       (job.corner.name, _leakage, job, folder / "leakage")))
-        for index, arc in enumerate(find_arcs(job.cell)):
+        for index, arc in enumerate(job.arcs):
             if len(arc.side_states) > 1:
                 points = [Point(*middle, state) for state in arc.side_states]
                 tasks.append(((job.cell.name, job.corner.name, "states", index), timed,
@@ -689,7 +693,7 @@ def characterise(cells, corners, extracted, cells_dir, lef_dir, work, jobs):
     tasks, chosen = [], {}
     for job in job_list:
         folder = work / job.corner.name / job.cell.name
-        for index, arc in enumerate(find_arcs(job.cell)):
+        for index, arc in enumerate(job.arcs):
             key = (job.cell.name, job.corner.name, "states", index)
             if key in first:
                 delays = {state: {name: figure.delay for name, figure in result[0].items()}
@@ -749,7 +753,7 @@ def _cell_figures(job, first, second, chosen, lef):
                 store = rise_charge if rises else fall_charge
                 store[pin] = max(store.get(pin, 0.0), charge if rises else -charge)
 
-    for index, arc in enumerate(find_arcs(cell)):
+    for index, arc in enumerate(job.arcs):
         states_key = (cell.name, corner.name, "states", index)
         if states_key in first:
             note_charges(arc, first[states_key], [middle] * len(arc.side_states))

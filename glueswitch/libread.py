@@ -271,6 +271,14 @@ def pin_timings(pin):
     return pin.children("timing")
 
 
+def index_of(index, value):
+    """The position of value in a table's index, or None where the index does not hold it."""
+    for position, entry in enumerate(index):
+        if math.isclose(entry, value, rel_tol=1e-9, abs_tol=1e-12):
+            return position
+    return None
+
+
 def find_table(group, kind):
     """The table of the first child group of that kind, or None where there is none."""
     for child in group.children(kind):

@@ -1,10 +1,9 @@
 import itertools
-import math
 from pathlib import Path
 
 from glueswitch.cdl import NetlistError
 from glueswitch.description import read_description as description_file
-from glueswitch.libread import cell_pins, find_cell, find_table, pin_timings, read_liberty
+from glueswitch.libread import cell_pins, find_cell, find_table, index_of, pin_timings, read_liberty
 from glueswitch.logic import LogicError, evaluate, names_in, parse_expression
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -142,13 +141,6 @@ def latch_state(description, liberty_cell, inputs):
 
 
 # TABLE ENTRIES
-
-def index_of(index, value):
-    for position, entry in enumerate(index):
-        if math.isclose(entry, value, rel_tol=1e-9, abs_tol=1e-12):
-            return position
-    return None
-
 
 def table_entry(timing, kind, where, load=True):
     """The entry of one table at SLEW_NS and, for a delay, LOAD_PF; a constraint table takes

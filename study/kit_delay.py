@@ -10,7 +10,7 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
-from glueswitch.libread import LibertyError, cell_pins, find_cell, find_table, pin_timings, read_liberty  # noqa: E402
+from glueswitch.libread import LibertyError, cell_pins, find_cell, find_table, index_of, pin_timings, read_liberty  # noqa: E402
 from glueswitch.characterise import read_corners  # noqa: E402
 from glueswitch.spice import SpiceError, run_deck  # noqa: E402
 
@@ -127,11 +127,10 @@ def bilinear(table, slew, load):
 
 def grid_value(table, slew, load):
     """The entry at a point that the table holds exactly."""
-    rows = [k for k, value in enumerate(table.index_1) if math.isclose(value, slew, rel_tol=1e-9)]
-    columns = [k for k, value in enumerate(table.index_2) if math.isclose(value, load, rel_tol=1e-9)]
-    if len(rows) != 1 or len(columns) != 1:
+    row, column = index_of(table.index_1, slew), index_of(table.index_2, load)
+    if row is None or column is None:
         raise StudyError(f"table of line {table.line} holds no single point at {slew:g} ns, {load:g} pF")
-    return table.values[rows[0]][columns[0]]
+    return table.values[row][column]
 
 
 def arc_tables(cell, output, related):
