@@ -27,12 +27,12 @@ A table is one deck of 25 parallel instances of the cell, each with its own supp
 
 ngspice's default charge tolerance (10 fC) is larger than the charge of most nodes in these cells, so the step grows through an edge. In trial decks of the extracted rmux4_lr (I0 rising to Z at tt, 0.18 ns and 9 fF, not committed), a 1 ps step gave 0.706 ns, the default tolerances with a 200 ps largest step 0.632 ns, and ``trtol=1 chgtol=1e-16`` with a 1 ns largest step 0.704 ns in a deck of 25 instances (4.4 s) or 0.701 ns alone.
 
-Charges are read off integrators in the deck (a current-controlled current source into 1 pF per measured source), not with ngspice's ``integ`` measure. On pnor8_sl A0 at the 0.02 ns slew that measure gave an input charge of 8.8 fC on the falling edge, where the integrator and a trapezoid sum over the written waveform both gave 1.2 fC.
+Charges are read off integrators in the deck (a current-controlled current source into 1 pF per measured source), not with ngspice's ``integ`` measure. In a trial deck of pnor8_sl A0 at the 0.02 ns slew (not committed), that measure gave an input charge of 8.8 fC on the falling edge, where the integrator and a trapezoid sum over the written waveform both gave 1.2 fC.
 
-- Pin capacitance is the charge that the pin's source gives over an edge divided by VDD, at the middle slew (0.2 ns), the largest over side states and loads, separately for rise and fall. A pass-tree input that falls against rmux4_lr's restorer draws charge for as long as its ramp lasts, so its fall charge grows with the slew (9.2 fF at 0.02 ns, 19.9 fF at 2 ns, tt).
+- Pin capacitance is the charge that the pin's source gives over an edge divided by VDD, at the middle slew (0.2 ns), the largest over side states and loads, separately for rise and fall. A pass-tree input that falls against rmux4_lr's restorer draws charge for as long as its ramp lasts, so its fall charge grows with the slew (I0 at tt: 9.2 fF at 0.02 ns and 19.9 fF at 2 ns, in the run folders of a characterisation of commit a76d1c5 in the work tree).
 - Internal energy is the supply's charge times VDD over the edge's half period, less the static current of the state before the edge up to the input's 50% point and of the state after it from there on, less the load's charge on a rising output (C times VDD times the output's swing, which for pnor8_sl starts at its low level). It does not grow with the half period, although pnor8_sl with SL = 0 and an input high draws 23 uA at tt (its leakage state of 28.1 uW at 1.2 V). A cell with two outputs (cfgbit) has the whole energy on its first output, Q.
 
-  The split at the input's 50% point is rough where the output is slow. pnor8_sl's ratioed current builds only as Z falls, so 204 of the 1150 energy entries of the typical Liberty are negative, all of them pnor8_sl's: 185 of A to Z fall, 16 of A to Z rise (at the largest loads) and 3 of SL to Z fall. A2 to Z fall runs from -0.25 fJ at 0.02 ns and 1 fF to -22.5 fJ at 2 ns and 0.1 pF. Splitting at the output's 50% point instead would by our estimate lower the 20 ps, 1 fF figure by about 3 fJ, toward the 1.35 bound of signoff's comparison (7.84 fJ now against 6.86 fJ in its ngspice run, CI run of 66f7ba2), so we keep the input's point and list the negative entries here.
+  The split at the input's 50% point is rough where the output is slow. pnor8_sl's ratioed current builds only as Z falls, so 204 of the 1150 energy entries of the typical Liberty (committed in 66f7ba2, unchanged since) are negative, all of them pnor8_sl's: 185 of A to Z fall, 16 of A to Z rise (at the largest loads) and 3 of SL to Z fall. A2 to Z fall runs from -0.25 fJ at 0.02 ns and 1 fF to -22.5 fJ at 2 ns and 0.1 pF. Splitting at the output's 50% point instead would by our estimate lower the 20 ps, 1 fF figure by about 3 fJ, toward the 1.35 bound of signoff's comparison (7.84 fJ now against 6.86 fJ in its ngspice run, CI run of 66f7ba2), so we keep the input's point and list the negative entries here.
 
 - Leakage is written for every state of the description (standby and, for pnor8_sl, the active state), as the power of all sources, signal pins included, 100 ns after the start. Each output must then be at its rail. ``cell_leakage_power`` is the mean of the states.
 
@@ -41,7 +41,7 @@ The Verilog model of each cell (``glueswitch verilog``) takes its function from 
 Run time
 --------
 
-Each corner alone took 32.8 s at tt, 36.5 s at ss and 35.6 s at ss_cold with 8 workers on this machine (8 cores), and 109.5 s, 119.8 s and 91.0 s with two workers on two cores (``taskset -c 0,1``), on the tree of commit c88050d. In the two-core CI run of commit 66f7ba2, the three corners together took 297 s and the whole ``make characterise`` step 302 s, against the plan's 10 minutes. A corner is 29 table decks, 12 side-state decks and 3 leakage decks. A deck of 25 rmux4_lr instances took 4.4 s where one instance alone took 0.21 s, so the parallel instances save less here than the plan's figure (2.6 s against 12.3 s for 30 points); the tolerances above count for more.
+Each corner alone took 32.8 s at tt, 36.5 s at ss and 35.6 s at ss_cold with 8 workers on this machine (8 cores), and 109.5 s, 119.8 s and 91.0 s with two workers on two cores (``taskset -c 0,1``), on the tree of commit c88050d. In the two-core CI run of commit 66f7ba2, the three corners together took 297 s and the whole ``make characterise`` step 302 s, against the plan's 10 minutes. A corner is 29 table decks, 12 side-state decks and 3 leakage decks. In the trial decks above, 25 rmux4_lr instances took 4.4 s in one deck where one instance alone took 0.21 s, so the parallel instances save less here than the plan's figure (2.6 s against 12.3 s for 30 points); the tolerances above count for more.
 
 Delay beside the kit
 --------------------

@@ -122,9 +122,11 @@ R19   medium   R4's ss_cold bound is out of reach of an NMOS tree: the      The 
                degraded high stops near the sense threshold at ss -40 C.    rmux4_tg (full swing) is the mux for paths where the cold    9.5 to 15.2 times over twelve size sets. The row stands in
                                                                             corner matters.                                              ``signoff/pending``; rmux4_tg is not built.
 R20   medium   rmux4_lr's I0 falling against the restorer draws charge for  Pin capacitance is read at the grid's middle slew (0.2 ns),  The arcs check passes every pin's capacitance at tt, ss and
-               as long as its ramp lasts: 9.2 fF at 0.02 ns and 19.9 fF at  the largest over side states and loads.                      ss_cold (I0 at tt: 9.63 fF against 0.95 to 9.74 fF).
-               2 ns (tt). The plan's largest value, 19.9 fF, failed the
-               arcs check, whose ngspice range was 0.95 to 9.74 fF.
+               as long as its ramp lasts: 9.2 fF at 0.02 ns and 19.9 fF at  the largest over side states and loads.                      ss_cold (I0 at tt: 9.63 fF against 0.95 to 9.74 fF, CI run
+               2 ns (tt, a characterisation of a76d1c5 in the work tree).                                                                of e978b6c).
+               The plan's largest value, 19.9 fF, failed the arcs check,
+               whose ngspice range was 0.95 to 9.74 fF (a signoff run of
+               the work tree before commit 66f7ba2).
 ===== ======== ============================================================ ============================================================ ============================================================
 
 Cases of the second reading
