@@ -24,6 +24,8 @@ export PIP_NO_CACHE_DIR := 1
 
 JOBS ?= $(shell nproc)
 TYPICAL_LIB := $(BUILD)/lib/glueswitch_typ_1p20V_25C.lib
+SLOW_LIB := $(BUILD)/lib/glueswitch_slow_1p08V_125C.lib
+COLD_LIB := $(BUILD)/lib/glueswitch_slow_1p08V_m40C.lib
 
 .PHONY: all setup check views lef characterise lib clean
 
@@ -76,6 +78,8 @@ lef: views
 # CHARACTERISATION
 # The tables come from ngspice on the netlists that signoff extract takes from the GDS, so the cells
 # are drawn first where build/gds lacks one. Each ngspice run has one thread, JOBS of them at a time.
+# The cfgbit write decks take their WE pulses from the min_pulse_width of the slow Liberty at the
+# temperature their rows run at, 125 C or -40 C.
 characterise: setup
 	@start=$$(date +%s); \
 	for cell in $(CELLS); do \
@@ -84,13 +88,17 @@ characterise: setup
 	signoff extract signoff/glueswitch.toml; \
 	$(PYTHON) -m glueswitch.cli characterise --jobs $(JOBS) --lib-dir $(BUILD)/lib $(CELLS); \
 	$(PYTHON) -m glueswitch.cli verilog --lib $(TYPICAL_LIB) --out-dir $(BUILD)/verilog $(CELLS); \
+	$(PYTHON) -m glueswitch.cli write-bench --out $(BUILD)/benches/cfgbit_write_hot.sp $(SLOW_LIB); \
+	$(PYTHON) -m glueswitch.cli write-bench --out $(BUILD)/benches/cfgbit_write_cold.sp $(COLD_LIB); \
 	echo "characterisation: wall time $$(( $$(date +%s) - start )) s"
 
-# Committed Liberty and Verilog are refreshed from a fresh characterisation on purpose, never edited.
+# Committed Liberty, Verilog and the cfgbit write decks are refreshed from a fresh characterisation on
+# purpose, never edited.
 lib: characterise
 	mkdir -p lib verilog
 	cp $(BUILD)/lib/*.lib lib/
 	cp $(BUILD)/verilog/*.v verilog/
+	cp $(BUILD)/benches/cfgbit_write_*.sp benches/
 
 # TESTS
 check: setup

@@ -689,8 +689,16 @@ def characterise(cells, corners, extracted, cells_dir, lef_dir, work, jobs):
                                job.netlist, job.ports, folder / f"arc{index}_states")))
     first = run_jobs(tasks, jobs)
 
-    # whole tables for the slowest state of each edge
+    # a latch's constraint searches, the longest tasks, ahead of the tables for the slowest state of
+    # each edge
+    from glueswitch.constraints import SEARCHES, run_search
     tasks, chosen = [], {}
+    for job in job_list:
+        if job.cell.latch:
+            for index, search in enumerate(SEARCHES):
+                tasks.append(((job.cell.name, job.corner.name, "search", index), timed,
+                              (job.corner.name, run_search, job.cell, search, job.corner, job.netlist,
+                               job.ports, work / job.corner.name / job.cell.name / f"search{index}")))
     for job in job_list:
         folder = work / job.corner.name / job.cell.name
         for index, arc in enumerate(job.arcs):
@@ -779,13 +787,26 @@ def _cell_figures(job, first, second, chosen, lef):
                     "rise_power": _matrix(tables[picks[(pin, rise_window)]], pin, rise_window, "energy"),
                     "fall_power": _matrix(tables[picks[(pin, fall_window)]], pin, fall_window, "energy")})
 
+    constraints = {pin: [] for pin in cell.inputs}
+    if cell.latch:
+        from glueswitch.constraints import SEARCHES, tables
+        groups = {}
+        for index, search in enumerate(SEARCHES):
+            highs, lows = second[(cell.name, corner.name, "search", index)]
+            pin = cell.latch["enable"] if search.kind == "width" else cell.latch["data"]
+            for timing_type, found in tables(search, highs, lows).items():
+                groups.setdefault((pin, timing_type), {}).update(found)
+        for (pin, timing_type), found in groups.items():
+            constraints[pin].append({"related": cell.latch["enable"], "type": timing_type, **found})
+
     missing = [pin for pin in cell.inputs if pin not in rise_charge or pin not in fall_charge]
     if missing:
         raise CharacteriseError(f"{cell.name} at {corner.name}: no capacitance measured for "
                                 f"{', '.join(missing)}")
     pins = [{"name": pin, "direction": "input",
              "rise_capacitance": rise_charge[pin] / corner.vdd * 1e12,
-             "fall_capacitance": fall_charge[pin] / corner.vdd * 1e12} for pin in cell.inputs]
+             "fall_capacitance": fall_charge[pin] / corner.vdd * 1e12,
+             "constraints": constraints[pin]} for pin in cell.inputs]
     for pin, function in cell.outputs.items():
         pins.append({"name": pin, "direction": "output", "function": function.text,
                      "timing": timing[pin], "power": power[pin]})

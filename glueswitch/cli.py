@@ -138,6 +138,22 @@ def verilog_models(args):
     return 0
 
 
+def write_bench(args):
+    from glueswitch.libread import LibertyError
+    from glueswitch.writebench import bench_text
+
+    try:
+        text = bench_text(args.libs)
+        out = Path(args.out)
+        out.parent.mkdir(parents=True, exist_ok=True)
+        out.write_text(text)
+    except (LibertyError, OSError) as error:
+        print(f"glueswitch: {error}", file=sys.stderr)
+        return 1
+    print(f"wrote {out}", flush=True)
+    return 0
+
+
 def job_count(text):
     try:
         count = int(text)
@@ -175,11 +191,16 @@ def main(argv=None):
     command.add_argument("--cells", default="cells", help="folder of cell descriptions")
     command.add_argument("--lib", required=True, help="typical Liberty")
     command.add_argument("--out-dir", default="build/verilog")
+    command = commands.add_parser("write-bench", help="the cfgbit write deck at the Liberty's min_pulse_width")
+    command.add_argument("libs", nargs="+", metavar="LIB", help="Liberty files, the widest pulse of each slew taken")
+    command.add_argument("--out", required=True, help="deck to write")
     args = parser.parse_args(argv)
     if args.command == "characterise":
         return characterise_cells(args)
     if args.command == "verilog":
         return verilog_models(args)
+    if args.command == "write-bench":
+        return write_bench(args)
     try:
         return synth(args)
     except CELL_FAILURES as error:

@@ -4,6 +4,8 @@ from glueswitch.characterise import LOADS_PF, SLEWS_NS, SLEW_HIGH, SLEW_LOW, DEL
 
 DELAY_TEMPLATE = "delay_template_5x5"
 POWER_TEMPLATE = "energy_template_5x5"
+CONSTRAINT_TEMPLATE = "constraint_template_5x5"
+WIDTH_TEMPLATE = "width_template_5"
 
 
 def _number(value):
@@ -14,11 +16,12 @@ def _index(values):
     return '"' + ", ".join(_number(value) for value in values) + '"'
 
 
-def _table(lines, indent, kind, template, matrix):
+def _table(lines, indent, kind, template, matrix, columns=LOADS_PF):
     pad = " " * indent
     lines.append(f"{pad}{kind} ({template}) {{")
     lines.append(f"{pad}  index_1 ({_index(SLEWS_NS)});")
-    lines.append(f"{pad}  index_2 ({_index(LOADS_PF)});")
+    if columns:
+        lines.append(f"{pad}  index_2 ({_index(columns)});")
     rows = [_index(row) for row in matrix]
     lines.append(f"{pad}  values ( \\")
     for number, row in enumerate(rows):
@@ -68,6 +71,16 @@ def library_text(corner, cells, generator):
         f"    index_1 ({_index(SLEWS_NS)});",
         f"    index_2 ({_index(LOADS_PF)});",
         "  }",
+        f"  lu_table_template ({CONSTRAINT_TEMPLATE}) {{",
+        "    variable_1 : constrained_pin_transition;",
+        "    variable_2 : related_pin_transition;",
+        f"    index_1 ({_index(SLEWS_NS)});",
+        f"    index_2 ({_index(SLEWS_NS)});",
+        "  }",
+        f"  lu_table_template ({WIDTH_TEMPLATE}) {{",
+        "    variable_1 : constrained_pin_transition;",
+        f"    index_1 ({_index(SLEWS_NS)});",
+        "  }",
         f"  power_lut_template ({POWER_TEMPLATE}) {{",
         "    variable_1 : input_transition_time;",
         "    variable_2 : total_output_net_capacitance;",
@@ -103,6 +116,16 @@ def _cell(lines, cell):
             lines.append(f"      max_transition : {_number(SLEWS_NS[-1])};")
             if cell["latch"] and pin["name"] == cell["latch"]["enable"]:
                 lines.append("      clock : true;")
+            for group in pin.get("constraints", []):
+                lines.append("      timing () {")
+                lines.append(f'        related_pin : "{group["related"]}";')
+                lines.append(f"        timing_type : {group['type']};")
+                for kind in ("rise_constraint", "fall_constraint"):
+                    if kind in group:
+                        width = group["type"] == "min_pulse_width"
+                        _table(lines, 8, kind, WIDTH_TEMPLATE if width else CONSTRAINT_TEMPLATE, group[kind],
+                               () if width else SLEWS_NS)
+                lines.append("      }")
         else:
             lines.append(f'      function : "{pin["function"]}";')
             lines.append(f"      max_capacitance : {_number(LOADS_PF[-1])};")

@@ -207,31 +207,45 @@ def path_lines(output, timing, cell, latch, ports, conditioned):
     return lines
 
 
-def check_lines(pin, timing, cell, ports):
-    timing_type = timing.attribute("timing_type")
-    check, reference_edge = CONSTRAINTS[timing_type]
-    lines = []
-    for reference in timing.attribute("related_pin", "").split() or [""]:
-        where = f"{cell}: pin {pin}, {timing_type} against {reference or 'no related pin'}"
-        if reference not in ports:
-            raise VerilogError(f"{where}: {reference!r} is not a pin of the cell")
-        found = False
-        for kind, edge in (("rise_constraint", "posedge"), ("fall_constraint", "negedge")):
-            if find_table(timing, kind) is None:
-                continue
-            found = True
-            limit = table_entry(timing, kind, where, load=False)
-            if limit < 0:
-                raise VerilogError(f"{where}: {kind} is {number(limit)} ns, and a negative limit "
-                                   f"needs $setuphold with delayed signals, which is not written yet")
-            if check == "$width":
-                lines.append(f"$width({edge} {pin}, {number(limit)});")
-            elif check == "$setup":
-                lines.append(f"$setup({edge} {pin}, {reference_edge} {reference}, {number(limit)});")
-            else:
-                lines.append(f"$hold({reference_edge} {reference}, {edge} {pin}, {number(limit)});")
-        if not found:
-            raise VerilogError(f"{where}: no rise_constraint or fall_constraint table")
+def check_lines(pin, timings, cell, ports):
+    """The timing checks of one input pin. A setup and a hold against the same edge become one
+    $setuphold, which takes a negative limit where the other is larger; a lone $setup or $hold
+    takes none."""
+    lines, limits = [], {}
+    for timing in timings:
+        timing_type = timing.attribute("timing_type")
+        check, reference_edge = CONSTRAINTS[timing_type]
+        for reference in timing.attribute("related_pin", "").split() or [""]:
+            where = f"{cell}: pin {pin}, {timing_type} against {reference or 'no related pin'}"
+            if reference not in ports:
+                raise VerilogError(f"{where}: {reference!r} is not a pin of the cell")
+            found = False
+            for kind, edge in (("rise_constraint", "posedge"), ("fall_constraint", "negedge")):
+                if find_table(timing, kind) is None:
+                    continue
+                found = True
+                limit = table_entry(timing, kind, where, load=False)
+                if check == "$width":
+                    lines.append(f"$width({edge} {pin}, {number(limit)});")
+                else:
+                    limits[(check, reference_edge, reference, edge)] = (limit, f"{where}, {kind}")
+            if not found:
+                raise VerilogError(f"{where}: no rise_constraint or fall_constraint table")
+    for (check, reference_edge, reference, edge), (limit, where) in limits.items():
+        if check == "$setup" and ("$hold", reference_edge, reference, edge) in limits:
+            hold = limits[("$hold", reference_edge, reference, edge)][0]
+            lines.append(f"$setuphold({reference_edge} {reference}, {edge} {pin}, {number(limit)}, "
+                         f"{number(hold)});")
+            continue
+        if check == "$hold" and ("$setup", reference_edge, reference, edge) in limits:
+            continue
+        if limit < 0:
+            raise VerilogError(f"{where} is {number(limit)} ns without its other half, and a lone "
+                               f"{check} takes no negative limit")
+        if check == "$setup":
+            lines.append(f"$setup({edge} {pin}, {reference_edge} {reference}, {number(limit)});")
+        else:
+            lines.append(f"$hold({reference_edge} {reference}, {edge} {pin}, {number(limit)});")
     return lines
 
 
@@ -243,10 +257,13 @@ def specify_lines(cell, pins, ports, latch):
         conditioned = {(source, port["name"]) for timing in timings
                        if timing.attribute("when") is not None
                        for source in timing.attribute("related_pin", "").split()}
+        checks = [timing for timing in timings if timing.attribute("timing_type") in CONSTRAINTS]
+        if checks:
+            lines += check_lines(port["name"], checks, cell, names)
         for timing in timings:
-            if timing.attribute("timing_type") in CONSTRAINTS:
-                lines += check_lines(port["name"], timing, cell, names)
-            elif port["direction"] == "output":
+            if timing in checks:
+                continue
+            if port["direction"] == "output":
                 lines += path_lines(port["name"], timing, cell, latch, names, conditioned)
             else:
                 raise VerilogError(f"{cell}: input pin {port['name']} has a timing group of type "

@@ -88,3 +88,27 @@ def test_written_liberty_reads_back():
         assert table.values == matrix(offset)
     (power,) = pins["Y"].children("internal_power")
     assert find_table(power, "fall_power").values == matrix(6)
+
+
+def test_written_constraints_read_back():
+    constraint = [[round(0.1 + row + column / 10, 3) for column in range(len(SLEWS_NS))] for row in range(len(SLEWS_NS))]
+    latch = {"name": "latch_made_up", "area": 7.2576, "leakage": [("!D", 10.0)],
+             "latch": {"state": "IQ", "state_n": "IQN", "enable": "WE", "data": "D"},
+             "pins": [{"name": "D", "direction": "input", "rise_capacitance": 0.002, "fall_capacitance": 0.002,
+                       "constraints": [{"related": "WE", "type": "setup_falling", "rise_constraint": constraint,
+                                        "fall_constraint": [[-value for value in row] for row in constraint]}]},
+                      {"name": "WE", "direction": "input", "rise_capacitance": 0.003, "fall_capacitance": 0.003,
+                       "constraints": [{"related": "WE", "type": "min_pulse_width",
+                                        "rise_constraint": [[0.1, 0.2, 0.3, 0.4, 0.5]]}]},
+                      {"name": "Q", "direction": "output", "function": "IQ", "timing": [], "power": []}]}
+    library = parse_liberty(library_text(TT, [latch], "tests/test_liberty.py"))
+    pins = {pin.name: pin for pin in cell_pins(find_cell(library, "latch_made_up"))}
+    (setup,) = pin_timings(pins["D"])
+    assert (setup.attribute("timing_type"), setup.attribute("related_pin")) == ("setup_falling", "WE")
+    rise, fall = find_table(setup, "rise_constraint"), find_table(setup, "fall_constraint")
+    assert rise.index_1 == rise.index_2 == list(SLEWS_NS)
+    assert rise.values == constraint and fall.values[1][2] == pytest.approx(-1.3)
+    (width,) = pin_timings(pins["WE"])
+    table = find_table(width, "rise_constraint")
+    assert width.attribute("timing_type") == "min_pulse_width" and pins["WE"].attribute("clock") == "true"
+    assert (table.index_1, table.index_2, table.values) == (list(SLEWS_NS), [], [[0.1, 0.2, 0.3, 0.4, 0.5]])

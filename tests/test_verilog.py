@@ -189,7 +189,8 @@ FAULTS = [
     ("no_load", "no_load: pin Y, arc from A: cell_rise index_2 has no load of 0.01 pF"),
     ("missing_table", "missing_table: pin Y, arc from A: no cell_fall table"),
     ("wrong_function", "wrong_function: output Y is 'A & !B' in the description and 'A & B'"),
-    ("negative_hold", "negative_hold: pin A, hold_rising against B: rise_constraint is -0.0001 ns"),
+    ("negative_hold", "negative_hold: pin A, hold_rising against B, rise_constraint is -0.0001 ns "
+                      "without its other half"),
 ]
 
 
@@ -248,12 +249,27 @@ def test_release_1_models_follow_their_functions(tmp_path):
 
     # Stand-in entries at 0.06 ns on both slews, the hold of D rising exactly 0
     text = written["cfgbit"].read_text()
-    for line in ["$setup(posedge D, negedge WE, 0.0713);", "$setup(negedge D, negedge WE, 0.0671);",
-                 "$hold(negedge WE, posedge D, 0);", "$hold(negedge WE, negedge D, 0.0031);",
+    for line in ["$setuphold(negedge WE, posedge D, 0.0713, 0);",
+                 "$setuphold(negedge WE, negedge D, 0.0671, 0.0031);",
                  "$width(posedge WE, 0.1187);", "(posedge WE => (Q : D)) = (0.2116, 0.2048);"]:
         assert line in text
     assert ("if (I0 == 1'b0 && I1 == 1'b1 && S1 == 1'b0) (S0 => Z)" in written["rmux4_lr"].read_text())
     assert "ifnone (S0 => Z)" in written["rmux4_lr"].read_text()
+
+
+def test_negative_hold_beside_its_setup_is_one_check(tmp_path):
+    # The stand-in's hold of D rising at 0.06 ns on both slews is 0; as -0.0712 it still leaves the
+    # window 0.0001 ns wide, and the two go into one $setuphold.
+    text = (CASES / "release1.lib").read_text()
+    hold = '"0.0094, 0" \\'
+    assert text.count(hold) == 1
+    path = tmp_path / "negative.lib"
+    path.write_text(text.replace(hold, '"0.0094, -0.0712" \\'))
+    written = write_verilog(["cfgbit"], ROOT / "cells", path, tmp_path)
+    model = written[0].read_text()
+    assert "$setuphold(negedge WE, posedge D, 0.0713, -0.0712);" in model
+    assert "$hold(" not in model and "$setup(" not in model
+    compile_verilog(tmp_path, *written)
 
 
 def test_real_liberty_delays(tmp_path):

@@ -19,6 +19,9 @@ module cfgbit (
   assign Q_N = ~IQ;
 
   specify
+    $setuphold(negedge WE, posedge D, 0.1979, -0.1063);
+    $setuphold(negedge WE, negedge D, 0.2476, -0.1692);
+    $width(posedge WE, 0.1699);
     (D => Q) = (0.1836, 0.5111);
     (posedge WE => (Q : D)) = (0.1732, 0.4349);
     (D -=> Q_N) = (0.2495, 0.4627);
