@@ -42,8 +42,8 @@ def cdl_as_spice(text):
 def run_deck(deck, netlists, folder, process="tt", vdd=1.2, temp=25, timeout=600):
     """Runs the deck's body under a header of models, temperature, vdd and the netlists, in folder.
 
-    Returns every 'name = number' that ngspice printed, names in lower case; a measure that failed
-    prints no number, so its name is absent. Fails on a non-zero exit or a run that printed nothing."""
+    Returns every 'name = number' that ngspice printed, names in lower case. Fails on a non-zero
+    exit, a failed measure or a run that printed nothing."""
     if process not in PROCESSES:
         raise SpiceError(f"unknown process {process!r}; the kit's are {', '.join(PROCESSES)}")
     if shutil.which("ngspice") is None:
@@ -66,6 +66,12 @@ def run_deck(deck, netlists, folder, process="tt", vdd=1.2, temp=25, timeout=600
     (folder / "run.log").write_text(result.stdout + result.stderr)
     if result.returncode != 0:
         raise SpiceError(f"{folder}/run.sp: ngspice exited {result.returncode}, see run.log")
+    # ngspice-45 reads a failed measure as 1 in a param expression of others, so one failure voids
+    # the run, as it does in signoff.
+    failed = re.findall(r"(?m)^\s*\.meas\w*\s+\w+\s+(\w+)\b.*\bfailed!\s*$", result.stdout + result.stderr)
+    if failed:
+        raise SpiceError(f"{folder}/run.sp: measure {', '.join(name.lower() for name in failed)} failed, "
+                         "see run.log")
     # A figure line is "name = number", alone or followed by a measure's "at=", "targ=" and such;
     # ngspice's own report lines ("Stack = 0 bytes.") have words after the number.
     figures = {name.lower(): float(value) for name, value in

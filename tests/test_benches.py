@@ -13,6 +13,7 @@ from pathlib import Path
 import pytest
 
 from glueswitch.spice import SpiceError, cdl_as_spice, run_deck
+from studies import load_study
 
 ROOT = Path(__file__).resolve().parent.parent
 BENCHES = ROOT / "benches"
@@ -145,7 +146,7 @@ def test_delay_figure_is_the_slowest_input(tmp_path, path):
 def test_delay_of_a_stuck_cell_is_not_a_number(tmp_path):
     # With the planted fault's restorer the operating point already holds Z high, so no edge of Z
     # crosses 50%: every measure fails, and signoff reads the rows as having no value.
-    with pytest.raises(SpiceError, match="no figure"):
+    with pytest.raises(SpiceError, match=r"measure (rise|fall)\d.* failed"):
         bench(tmp_path, "rmux4_lr_delay.sp", "rmux4_lr", patch=WIDE_RESTORER)
 
 
@@ -198,6 +199,15 @@ def test_a_failed_run_is_an_error(tmp_path):
         simulate(tmp_path, "broken deck\nX0 a b nosuchcell\n.tran 1n 2n\n.end\n", [])
 
 
+def test_a_failed_measure_is_an_error(tmp_path):
+    # t1 never happens, and ngspice would print both = 1 from it
+    deck = ("failed measure\nV1 a 0 pwl(0 0 1n 1)\nR1 a 0 1k\n.tran 0.1n 2n\n"
+            ".meas tran t1 when v(a)=2 rise=1\n.meas tran t2 when v(a)=0.5 rise=1\n"
+            ".meas tran both param='max(t1, t2)'\n.end\n")
+    with pytest.raises(SpiceError, match="measure t1 failed"):
+        simulate(tmp_path, deck, [])
+
+
 def test_a_run_that_prints_nothing_is_an_error(tmp_path):
     with pytest.raises(SpiceError, match="no figure"):
         simulate(tmp_path, "quiet deck\nR1 a 0 1k\nV1 a 0 1\n.op\n.end\n", [])
@@ -217,16 +227,8 @@ def test_a_missing_kit_is_an_error(tmp_path, monkeypatch):
 # THE RATIO STUDY
 # study/rmux4_lr_ratio.py runs the delay deck above on resized netlists; its resizing is tested here.
 
-def load_study():
-    import importlib.util
-    spec = importlib.util.spec_from_file_location("rmux4_lr_ratio", ROOT / "study" / "rmux4_lr_ratio.py")
-    module = importlib.util.module_from_spec(spec)
-    spec.loader.exec_module(module)
-    return module
-
-
 def test_study_resizes_only_the_tree_and_the_sense_inverter():
-    study = load_study()
+    study = load_study("rmux4_lr_ratio")
     original = (CELLS / "rmux4_lr.cdl").read_text().splitlines()
     changed = study.resized("\n".join(original), 0.8, 2.0, (0.15, 0.5)).splitlines()
     assert len(changed) == len(original)
@@ -239,6 +241,6 @@ def test_study_resizes_only_the_tree_and_the_sense_inverter():
 
 
 def test_study_refuses_a_device_line_without_the_size():
-    study = load_study()
+    study = load_study("rmux4_lr_ratio")
     with pytest.raises(ValueError, match="MN6 has no l="):
         study.set_size("MN6 TREE_N TREE VSS VSS sg13_lv_nmos m=1 w=600.00n ng=1", w=0.6, l=0.13)

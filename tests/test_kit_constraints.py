@@ -1,22 +1,15 @@
-import importlib.util
 from pathlib import Path
 
 import pytest
 
 from glueswitch.libread import LibertyError, Table, parse_liberty, read_liberty
+from studies import load_study
 
 ROOT = Path(__file__).resolve().parents[1]
 CASES = ROOT / "tests" / "cases" / "kit_constraints"
 
 
-def load_study():
-    spec = importlib.util.spec_from_file_location("kit_constraints", ROOT / "study" / "kit_constraints.py")
-    module = importlib.util.module_from_spec(spec)
-    spec.loader.exec_module(module)
-    return module
-
-
-study = load_study()
+study = load_study("kit_constraints")
 StudyError = study.StudyError
 Latch = study.Latch
 TT = study.CORNERS[0]
@@ -151,25 +144,20 @@ def test_a_template_with_the_slews_swapped_fails():
         study.latch_constraints(case_library(), Latch("swapped", "D", "EN"), study.on_grid)
 
 
-def test_a_width_table_of_two_dimensions_fails():
+ROW = '"0.5, 0.6, 0.8"'
+
+
+@pytest.mark.parametrize("group, words", [
+    (f"rise_constraint (constraint_3x3) {{\n          values ({ROW}, {ROW}, {ROW});", "template constraint_3x3 has variables"),
+    (f'rise_constraint (width_3) {{\n          index_2 ("1, 2, 3");\n          values ({ROW}, {ROW}, {ROW});',
+     "is not a table of 1 dimension"),
+])
+def test_a_width_table_of_two_dimensions_fails(group, words):
     text = (CASES / "latch.lib").read_text()
     old = "rise_constraint (width_3) {\n          values (\"0.5, 0.6, 0.8\");"
     assert old in text
-    row = '"0.5, 0.6, 0.8"'
-    new = f"rise_constraint (constraint_3x3) {{\n          values ({row}, {row}, {row});"
-    library = parse_liberty(text.replace(old, new), "latch.lib")
-    with pytest.raises(StudyError, match="template constraint_3x3 has variables"):
-        study.latch_constraints(library, Latch("latch_a", "D", "EN"), study.on_grid)
-
-
-def test_a_width_table_given_a_second_index_fails():
-    text = (CASES / "latch.lib").read_text()
-    old = "rise_constraint (width_3) {\n          values (\"0.5, 0.6, 0.8\");"
-    assert old in text
-    row = '"0.5, 0.6, 0.8"'
-    new = f'rise_constraint (width_3) {{\n          index_2 ("1, 2, 3");\n          values ({row}, {row}, {row});'
-    library = parse_liberty(text.replace(old, new), "latch.lib")
-    with pytest.raises(StudyError, match="is not a table of 1 dimension"):
+    library = parse_liberty(text.replace(old, group), "latch.lib")
+    with pytest.raises(StudyError, match=words):
         study.latch_constraints(library, Latch("latch_a", "D", "EN"), study.on_grid)
 
 

@@ -1,22 +1,15 @@
-import importlib.util
 from pathlib import Path
 
 import pytest
 
 from glueswitch.libread import Table, parse_liberty, read_liberty
+from studies import load_study
 
 ROOT = Path(__file__).resolve().parents[1]
 CASES = ROOT / "tests" / "cases" / "kit_delay"
 
 
-def load_study():
-    spec = importlib.util.spec_from_file_location("kit_delay", ROOT / "study" / "kit_delay.py")
-    module = importlib.util.module_from_spec(spec)
-    spec.loader.exec_module(module)
-    return module
-
-
-study = load_study()
+study = load_study("kit_delay")
 StudyError = study.StudyError
 TABLE = Table(index_1=[1.0, 3.0], index_2=[10.0, 20.0], values=[[1.0, 2.0], [5.0, 10.0]], line=1)
 TT = study.CORNERS[0]
