@@ -80,3 +80,5 @@ The CI run of commit 1fbe0a3 (the same characteriser, fresh clone, empty HOME, 8
 Each corner alone, on the tree of commit c88050d in the work tree, took 32.8 s (tt), 36.5 s (ss) and 35.6 s (ss_cold) with 8 workers on this machine, and 109.5 s, 119.8 s and 91.0 s with two workers under ``taskset -c 0,1``. Every one of these runs wrote Liberty equal to the committed files.
 
 The tests of the characteriser, the Verilog writer and the kit study took 12 s under ``taskset -c 0,1`` (94 tests). ``make check`` took 484 s in the two-core CI run of 66f7ba2 against 390 s in that of 404622b; the new tests account for 12 s of the difference, and we have not traced the rest (the same step took 338 to 436 s in earlier CI runs). It stays over its 2 minutes (``runtime:unit_tests``).
+
+The CI run of commit 14c31bb added cfgbit's setup, hold and pulse-width searches, the two write decks and the schematic select-swap fault. It ran under ``taskset -c 0,1`` on two cores (fresh clone, empty HOME, the lock folder beside it): ``make setup`` 91 s, ``make check`` 589 s, ``make all`` 72 s, ``make characterise`` 516 s, ``signoff run`` 1028 s, 2298 s in all, within the 60-minute budget. The characteriser itself took 507 s, within its 10 minutes for three corners. Its ngspice runs took 314 s at tt, 334 s at ss and 361 s at ss_cold, summed over each corner's runs, and the constraint searches account for 90 s, 90 s and 97 s of these. Of the sign-off run, logic took 174 s, arcs 216 s, spec 242 s and the faults check 784 s for its four faults. ``make check`` grew by 105 s over the CI run of 66f7ba2, most of it the new tests that run ngspice (the constraint searches on the schematic, the write decks and the write trial).

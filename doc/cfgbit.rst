@@ -42,6 +42,70 @@ The narrowest device is 0.30 um, the least Activ width that holds a contact (Cnt
 
 The macro in ``lef/cfgbit.lef`` is 4.32 um wide (9 sites, 32.66 um2), under the 36.3 um2 of sg13g2_dlhq_1 and sg13g2_inv_1 together (``.ci/run`` on commit 54e3b5a). The first commit's router drew the same netlist 6.24 um wide (13 sites, 47.2 um2).
 
+Timing constraints
+------------------
+
+The Liberty gives the setup and hold of D against the falling edge of WE, for D rising and for D falling, over the D slew and the WE slew, and the least high pulse on WE over its slew. ``doc/characterisation.rst`` gives the method. In short, a trial passes its setup when the new value stands on Q, Q_N, S and S_N 2 ns after its last edge, and its hold when the old value stands there and Q and Q_N never moved by more than 10% of VDD. A trial passes its pulse width when a 1 and a 0 are both written.
+
+The table puts these beside the kit's sg13g2_dlhq_1, from the output of ``study/kit_constraints.py`` on the committed Liberty of commit 14c31bb. Ours are table entries. The kit's are interpolated in its own Liberty, whose constraint grid is 0.0186, 0.516, 1.263 and 2.507 ns, so its figures at 0.06 and 0.2 ns lie on one straight segment. Both libraries take delays at 50% and slews from 20% to 80%. The kit has no Liberty at ss_cold, and our ss_cold entries are those of ``lib/glueswitch_slow_1p08V_m40C.lib`` of the same commit. Figures are in ns, with D and WE at the same slew.
+
+======= ====== ===== ============= ================= ============== ================== ============= =================
+corner  D edge slew  setup cfgbit  setup dlhq_1      hold cfgbit    hold dlhq_1        width cfgbit  width dlhq_1
+======= ====== ===== ============= ================= ============== ================== ============= =================
+tt      rise   0.06  0.198         0.111             -0.106         -0.102             0.170         0.144
+tt      rise   0.2   0.284         0.137             -0.220         -0.125             0.267         0.361
+tt      rise   0.6   0.536         0.199             -0.475         -0.179             0.497         0.990
+tt      fall   0.06  0.248         0.046             -0.169         -0.036
+tt      fall   0.2   0.350         0.042             -0.294         -0.034
+tt      fall   0.6   0.598         0.032             -0.542         -0.024
+ss      rise   0.06  0.297         0.170             -0.147         -0.156             0.250         0.182
+ss      rise   0.2   0.396         0.205             -0.279         -0.186             0.354         0.388
+ss      rise   0.6   0.686         0.293             -0.595         -0.261             0.644         0.990
+ss      fall   0.06  0.376         0.075             -0.250         -0.061
+ss      fall   0.2   0.490         0.072             -0.388         -0.059
+ss      fall   0.6   0.799         0.062             -0.719         -0.050
+ss_cold rise   0.06  0.291                           -0.175                            0.248
+ss_cold rise   0.2   0.418                           -0.330                            0.380
+ss_cold rise   0.6   0.813                           -0.765                            0.779
+ss_cold fall   0.06  0.377                           -0.282
+ss_cold fall   0.2   0.514                           -0.440
+ss_cold fall   0.6   0.919                           -0.875
+======= ====== ===== ============= ================= ============== ================== ============= =================
+
+- **Setup.** D must arrive 1.8 to 2.7 times as early as at the kit's latch when it rises, and 5 to 19 times as early when it falls. The write is ratioed, so the NMOS stack must pull its storage node past the trip point against the PMOS that is on, and the node on the other side rises through the 0.30/0.30 um storage PMOS alone. WE starts to weaken the stack as soon as it begins to fall, so the setup grows with the WE slew where the kit's barely does. D falling is slower than D rising because D_N passes through the local inverter first.
+- **Hold.** Every hold is negative, as the kit's are, and close to the kit's for D rising at 0.06 ns. The window in which D must stand still, setup plus hold, is 56 to 92 ps at tt and 81 to 150 ps at ss at these points, against 8 to 32 ps for the kit. Inside it, a D edge starts a write that Q shows and WE closes before the pair flips, so Q swings and comes back.
+- **Width.** At 0.06 ns our least pulse is 18% (tt) and 37% (ss) longer than the kit's. The kit's entries from 0.516 ns up are about 1.65 times the slew at both corners, so they look like a rule that the pulse reach the rail rather than a measured figure, and the comparison at 0.2 and 0.6 ns is against that rule.
+- **Layout.** The extracted cell needs 214 ps at ss (WE at 0.02 ns), against 170 ps for the schematic in the trial below with 40 ps edges (0.024 ns in these terms), so the wiring on S and S_N adds about a quarter.
+
+In the CI run of commit 14c31bb, signoff's arcs check ran cfgbit at each constraint of one grid point and 30% short of it, at each corner, and passed every item:
+
+======= =============== ============== ============= ================= =====================
+corner  check           slews (ns)     table (ps)    works at (ps)     disturbed at (ps)
+======= =============== ============== ============= ================= =====================
+tt      setup, D fall   WE 0.2, D 0.6  456.5         479.4             319.6
+tt      setup, D rise   WE 0.6, D 0.06 367.8         386.2             257.5
+tt      hold, D fall    WE 0.06, D 0.6 -334.9        -318.2            -435.4
+tt      hold, D rise    WE 0.6, D 0.2  -357.3        -339.4            -464.4
+tt      width           WE 0.02        139.3         151.7             97.53
+ss      setup, D fall   WE 0.2, D 0.6  643.3         675.5             450.3
+ss      setup, D rise   WE 0.2, D 0.6  540.8         567.8             378.5
+ss      hold, D fall    WE 0.02, D 0.6 -447.7        -425.3            -582.0
+ss      hold, D rise    WE 0.2, D 0.6  -420.7        -399.7            -547.0
+ss      width           WE 0.02        213.5         233.6             146.8
+ss_cold setup, D fall   WE 0.2, D 0.02 418.6         439.5             293.0
+ss_cold setup, D rise   WE 0.6, D 0.06 551.0         578.5             385.7
+ss_cold hold, D fall    WE 0.2, D 0.6  -637.2        -605.3            -828.4
+ss_cold hold, D rise    WE 0.2, D 0.06 -259.0        -240.6            -336.7
+ss_cold width           WE 0.02        207.8         226.2             145.5
+======= =============== ============== ============= ================= =====================
+
+Write row
+---------
+
+``benches/cfgbit_write_hot.sp`` and ``benches/cfgbit_write_cold.sp`` each write a 1 over a stored 0 and a 0 over a stored 1 at every WE slew of the Liberty, with one WE pulse as wide as the min_pulse_width at that slew and 0.1 pF (the largest load of the tables) on both Q and Q_N. The hot deck takes its widths from the slow Liberty at 125 C and its row runs at 125 C, and the cold deck takes the slow Liberty at -40 C (ss_cold) and runs at -40 C, so ss and ss_cold each meet their own Liberty's pulse. Both rows run at all six corners. ``glueswitch write-bench`` writes the decks from the Liberty, so ``make characterise`` writes them again and the rebuilt check compares them with the committed ones. The stored value is forced with ``.ic`` on S and S_N, and Q and Q_N are read at least 4 ns after the last pulse ends. The rows cfgbit_write_hot and cfgbit_write_cold bound the worst distance of Q or Q_N from its rail at 10% of VDD.
+
+In the CI run of commit 14c31bb every write reached its rails. The worst was 6.2e-4 of VDD at ss 125 C and 1.4e-4 at ss -40 C, and sf and fs, which have no Liberty of their own, stayed under 5e-5 at the slow Liberty's pulses. The figure therefore says pass or fail and not how much margin is left. While the deck was being written, a run at ss_cold failed 0.5% below the width of the 2 ns slew, and at ss 125 C widths 2% below still wrote (runs of the deck on the extracted netlist, not committed).
+
 Write trial
 -----------
 
@@ -97,4 +161,6 @@ The script uses PDK_ROOT (default ``/opt/pdk``) with PDK=ihp-sg13g2 and one ngsp
 Limits of this trial
 --------------------
 
-This is a trial on the schematic, not on the extracted layout. It has no wiring capacitance on S and S_N, and the layout will add some, so the least pulse of the extracted cell will be longer. The write row of the benches, which runs on the extracted netlist at the Liberty's min_pulse_width and the largest table load, is the figure that counts. The trial does not cover WE edges other than 40 ps, D changing while WE = 1, or setup and hold of D against the falling edge of WE.
+This is a trial on the schematic, not on the extracted layout. It has no wiring capacitance on S and S_N, so the least pulse of the extracted cell is longer (214 ps against 170 ps at ss, above). The write row, which runs on the extracted netlist at the Liberty's min_pulse_width and the largest table load, is the figure that counts. The trial does not cover WE edges other than 40 ps, D changing while WE = 1, or setup and hold of D against the falling edge of WE, which the Liberty now gives.
+
+``tests/test_write_trial.py`` runs the script's single-case form at ss, 125 C and 2 fF: 170 ps and 2 ns write and 169 ps does not. It also checks that bad arguments, a missing ngspice and a garbled or missing measure each end with status 1.

@@ -36,12 +36,31 @@ Charges are read off integrators in the deck (a current-controlled current sourc
 
 - Leakage is written for every state of the description (standby and, for pnor8_sl, the active state), as the power of all sources, signal pins included, 100 ns after the start. Each output must then be at its rail. ``cell_leakage_power`` is the mean of the states.
 
-The Verilog model of each cell (``glueswitch verilog``) takes its function from the description and its specify delays from the typical Liberty, each the table entry at 0.06 ns and 0.01 pF.
+Constraints
+-----------
+
+cfgbit's Liberty gives setup_falling and hold_falling of D against WE, as rise_constraint for D rising and fall_constraint for D falling, over the D slew (index_1) and the WE slew (index_2) of the grid above, and min_pulse_width of WE as rise_constraint, the least high pulse, over its own slew. ``glueswitch/constraints.py`` finds them by bisection.
+
+- A data trial starts with WE high and the old value stored (forced with ``.ic`` on S and S_N, D at the same level). D moves to the other level, its 50% point an offset before the 50% point of WE's fall (after it, for a negative offset). The trial passes when Q, Q_N, S and S_N all stand within 10% of the new value's rails 2 ns after the last input edge ends. It fails when they stand at the old value's rails and Q and Q_N never left them by more than 10% of VDD during the run. Anything else is undecided.
+- The setup is the least offset found to pass, and the hold is the negative of the greatest offset found to fail. So one search gives both, and the window between them is the band where Q and Q_N swing and come back, or where the latch has not settled when read.
+- A width trial starts with WE low and the old value stored, and D at the new value. WE pulses high for the width between its 50% points, turning short of VDD where the width is less than its ramp. The trial passes when both a 1 and a 0 are written.
+- The first step tries the two ends of each point's range, which must fail and pass. A data range runs 1 ns past half the full ramps of both inputs on either side, and a width range from 0 to 1 ns plus two WE ramps. Then 13 steps halve the interval, so the last one is at most 1.06 ns wide at the grid's corner and 0.25 ns at its first point. Once a point has an undecided trial, each step halves the intervals on both sides of its undecided band. A pass below the band or a fail above it stops the characteriser, as does an end that does not fail or pass.
+- Each step is one deck over the whole table. The cell is loaded once and a control loop alters the sources and runs the trials in turn, because trials of one table have their edges at different times. As parallel instances, every edge would slow the whole deck: 25 instances of cfgbit took 7.0 s, against 0.41 s for one alone, of which 0.3 s is loading the models (trial decks, not committed).
+- Q and Q_N carry 10 fF, the middle load. The storage nodes are read because a buffered output can stand at its rail while the node behind it is still resolving.
+
+The first version judged only the outputs at the end of the run, and so took the hold as the negative of the setup. signoff's arcs check failed its holds at all three corners. At tt, with WE at 60 ps and D falling at 600 ps, the table gave -413.5 ps, and in signoff's run Q moved by its whole swing with D falling 392.8 ps before WE. A D edge that close to WE's fall starts a write that reaches Q through its buffer, and WE closes before the pair flips, so Q swings to the other rail and back. Reading the swing of Q and Q_N through the whole run moved that hold to -334.9 ps (committed Liberty of commit 14c31bb), and the arcs check passed every constraint at every corner (``doc/cfgbit.rst``). The peak of the swing is read off ngspice's own time points, which can step past it: with the step held under 10 ps, the holds of D rising at tt came up to 1.3 ps later (trial runs, not committed).
+
+``tests/test_constraints.py`` covers the bisection (thresholds in both orders, a pass and a fail one step apart, a threshold just inside the range, an undecided band, ends outside the range, a pass on the wrong side of the band), the stimulus (50% points of the pulse and of the data edge), the reading of each trial, and missing and garbled readings. It also compares the setup and hold of D rising at two points, 0.06 ns and 0.2 ns and the grid's corner of 2 ns and 2 ns, with a plain deck of our own (``tests/cases/constraints/cfgbit_d_rise.sp``, four instances in one transient with the step held under 2 ps). There, D 3 ps to the safe side of each figure must store or keep, and 3 ps to the other side must not.
+
+Verilog models
+--------------
+
+The Verilog model of each cell (``glueswitch verilog``) takes its function from the description and its specify delays from the typical Liberty, each the table entry at 0.06 ns and 0.01 pF. A setup and a hold of the same D edge become one ``$setuphold``, as in the kit's models, because cfgbit's holds are negative, and the pulse width becomes ``$width``, each at 0.06 ns on both slews.
 
 Run time
 --------
 
-Each corner alone took 32.8 s at tt, 36.5 s at ss and 35.6 s at ss_cold with 8 workers on this machine (8 cores), and 109.5 s, 119.8 s and 91.0 s with two workers on two cores (``taskset -c 0,1``), on the tree of commit c88050d. In the two-core CI run of commit 66f7ba2, the three corners together took 297 s and the whole ``make characterise`` step 302 s, against the plan's 10 minutes. A corner is 29 table decks, 12 side-state decks and 3 leakage decks. In the trial decks above, 25 rmux4_lr instances took 4.4 s in one deck where one instance alone took 0.21 s, so the parallel instances save less here than the plan's figure (2.6 s against 12.3 s for 30 points); the tolerances above count for more.
+Each corner alone took 32.8 s at tt, 36.5 s at ss and 35.6 s at ss_cold with 8 workers on this machine (8 cores), and 109.5 s, 119.8 s and 91.0 s with two workers on two cores (``taskset -c 0,1``), on the tree of commit c88050d. In the two-core CI run of commit 66f7ba2, the three corners together took 297 s and the whole ``make characterise`` step 302 s, against the plan's 10 minutes. A corner is 29 table decks, 12 side-state decks and 3 leakage decks, and cfgbit's three searches add 14 decks each. In the two-core CI run of commit 14c31bb the characteriser took 507 s for the three corners, of which the searches' decks were 90 s to 97 s of ngspice time a corner (``doc/budget.rst``). The searches go to the pool ahead of the tables, because each is a chain of decks that must run in turn. In the trial decks above, 25 rmux4_lr instances took 4.4 s in one deck where one instance alone took 0.21 s, so the parallel instances save less here than the plan's figure (2.6 s against 12.3 s for 30 points); the tolerances above count for more.
 
 Delay beside the kit
 --------------------
@@ -69,4 +88,4 @@ What is checked, and by whom
 
 signoff's logic, liberty and arcs checks judge the Liberty and Verilog at each corner with a Liberty. Its arcs check simulates again one grid point of each table, the slowest side state, pin capacitance, three leakage states and each input's rise plus fall energy. Our own tests (``tests/test_characterise.py``, ``tests/test_liberty.py``, ``tests/test_verilog.py``) cover what signoff does not: the grid's factor limit, the choice of the slowest side state, failed, missing and garbled ngspice output, one delay against a plain deck of one instance (``tests/cases/characterise/pnor8_sl_a0.sp``), the internal energy of an ideal cell against its worked value (C V^2 of its 10 fF internal capacitor, 14.4 fJ), and which table entry each specify delay is.
 
-cfgbit's setup and hold of D against WE, and its least WE pulse width, are not characterised yet. Until they are, the Liberty of cfgbit lacks them and the liberty check fails its completeness item (``signoff/pending``).
+The arcs check also runs cfgbit at each constraint of one grid point a corner and 30% short of it. The constraints and their run are in ``doc/cfgbit.rst``.

@@ -36,12 +36,15 @@ R5    medium   pnor8_sl energy grows with the window, since the ratioed     Inte
                                                                                                                                          rise plus fall 7.84 fJ against 6.86 fJ in its ngspice run,
                                                                                                                                          CI run of 66f7ba2).
 R6    high     Characterisation at 0.3 s a run takes about 81 minutes.      One deck a table, one deck a bisection step, fixed side      One deck of 25 instances a table, side states at one point
-                                                                            states, time printed by CI.                                  first, a pool of one-thread ngspice runs. ``make
-                                                                                                                                         characterise`` took 302 s for three corners in the two-core
-                                                                                                                                         CI run of 66f7ba2 (``doc/budget.rst``). A deck of 25
-                                                                                                                                         instances gains less than the plan's figure: 4.4 s against
-                                                                                                                                         25 runs of 0.21 s on rmux4_lr
-                                                                                                                                         (``doc/characterisation.rst``).
+                                                                            states, time printed by CI.                                  first, a pool of one-thread ngspice runs. A bisection step
+                                                                                                                                         is one deck whose trials run in turn in one ngspice process,
+                                                                                                                                         because parallel instances with edges at different times are
+                                                                                                                                         slow (25 instances of cfgbit took 7.0 s, one alone 0.41 s).
+                                                                                                                                         ``make characterise`` took 516 s for three corners, cfgbit's
+                                                                                                                                         constraints included, in the two-core CI run of 14c31bb
+                                                                                                                                         (``doc/budget.rst``). A deck of 25 instances gains less than
+                                                                                                                                         the plan's figure: 4.4 s against 25 runs of 0.21 s on
+                                                                                                                                         rmux4_lr (``doc/characterisation.rst``).
 R7    high     A bench that loads its own models runs at another corner     Every corner a [[corner]] of the configuration; ratioed      The spec table of the CI run of 47e3220 lists tree_node_low,
                than it reads as.                                            rows sweep -40 C and 125 C.                                  tree_node_low_z and pnor8_sl_low at all six corners, each at
                                                                                                                                          -40 C and 125 C, and the delay rows at tt and ss_cold with
@@ -55,9 +58,11 @@ R9    medium   A pin on one Metal2 track is off track at six of seven       Pins
                site offsets.                                                                                                             Routing at every offset is open (block).
 R10   medium   The abutment check adds no kit cell beside GlueSite cells.   ``library.abuts`` names sg13g2_nand2_1, sg13g2_dfrbpq_1,     The abutment check of ``signoff run`` passes with these four
                                                                             sg13g2_fill_1 and sg13g2_inv_1.                              kit cells beside cfgbit, rmux4_lr and pnor8_sl.
-R11   medium   cfgbit driving Q from its storage node needs 755 ps to       Q and Q_N buffered; write row at the largest load; leakage   cfgbit is buffered; the schematic write trial in
-               write at 20 fF, and an un-forced operating point sits at     states forced with ``.ic`` and checked at a rail.            ``doc/cfgbit.rst`` (170 ps at worst). The write row and the
-               mid-rail.                                                                                                                 leakage bench are open.
+R11   medium   cfgbit driving Q from its storage node needs 755 ps to       Q and Q_N buffered; write row at the largest load; leakage   cfgbit is buffered. The write rows cfgbit_write_hot and
+               write at 20 fF, and an un-forced operating point sits at     states forced with ``.ic`` and checked at a rail.            cfgbit_write_cold, at the Liberty's min_pulse_width and 0.1
+               mid-rail.                                                                                                                 pF, write within 6.2e-4 of VDD at all six corners (CI run of
+                                                                                                                                         14c31bb, ``doc/cfgbit.rst``); the schematic trial's least
+                                                                                                                                         pulse is 170 ps at worst. The leakage bench is open.
 R12   medium   Swapping S0 and S1 in the pin assignment only moves tracks,  The fault swaps the label texts after routing; each fault is ``tests/faults/select_labels_swapped.patch`` exchanges the
                and an unroutable order is a crash, not a catch.             tried with ``signoff run --only CHECK`` first.               label texts after routing; tried with ``signoff run --only
                                                                                                                                          lvs`` on a patched copy and in the faults check of the CI
@@ -65,6 +70,8 @@ R12   medium   Swapping S0 and S1 in the pin assignment only moves tracks,  The 
                                                                                                                                          and Cnt_f faults, whose builds stopped until R17 was mended,
                                                                                                                                          are caught as well (see R17).
 ===== ======== ============================================================ ============================================================ ============================================================
+
+The reviewers found that swapping S0 and S1 in the CDL is caught by logic. ``tests/faults/select_cdl_swapped.patch`` plants it, and the layout is drawn from the swapped netlist, so drc and lvs pass and only the function shows it. On a patched copy, ``signoff run --only logic`` failed rmux4_lr on the item of its ff_hot Verilog model (60 of 225 steps differ). In the CI run of commit 14c31bb, the faults check caught it on rmux4_lr/tt/liberty/Z (49 of 201 steps differ).
 
 Findings of the router review
 -----------------------------
