@@ -72,17 +72,21 @@ def closing_time(search, trial):
     return LEAD_NS + max(trial.offset + ramp(trial.data_slew) / 2, enable_half)
 
 
+def pulse(start, width, full):
+    """A high pulse as (ns, share of the swing): its rise starts at start, its 50% points are width
+    apart, and its ramps last full. A pulse no wider than its ramp turns where its two edges cross,
+    short of the rail."""
+    rise, fall = start + full / 2, start + full / 2 + width
+    if width - full > 1e-6:
+        return [(0, 0), (start, 0), (start + full, 1), (fall - full / 2, 1), (fall + full / 2, 0)]
+    return [(0, 0), (start, 0), (rise + width / 2, (width + full) / (2 * full)), (fall + full / 2, 0)]
+
+
 def enable_points(search, trial, vdd):
     full, closing = ramp(trial.enable_slew), closing_time(search, trial)
     if search.kind != "width":
         return [(0, vdd), (closing - full / 2, vdd), (closing + full / 2, 0)]
-    rise = closing - trial.offset
-    if trial.offset >= full:
-        return [(0, 0), (rise - full / 2, 0), (rise + full / 2, vdd), (closing - full / 2, vdd),
-                (closing + full / 2, 0)]
-    # A pulse narrower than its ramp turns where its two edges cross, short of the rail.
-    peak = vdd * (trial.offset + full) / (2 * full)
-    return [(0, 0), (rise - full / 2, 0), (closing - trial.offset / 2, peak), (closing + full / 2, 0)]
+    return [(t, share * vdd) for t, share in pulse(closing - trial.offset - full / 2, trial.offset, full)]
 
 
 def data_points(search, trial, vdd):

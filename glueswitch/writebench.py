@@ -2,6 +2,7 @@ import math
 from dataclasses import dataclass
 from pathlib import Path
 
+from glueswitch import constraints
 from glueswitch.characterise import OPTIONS, SETTLED_SHARE, ramp
 from glueswitch.libread import (LibertyError, cell_pins, find_cell, find_table, index_of, pin_timings,
                                 read_liberty)
@@ -106,15 +107,8 @@ def _numbers(values):
 # STIMULUS
 
 def enable_points(pulse):
-    """WE as (ns, fraction of VDD), one pulse that starts to rise at START_NS. A pulse no wider than
-    its full ramp turns where its two edges cross, short of VDD."""
-    full = ramp(pulse.slew)
-    rise = START_NS + full / 2
-    fall = rise + pulse.width
-    if round(fall - full / 2, TIME_DIGITS) > round(START_NS + full, TIME_DIGITS):
-        return [(0, 0), (START_NS, 0), (START_NS + full, 1), (fall - full / 2, 1), (fall + full / 2, 0)]
-    peak = (pulse.width + full) / (2 * full)
-    return [(0, 0), (START_NS, 0), (rise + pulse.width / 2, peak), (fall + full / 2, 0)]
+    """WE as (ns, fraction of VDD), one pulse that starts to rise at START_NS."""
+    return constraints.pulse(START_NS, pulse.width, ramp(pulse.slew))
 
 
 def pulse_end(pulse):
