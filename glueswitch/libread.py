@@ -267,6 +267,15 @@ def cell_pins(cell):
     return cell.children("pin")
 
 
+def find_pin(cell, name):
+    pins = [pin for pin in cell_pins(cell) if pin.name == name]
+    if not pins:
+        raise LibertyError(cell.path, cell.line, f"cell {cell.name} has no pin {name}")
+    if len(pins) > 1:
+        raise LibertyError(cell.path, pins[1].line, f"pin {name} of cell {cell.name} is defined twice")
+    return pins[0]
+
+
 def pin_timings(pin):
     return pin.children("timing")
 

@@ -4,7 +4,7 @@ from pathlib import Path
 
 from glueswitch import constraints
 from glueswitch.characterise import OPTIONS, SETTLED_SHARE, ramp
-from glueswitch.libread import (LibertyError, cell_pins, find_cell, find_table, index_of, pin_timings,
+from glueswitch.libread import (LibertyError, find_cell, find_pin, find_table, index_of, pin_timings,
                                 read_liberty)
 
 CELL = "cfgbit"
@@ -31,17 +31,10 @@ class Pulse:
 
 # LIBERTY
 
-def _pin(cell, name, path):
-    for pin in cell_pins(cell):
-        if pin.name == name:
-            return pin
-    raise LibertyError(path, cell.line, f"cell {cell.name} has no pin {name}")
-
-
 def width_table(library, path):
     """The WE slews of one library and the min_pulse_width of a high pulse at each, in ns."""
     cell = find_cell(library, CELL)
-    pin = _pin(cell, ENABLE, path)
+    pin = find_pin(cell, ENABLE)
     where = f"cell {CELL} pin {ENABLE}"
     groups = [timing for timing in pin_timings(pin) if timing.attribute("timing_type") == "min_pulse_width"]
     if not groups:
@@ -65,7 +58,7 @@ def width_table(library, path):
 def largest_load(library, path):
     """The largest load of the cell_rise tables of Q, in pF."""
     cell = find_cell(library, CELL)
-    pin = _pin(cell, OUTPUT, path)
+    pin = find_pin(cell, OUTPUT)
     loads = []
     for timing in pin_timings(pin):
         table = find_table(timing, "cell_rise")

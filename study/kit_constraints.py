@@ -7,7 +7,7 @@ ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 sys.path.insert(0, str(ROOT / "study"))
 
-from glueswitch.libread import LibertyError, cell_pins, find_cell, index_of, pin_timings, read_liberty  # noqa: E402
+from glueswitch.libread import LibertyError, find_cell, find_pin, index_of, pin_timings, read_liberty  # noqa: E402
 from kit_delay import (CORNERS, KIT_LIBERTY, StudyError, bilinear, check_library, kit_file,  # noqa: E402
                        position, simple_table)
 
@@ -59,10 +59,7 @@ def slews(point):
 
 def timing_group(cell, pin_name, timing_type, related):
     """The one timing group of that type on the pin against the related pin."""
-    pins = [pin for pin in cell_pins(cell) if pin.name == pin_name]
-    if len(pins) != 1:
-        raise StudyError(f"{cell.path}: cell {cell.name} has {len(pins)} pins {pin_name}")
-    timings = [timing for timing in pin_timings(pins[0])
+    timings = [timing for timing in pin_timings(find_pin(cell, pin_name))
                if timing.attribute("timing_type") == timing_type and timing.attribute("related_pin") == related]
     if len(timings) != 1:
         raise StudyError(f"{cell.path}: cell {cell.name} pin {pin_name} has {len(timings)} {timing_type} "

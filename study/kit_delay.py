@@ -10,7 +10,7 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
-from glueswitch.libread import LibertyError, cell_pins, find_cell, find_table, index_of, pin_timings, read_liberty  # noqa: E402
+from glueswitch.libread import LibertyError, find_cell, find_pin, find_table, index_of, pin_timings, read_liberty  # noqa: E402
 from glueswitch.characterise import read_corners  # noqa: E402
 from glueswitch.spice import SpiceError, run_deck  # noqa: E402
 
@@ -135,10 +135,7 @@ def grid_value(table, slew, load):
 
 def arc_tables(cell, output, related):
     """The cell_rise and cell_fall tables of the one timing arc from related to output."""
-    pins = [pin for pin in cell_pins(cell) if pin.name == output]
-    if len(pins) != 1:
-        raise StudyError(f"{cell.path}: cell {cell.name} has {len(pins)} pins {output}")
-    timings = [timing for timing in pin_timings(pins[0]) if timing.attribute("related_pin") == related]
+    timings = [timing for timing in pin_timings(find_pin(cell, output)) if timing.attribute("related_pin") == related]
     if len(timings) != 1:
         raise StudyError(f"{cell.path}: cell {cell.name} has {len(timings)} timing arcs {related} to {output}")
     tables = {}

@@ -130,7 +130,7 @@ def test_a_table_without_values_fails():
 
 
 def test_a_missing_pin_fails():
-    with pytest.raises(StudyError, match="latch_a has 0 pins DATA"):
+    with pytest.raises(LibertyError, match="cell latch_a has no pin DATA"):
         study.latch_constraints(case_library(), Latch("latch_a", "DATA", "EN"), study.on_grid)
 
 

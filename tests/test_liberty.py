@@ -4,7 +4,7 @@ import pytest
 
 from glueswitch.characterise import (LOADS_PF, SLEWS_NS, CharacteriseError, Corner, lef_area,
                                      read_corners)
-from glueswitch.libread import cell_pins, find_cell, find_table, parse_liberty, pin_timings
+from glueswitch.libread import LibertyError, cell_pins, find_cell, find_pin, find_table, parse_liberty, pin_timings
 from glueswitch.liberty import library_text
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -112,3 +112,14 @@ def test_written_constraints_read_back():
     table = find_table(width, "rise_constraint")
     assert width.attribute("timing_type") == "min_pulse_width" and pins["WE"].attribute("clock") == "true"
     assert (table.index_1, table.index_2, table.values) == (list(SLEWS_NS), [], [[0.1, 0.2, 0.3, 0.4, 0.5]])
+
+
+def test_pin_is_found_once_or_fails():
+    text = library_text(TT, [made_up_cell()], "tests/test_liberty.py")
+    cell = find_cell(parse_liberty(text), "inv_made_up")
+    assert find_pin(cell, "Y").attribute("function") == "!A"
+    with pytest.raises(LibertyError, match="cell inv_made_up has no pin Z"):
+        find_pin(cell, "Z")
+    doubled = text.replace("    pin (Y) {", "    pin (A) {\n    }\n    pin (Y) {", 1)
+    with pytest.raises(LibertyError, match="pin A of cell inv_made_up is defined twice"):
+        find_pin(find_cell(parse_liberty(doubled), "inv_made_up"), "A")
