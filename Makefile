@@ -27,7 +27,7 @@ TYPICAL_LIB := $(BUILD)/lib/glueswitch_typ_1p20V_25C.lib
 SLOW_LIB := $(BUILD)/lib/glueswitch_slow_1p08V_125C.lib
 COLD_LIB := $(BUILD)/lib/glueswitch_slow_1p08V_m40C.lib
 
-.PHONY: all setup check views lef characterise lib clean
+.PHONY: all setup check views lef characterise lib block clean
 
 all: views
 
@@ -99,6 +99,35 @@ lib: characterise
 	cp $(BUILD)/lib/*.lib lib/
 	cp $(BUILD)/verilog/*.v verilog/
 	cp $(BUILD)/benches/cfgbit_write_*.sp benches/
+
+# BLOCK
+# OpenROAD-flow-scripts places and routes block/ from the platform in FLOW_HOME, always from a clean
+# folder, since the flow decides by file times and knows nothing of a redrawn cell. The flow's own
+# output goes to its log, and the fixed instances of the own cells are checked in the routed database.
+FLOW_HOME ?= /opt/orfs/flow
+BLOCK_WORK := $(BUILD)/block
+BLOCK_RESULTS := $(BLOCK_WORK)/results/ihp-sg13g2/glue_block/base
+
+block: setup
+	@start=$$(date +%s); \
+	for cell in $(CELLS); do \
+	  [ -f $(BUILD)/gds/$$cell.gds ] || { $(MAKE) --no-print-directory views; break; }; \
+	done; \
+	rm -rf $(BLOCK_WORK); \
+	mkdir -p $(BLOCK_WORK); \
+	if ! $(MAKE) --no-print-directory -f $(FLOW_HOME)/Makefile DESIGN_CONFIG=$(CURDIR)/block/config.mk \
+	    WORK_HOME=$(CURDIR)/$(BLOCK_WORK) NUM_CORES=$(JOBS) > $(BLOCK_WORK)/flow.log 2>&1; then \
+	  tail -40 $(BLOCK_WORK)/flow.log; \
+	  echo "block: the flow failed, log in $(BLOCK_WORK)/flow.log"; \
+	  exit 1; \
+	fi; \
+	tac $(BLOCK_WORK)/flow.log | sed -n '/^Total/,/^Log .*Elapsed/p' | tac; \
+	grep 'Number of violations' $(BLOCK_WORK)/logs/ihp-sg13g2/glue_block/base/5_2_route.log; \
+	openroad -python -exit block/check_placement.py $(BLOCK_RESULTS)/6_final.odb \
+	    $(BLOCK_WORK)/placement.txt $(CELLS) > $(BLOCK_WORK)/placement.log 2>&1 \
+	  || { cat $(BLOCK_WORK)/placement.log; exit 1; }; \
+	grep '^check_placement' $(BLOCK_WORK)/placement.log; \
+	echo "block: wall time $$(( $$(date +%s) - start )) s"
 
 # TESTS
 check: setup

@@ -1,12 +1,12 @@
 import importlib.util
 from pathlib import Path
 
-STUDY = Path(__file__).resolve().parents[1] / "study"
+ROOT = Path(__file__).resolve().parents[1]
 
 
-def load_study(name):
-    """A script of study/ as a module, since the folder is no package."""
-    spec = importlib.util.spec_from_file_location(name, STUDY / f"{name}.py")
+def load_study(name, folder="study"):
+    """A script of study/ (or block/) as a module, since the folder is no package."""
+    spec = importlib.util.spec_from_file_location(name, ROOT / folder / f"{name}.py")
     module = importlib.util.module_from_spec(spec)
     spec.loader.exec_module(module)
     return module
