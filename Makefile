@@ -121,7 +121,8 @@ block: setup
 	  echo "block: the flow failed, log in $(BLOCK_WORK)/flow.log"; \
 	  exit 1; \
 	fi; \
-	tac $(BLOCK_WORK)/flow.log | sed -n '/^Total/,/^Log .*Elapsed/p' | tac; \
+	awk '/^Log .*Elapsed/ { table = "" } { table = table $$0 "\n" } /^Total +[0-9]/ { last = table } \
+	  END { printf "%s", last }' $(BLOCK_WORK)/flow.log; \
 	grep 'Number of violations' $(BLOCK_WORK)/logs/ihp-sg13g2/glue_block/base/5_2_route.log; \
 	openroad -python -exit block/check_placement.py $(BLOCK_RESULTS)/6_final.odb \
 	    $(BLOCK_WORK)/placement.txt $(CELLS) > $(BLOCK_WORK)/placement.log 2>&1 \

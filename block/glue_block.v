@@ -13,28 +13,28 @@ module glue_block (
   localparam integer N = 14;
   localparam integer DATA_BITS = 16;
 
-  // CONFIGURATION CHAIN
-  reg [N-1:0] cfg_chain;
+  // CONFIGURATION CHAIN AND DATA REGISTER
+  wire [N-1:0] cfg_chain;
+  wire [DATA_BITS-1:0] data;
 
-  always @(posedge clk or negedge rst_n)
-    if (!rst_n)
-      cfg_chain <= {N{1'b0}};
-    else
-      cfg_chain <= {cfg_chain[N-2:0], cfg_in};
+  glue_shift #(.BITS(N)) cfg_shift (
+    .clk(clk),
+    .rst_n(rst_n),
+    .in(cfg_in),
+    .q(cfg_chain)
+  );
+
+  glue_shift #(.BITS(DATA_BITS)) data_shift (
+    .clk(clk),
+    .rst_n(rst_n),
+    .in(data_in),
+    .q(data)
+  );
 
   assign cfg_out = cfg_chain[N-1];
 
   wire [N-1:0] cfg_q;
   wire [N-1:0] cfg_q_n;
-
-  // DATA REGISTER
-  reg [DATA_BITS-1:0] data;
-
-  always @(posedge clk or negedge rst_n)
-    if (!rst_n)
-      data <= {DATA_BITS{1'b0}};
-    else
-      data <= {data[DATA_BITS-2:0], data_in};
 
   // FABRIC CELLS
   // Mux i takes S0 from bit i and S1 from bit i + 1, so every pair of bits feeds one mux. Data bits
@@ -94,5 +94,22 @@ module glue_block (
 
   assign mux_out = mux_q;
   assign nor_out = nor_q;
+
+endmodule
+
+module glue_shift #(
+  parameter integer BITS = 8
+) (
+  input                 clk,
+  input                 rst_n,
+  input                 in,
+  output reg [BITS-1:0] q
+);
+
+  always @(posedge clk or negedge rst_n)
+    if (!rst_n)
+      q <= {BITS{1'b0}};
+    else
+      q <= {q[BITS-2:0], in};
 
 endmodule

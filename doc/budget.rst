@@ -82,3 +82,12 @@ Each corner alone, on the tree of commit c88050d in the work tree, took 32.8 s (
 The tests of the characteriser, the Verilog writer and the kit study took 12 s under ``taskset -c 0,1`` (94 tests). ``make check`` took 484 s in the two-core CI run of 66f7ba2 against 390 s in that of 404622b; the new tests account for 12 s of the difference, and we have not traced the rest (the same step took 338 to 436 s in earlier CI runs). It stays over its 2 minutes (``runtime:unit_tests``).
 
 The CI run of commit 14c31bb added cfgbit's setup, hold and pulse-width searches, the two write decks and the schematic select-swap fault. It ran under ``taskset -c 0,1`` on two cores (fresh clone, empty HOME, the lock folder beside it): ``make setup`` 91 s, ``make check`` 589 s, ``make all`` 72 s, ``make characterise`` 516 s, ``signoff run`` 1028 s, 2298 s in all, within the 60-minute budget. The characteriser itself took 507 s, within its 10 minutes for three corners. Its ngspice runs took 314 s at tt, 334 s at ss and 361 s at ss_cold, summed over each corner's runs, and the constraint searches account for 90 s, 90 s and 97 s of these. Of the sign-off run, logic took 174 s, arcs 216 s, spec 242 s and the faults check 784 s for its four faults. ``make check`` grew by 105 s over the CI run of 66f7ba2, most of it the new tests that run ngspice (the constraint searches on the schematic, the write decks and the write trial).
+
+Routed block
+------------
+
+``make block`` is a CI step of its own since commit 0703759. The CI run of that commit ran under ``taskset -c 0,1`` on two cores (fresh clone, empty HOME, the lock folder beside it): ``make setup`` 93 s, ``make check`` 617 s, ``make all`` 75 s, ``make characterise`` 468 s, ``make block`` 308 s, ``signoff run`` 1010 s, 2573 s in all, within the 60-minute budget, and ended SIGNOFF OPEN with only the listed ss_cold_delay_rise row failing. The block step is within its 8 minutes.
+
+Of the block step, the flow's stages took 253 s: global routing 114 s and detailed routing 127 s, the rest 12 s. The router's pin access took 113 s of the first and 95 s of the second, each working out the access points of 130 unique instances again on both cores. The other 55 s are the flow's start-up between stages and the placement check. The routed check of ``signoff run`` (KLayout's DRC of the whole block and its LVS) took 66 s, side by side with the other checks, and the faults check 767 s for its four faults.
+
+Pin access grows with the own cells, since every fixed instance is a unique one by design. We ran ``pin_access`` alone with ``set_thread_count 1`` on the clock-tree database of the block at commit 0703759, each run on a core of its own, after deleting some of the own instances from it. It took 244 s of CPU with all 42 own instances and 115 s with none. Keeping the fourteen of one cell alone, it took 146 s for cfgbit, 156 s for pnor8_sl and 167 s for rmux4_lr, so the three add 31, 41 and 52 s, which sum to about the 129 s of the whole set. A fixed instance therefore costs about 3.1 s of CPU in each of the two routing steps, and fourteen of a new cell add about 86 s of CPU, or about 43 s on two cores. With the seven release 3 cells, and nothing else growing, the step comes to about 308 + 7 x 43 = 609 s, over its 8 minutes; this stands in ``signoff/pending`` (runtime:block).
