@@ -4,7 +4,7 @@ from pathlib import Path
 
 OFFSETS = 7
 ORIENTS = ("R0", "MY")
-FIXED = ("FIRM", "LOCKED", "FIXED")
+FIXED = ("FIRM", "LOCKED")
 STRIPE_LAYER = "TopMetal1"
 TRACK_LAYER = "Metal2"
 

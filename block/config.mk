@@ -23,7 +23,7 @@ export ADDITIONAL_SLOW_LIBS = $(GLUE_ROOT)/lib/glueswitch_slow_1p08V_125C.lib
 export DONT_USE_CELLS += $(GLUE_CELLS)
 
 # FLOORPLAN
-# The platform's power grid is kept whole. Its TopMetal2 stripe needs a core over 53.6 um tall.
+# The core is large enough for the platform's power grid as it stands, rings and stripes.
 export DIE_AREA = 0 0 141.12 141.12
 export CORE_AREA = 20.16 20.16 120.96 120.96
 export PLACE_DENSITY = 0.55
