@@ -75,6 +75,11 @@ views: setup
 lef: views
 	cp $(BUILD)/lef/*.lef lef/
 
+# Draws every cell again where build/gds lacks one, for the steps that read the GDS.
+DRAW_MISSING = for cell in $(CELLS); do \
+	  [ -f $(BUILD)/gds/$$cell.gds ] || { $(MAKE) --no-print-directory views; break; }; \
+	done
+
 # CHARACTERISATION
 # The tables come from ngspice on the netlists that signoff extract takes from the GDS, so the cells
 # are drawn first where build/gds lacks one. Each ngspice run has one thread, JOBS of them at a time.
@@ -82,9 +87,7 @@ lef: views
 # temperature their rows run at, 125 C or -40 C.
 characterise: setup
 	@start=$$(date +%s); \
-	for cell in $(CELLS); do \
-	  [ -f $(BUILD)/gds/$$cell.gds ] || { $(MAKE) --no-print-directory views; break; }; \
-	done; \
+	$(DRAW_MISSING); \
 	signoff extract signoff/glueswitch.toml; \
 	$(PYTHON) -m glueswitch.cli characterise --jobs $(JOBS) --lib-dir $(BUILD)/lib $(CELLS); \
 	$(PYTHON) -m glueswitch.cli verilog --lib $(TYPICAL_LIB) --out-dir $(BUILD)/verilog $(CELLS); \
@@ -110,9 +113,7 @@ BLOCK_RESULTS := $(BLOCK_WORK)/results/ihp-sg13g2/glue_block/base
 
 block: setup
 	@start=$$(date +%s); \
-	for cell in $(CELLS); do \
-	  [ -f $(BUILD)/gds/$$cell.gds ] || { $(MAKE) --no-print-directory views; break; }; \
-	done; \
+	$(DRAW_MISSING); \
 	rm -rf $(BLOCK_WORK); \
 	mkdir -p $(BLOCK_WORK); \
 	if ! $(MAKE) --no-print-directory -f $(FLOW_HOME)/Makefile DESIGN_CONFIG=$(CURDIR)/block/config.mk \

@@ -88,6 +88,6 @@ Routed block
 
 ``make block`` is a CI step of its own since commit 0703759. The CI run of that commit ran under ``taskset -c 0,1`` on two cores (fresh clone, empty HOME, the lock folder beside it): ``make setup`` 93 s, ``make check`` 617 s, ``make all`` 75 s, ``make characterise`` 468 s, ``make block`` 308 s, ``signoff run`` 1010 s, 2573 s in all, within the 60-minute budget, and ended SIGNOFF OPEN with only the listed ss_cold_delay_rise row failing. The block step is within its 8 minutes.
 
-Of the block step, the flow's stages took 253 s: global routing 114 s and detailed routing 127 s, the rest 12 s. The router's pin access took 113 s of the first and 95 s of the second, each working out the access points of 130 unique instances again on both cores. The other 55 s are the flow's start-up between stages and the placement check. The routed check of ``signoff run`` (KLayout's DRC of the whole block and its LVS) took 66 s, side by side with the other checks, and the faults check 767 s for its four faults.
+Of the block step, the flow's stages took 253 s: global routing 114 s and detailed routing 127 s, the rest 12 s. The router's pin access took 113 s of the first and 95 s of the second, each working out the access points of 130 unique instances again on both cores. The other 55 s of the step lie outside the flow's stage table and were not split further. The routed check of ``signoff run`` (KLayout's DRC of the whole block and its LVS) took 66 s, side by side with the other checks, and the faults check 767 s for its four faults.
 
 Pin access grows with the own cells, since every fixed instance is a unique one by design. We ran ``pin_access`` alone with ``set_thread_count 1`` on the clock-tree database of the block at commit 0703759, each run on a core of its own, after deleting some of the own instances from it. It took 244 s of CPU with all 42 own instances and 115 s with none. Keeping the fourteen of one cell alone, it took 146 s for cfgbit, 156 s for pnor8_sl and 167 s for rmux4_lr, so the three add 31, 41 and 52 s, which sum to about the 129 s of the whole set. A fixed instance therefore costs about 3.1 s of CPU in each of the two routing steps, and fourteen of a new cell add about 86 s of CPU, or about 43 s on two cores. With the seven release 3 cells, and nothing else growing, the step comes to about 308 + 7 x 43 = 609 s, over its 8 minutes; this stands in ``signoff/pending`` (runtime:block).

@@ -71,8 +71,8 @@ def test_instance_placed_by_the_flow_does_not_count():
 
 @pytest.mark.parametrize("shift", [-1, 1])
 def test_stripe_past_either_edge_by_one_unit_fails(shift):
-    # Only one instance of the cell meets each stripe, so moving the stripe by one database unit
-    # past its edge leaves the cell without one wholly under it.
+    # Only the two instances at site 26, one in each orientation, meet the VSS stripe, so moving the
+    # stripe by one database unit past their edge leaves the cell without one wholly under it.
     cell = full_set("cfgbit")
     under = [p for p in cell if check.covers(p, VSS)]
     edge = under[0].x0 if shift < 0 else under[0].x1
