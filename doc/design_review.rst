@@ -17,7 +17,7 @@ R2    high     dor8_k with its foot at the bottom never droops, so its      Foot
 R3    high     The grid's Metal2 pad on a rail shorts a cell's Metal2 near  No cell Metal2 within 0.43 um of a rail centre; nets join    Inside the cell: the router's Metal2 band and
                it, and the routed LVS fails.                                the halves in GatPoly through cuts in the well tie.          ``tests/test_layout_rules.py``. In the block: the routed check
                                                                                                                                          passes with instances of each cell wholly under a VSS and a
-                                                                                                                                         VDD stripe of TopMetal1 (``doc/block.rst``).
+                                                                                                                                         VDD stripe of TopMetal1 (CI run of 0703759, ``doc/block.rst``).
 R4    high     The NMOS tree is 5 to 9 times slower at ss -40 C than at ss  ss_cold corner with its own Liberty; low sense threshold;    The rows ss_cold_delay_rise and ss_cold_delay_fall with
                125 C, and no Liberty shows it.                              ss_cold delay row.                                           their tt floors (``doc/cells.rst``). Fall holds (0.513 ns at
                                                                                                                                          ss_cold against 0.288 ns at tt); rise misses, 11.02 ns
@@ -57,7 +57,8 @@ R8    medium   A Z low of 0.115 V passes a 0.12 V bench but fails logic.    One 
                                                                                                                                          corners on the Verilog model.
 R9    medium   A pin on one Metal2 track is off track at six of seven       Pins are horizontal Metal1 bars at least 0.71 um long.       ``tests/test_layout_rules.py``; the lef check lists the pins.
                site offsets.                                                                                                             The routed check passes with each cell
-                                                                                                                                         fixed at all seven offsets, R0 and MY (``doc/block.rst``).
+                                                                                                                                         fixed at all seven offsets, R0 and MY (CI run of 0703759,
+                                                                                                                                         ``doc/block.rst``).
 R10   medium   The abutment check adds no kit cell beside GlueSite cells.   ``library.abuts`` names sg13g2_nand2_1, sg13g2_dfrbpq_1,     The abutment check of ``signoff run`` passes with these four
                                                                             sg13g2_fill_1 and sg13g2_inv_1.                              kit cells beside cfgbit, rmux4_lr and pnor8_sl.
 R11   medium   cfgbit driving Q from its storage node needs 755 ps to       Q and Q_N buffered; write row at the largest load; leakage   cfgbit is buffered. The write rows cfgbit_write_hot and
@@ -91,7 +92,8 @@ R13   high     A 0.16 um pin bar beside other Metal1 leaves no room for the Bars
                                                                                                                                          there.
                                                                                                                                          ``tests/test_suite.py`` runs the same check on every suite
                                                                                                                                          case. The routed block reaches every pin of the 42 fixed
-                                                                                                                                         instances with no violation (``doc/block.rst``).
+                                                                                                                                         instances with no violation (CI run of 0703759,
+                                                                                                                                         ``doc/block.rst``).
 R14   high     A bar 0.52 um from a rail centre meets the grid's Metal2 pad Bar centre at least 0.79 um from a rail centre.              The same tests, with the grid pad taken to run under the
                under a stripe.                                                                                                           whole cell; a bar centre 5 nm nearer fails.
 R15   medium   Widening at the cell sides took cfgbit to 13 sites, over the Gate contacts at every routing row, also in the free part of cfgbit is 9 sites (32.66 um2, goal at most 36.3 um2,
@@ -129,7 +131,8 @@ R18   medium   The LEF listed each pin as the router's overlapping pieces   Merg
                                                                                                                                          fails. The access test and the lef check of ``signoff run``
                                                                                                                                          pass on the new LEF.
                                                                                                                                          In the block, the flow's ``check_antennas`` reads these
-                                                                                                                                         areas and finds no violation (``doc/block.rst``).
+                                                                                                                                         areas and finds no violation (CI run of 0703759,
+                                                                                                                                         ``doc/block.rst``).
 R19   medium   R4's ss_cold bound is out of reach of an NMOS tree: the      The bound stays. rmux4_lr's row is a listed miss, and        ``study/rmux4_lr_ratio.py`` (table in ``doc/cells.rst``):
                degraded high stops near the sense threshold at ss -40 C.    rmux4_tg (full swing) is the mux for paths where the cold    9.5 to 15.2 times over twelve size sets. The row stands in
                                                                             corner matters.                                              ``signoff/pending``; rmux4_tg is not built.
@@ -157,7 +160,8 @@ case  failing case                                                   state
                                                                      at most 0.1 of VDD, worst 1.6e-5 (CI run of 47e3220).
 4     Seven placed instances meet all seven track offsets only by    The block fixes fourteen instances of each cell, one at each site
       chance.                                                        index modulo seven in R0 and one in MY. ``make block`` checks them in
-                                                                     the routed database, and the routed check passes (``doc/block.rst``).
+                                                                     the routed database, and the routed check passes (CI run of 0703759,
+                                                                     ``doc/block.rst``; ``tests/test_block_placement.py``).
 ===== ============================================================== =====================================================================
 
 Faults
