@@ -7,8 +7,6 @@ BUILD := build
 CELLS = cfgbit rmux4_lr pnor8_sl
 
 PYTHON := $(VENV)/bin/python
-SITE_PACKAGES := $(VENV)/lib/python3.12/site-packages
-KIT_BYTECODE := $(SITE_PACKAGES)/ihp/__pycache__/__init__.cpython-312.pyc
 UV := $(VENV)/bin/uv
 UV_PACKAGE := uv==0.13.15
 PACKAGES := 'gdsfactory~=9.51.0' 'gplugins[sax]~=2.1.0' pdk-schema scikit-rf networkx pytest pyyaml
@@ -22,17 +20,27 @@ export UV_SYSTEM_CERTS := 1
 export UV_PYTHON_DOWNLOADS := never
 export PIP_NO_CACHE_DIR := 1
 
+# PYTHONDONTWRITEBYTECODE is set on this machine, so every import of the kit would compile its
+# sources again. Each import writes the bytecode of what it loads instead; a copy of the tree made
+# without __pycache__ (as signoff makes to plant a fault) then compiles only what it imports.
+unexport PYTHONDONTWRITEBYTECODE
+
+# The router's compiled part. No -march=native: gcc 12.2 miscompiles under it on some hosts, and
+# -ffp-contract=off keeps every sum of path costs rounded as the router's Python rounds it.
+ROUTING_LIBRARY := glueswitch/_routing.so
+ROUTING_FLAGS := -O2 -std=c++17 -ffp-contract=off -Wall -Wextra -shared -fPIC
+
 JOBS ?= $(shell nproc)
 TYPICAL_LIB := $(BUILD)/lib/glueswitch_typ_1p20V_25C.lib
 SLOW_LIB := $(BUILD)/lib/glueswitch_slow_1p08V_125C.lib
 COLD_LIB := $(BUILD)/lib/glueswitch_slow_1p08V_m40C.lib
 
-.PHONY: all setup check views lef characterise lib block clean
+.PHONY: all setup check views lef characterise lib block clean $(CELLS)
 
 all: views
 
 # ENVIRONMENT
-setup: $(VENV)/.setup $(KIT_BYTECODE)
+setup: $(VENV)/.setup $(ROUTING_LIBRARY)
 
 # ihp-gdsfactory also asks for gdsfactoryplus, which its layer map does not
 # need, so it goes in without dependencies after everything it imports.
@@ -50,26 +58,24 @@ $(VENV)/.setup: pyproject.toml Makefile
 	touch $@; \
 	echo "setup: wall time $$(( $$(date +%s) - start )) s"
 
-# The environment's bytecode is compiled here, because PYTHONDONTWRITEBYTECODE is set on this
-# machine and every import of the kit would otherwise compile its sources again. The target is a
-# file of that bytecode, so that a copy of the tree made without it (as signoff makes to plant a
-# fault) compiles it again before drawing. compileall leaves current files alone, so the target is
-# touched to stand newer than the setup. aenum's _py2.py is Python 2 and never imported.
-$(KIT_BYTECODE): $(VENV)/.setup
-	@start=$$(date +%s); \
-	PYTHONWARNINGS=ignore $(PYTHON) -m compileall -q -j 0 -x '/aenum/_py2\.py$$' $(SITE_PACKAGES); \
-	touch $@; \
-	echo "bytecode: wall time $$(( $$(date +%s) - start )) s"
+$(ROUTING_LIBRARY): glueswitch/routing.cpp
+	g++ $(ROUTING_FLAGS) -o $@ $<
 
 # VIEWS
-# Importing the GDS writer's kit takes most of a run, so two workers share the cells and each
-# imports it once.
+# A cell is drawn again only where its CDL, its description, the synthesiser's sources, tech/ or the
+# GDS writer's packages differ from those it was last drawn from, as build/gds/CELL.inputs records
+# them by content, because signoff's copy of the tree need not keep file times. Importing the GDS
+# writer's kit takes most of a run, so two workers share the cells to draw and each imports it once;
+# a single cell is drawn in one process.
 # PYTHONPATH puts this tree ahead of the editable install, so that a copy made to plant a fault
-# draws from its own rule table.
+# draws from its own sources and rule table.
 views: setup
 	@start=$$(date +%s); \
 	PYTHONPATH=$(CURDIR) $(PYTHON) -m glueswitch.cli synth --jobs 2 $(CELLS); \
 	echo "synthesis: wall time $$(( $$(date +%s) - start )) s"
+
+$(CELLS): setup
+	PYTHONPATH=$(CURDIR) $(PYTHON) -m glueswitch.cli synth $@
 
 # Committed LEF is refreshed from a fresh build on purpose, never edited.
 lef: views

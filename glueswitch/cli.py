@@ -6,8 +6,10 @@ import time
 from pathlib import Path
 
 from glueswitch.cdl import NetlistError
+from glueswitch.compiled import CompiledError
 from glueswitch.description import read_description
 from glueswitch.gds import import_ihp, write_gds
+from glueswitch.inputs import cell_inputs, is_current, stamp_path, synthesiser_files, writer_versions
 from glueswitch.lef import cell_lef, site_lef
 from glueswitch.router import RoutingError
 from glueswitch.rules import load_rules
@@ -16,7 +18,7 @@ from glueswitch.template import build_template
 
 LEF_DIRECTIONS = {"input": "INPUT", "output": "OUTPUT", "inout": "INOUT", "power": "INOUT",
                   "ground": "INOUT"}
-CELL_FAILURES = (NetlistError, RoutingError, ValueError, KeyError)
+CELL_FAILURES = (NetlistError, RoutingError, CompiledError, ValueError, KeyError)
 
 
 def kit_area(description, cell):
@@ -42,22 +44,38 @@ def against_kit(area, kit):
 def synth(args):
     rules = load_rules(args.rules) if args.rules else load_rules()
     cells = list(dict.fromkeys(args.cells_to_draw))
-    workers = min(args.jobs, len(cells))
-    shares = [cells[index::workers] for index in range(workers)]
+    sources, versions = synthesiser_files(), writer_versions()
+    inputs, stale, status = {}, [], 0
+    for cell in cells:
+        try:
+            inputs[cell] = cell_inputs(cell, args.cells, sources, args.rules, versions)
+        except NetlistError as error:
+            print(f"glueswitch: {error}", file=sys.stderr, flush=True)
+            status = 1
+            continue
+        if args.force or not is_current(cell, inputs[cell], args.gds_dir, args.lef_dir):
+            stale.append(cell)
+        else:
+            print(f"{cell}: drawn from these inputs already, kept", flush=True)
+    if not stale:
+        return status
+    workers = min(args.jobs, len(stale))
+    shares = [stale[index::workers] for index in range(workers)]
     if workers == 1:
-        return draw_share(args, shares[0], rules)
+        return draw_share(args, shares[0], rules, inputs) or status
 
     # Spawned workers start from a clean interpreter, so each one pays the kit import on its own clock.
     context = multiprocessing.get_context("spawn")
-    processes = [context.Process(target=draw_share_and_exit, args=(args, share, rules)) for share in shares]
+    processes = [context.Process(target=draw_share_and_exit, args=(args, share, rules, inputs))
+                 for share in shares]
     for process in processes:
         process.start()
     for process in processes:
         process.join()
-    return 1 if any(process.exitcode for process in processes) else 0
+    return 1 if status or any(process.exitcode for process in processes) else 0
 
 
-def draw_share(args, cells, rules):
+def draw_share(args, cells, rules, inputs):
     start = time.monotonic()
     kit = import_ihp()
     elapsed = time.monotonic() - start
@@ -69,19 +87,25 @@ def draw_share(args, cells, rules):
     status = 0
     for cell in cells:
         try:
-            synth_cell(args, cell, rules)
+            synth_cell(args, cell, rules, inputs[cell])
         except CELL_FAILURES as error:
             print(f"glueswitch: {error}", file=sys.stderr, flush=True)
             status = 1
     return status
 
 
-def draw_share_and_exit(args, cells, rules):
-    sys.exit(draw_share(args, cells, rules))
+def draw_share_and_exit(args, cells, rules, inputs):
+    sys.exit(draw_share(args, cells, rules, inputs))
 
 
-def synth_cell(args, cell, rules):
-    start = time.monotonic()
+def synth_cell(args, cell, rules, inputs):
+    start, cpu_start = time.monotonic(), time.process_time()
+    gds_path = Path(args.gds_dir) / f"{cell}.gds"
+    lef_path = Path(args.lef_dir) / f"{cell}.lef"
+    stamp = stamp_path(cell, args.gds_dir)
+    # a cell that fails to draw leaves no views of its old inputs behind
+    for path in (stamp, gds_path, lef_path):
+        path.unlink(missing_ok=True)
     cells = Path(args.cells)
     description = read_description(cells / f"{cell}.yaml")
     ports = [port["name"] for port in description["ports"]]
@@ -89,16 +113,16 @@ def synth_cell(args, cell, rules):
     kit = kit_area(description, cell)
     layout = synthesise_file(cells / f"{cell}.cdl", cell, ports, rules, description.get("max_sites"))
 
-    gds_path = Path(args.gds_dir) / f"{cell}.gds"
-    lef_path = Path(args.lef_dir) / f"{cell}.lef"
     gds_path.parent.mkdir(parents=True, exist_ok=True)
     lef_path.parent.mkdir(parents=True, exist_ok=True)
     write_gds(layout, gds_path)
     lef_path.write_text(cell_lef(layout, directions))
     (lef_path.parent / "glueswitch_site.lef").write_text(site_lef(build_template(rules).height))
+    stamp.write_text(f"{inputs}\n")
     area = layout.width * layout.height / 1e6
     print(f"{cell}: {layout.width / 1000:.2f} x {layout.height / 1000:.2f} um, {area:.2f} um2, "
-          f"{against_kit(area, kit)}, synthesised in {time.monotonic() - start:.1f} s", flush=True)
+          f"{against_kit(area, kit)}, synthesised in {time.monotonic() - start:.1f} s "
+          f"({time.process_time() - cpu_start:.1f} s of CPU)", flush=True)
 
 
 def characterise_cells(args):
@@ -175,6 +199,8 @@ def main(argv=None):
     command.add_argument("--lef-dir", default="build/lef")
     command.add_argument("--jobs", type=job_count, default=1, metavar="N",
                          help="worker processes, each importing the kit once (default: 1)")
+    command.add_argument("--force", action="store_true",
+                         help="draw every cell named, even one already drawn from the same inputs")
     command = commands.add_parser("characterise", help="Liberty tables from ngspice on the extracted netlists")
     command.add_argument("cells_to_characterise", nargs="+", metavar="CELL")
     command.add_argument("--cells", default="cells", help="folder of cell descriptions")

@@ -2,6 +2,7 @@ from dataclasses import dataclass
 
 import numpy as np
 
+from glueswitch import compiled
 from glueswitch.cdl import SUPPLIES
 from glueswitch.geometry import METAL2_VIA1_ENDCAP, ceil_grid, is_rail
 from glueswitch.router import RoutingError
@@ -11,7 +12,6 @@ PIN_LENGTH = 710            # nm; holds a Via1 pad whole on a Metal2 track at an
 COST = {"m1": 1.0, "m2": 1.5, "poly": 4.0}      # per nm of wire
 CONTACT_COST = 600
 VIA_COST = 300
-CONFLICT_CHUNK = 512        # shapes compared at once when conflicts are stored
 
 
 @dataclass
@@ -251,45 +251,62 @@ class RoutingGraph:
         each pin bar the resources whose drawn Metal2 comes within Mn.b of its keep-out.
 
         The conflicts keep other nets apart; the second table (crowding) keeps the pin's own net
-        out of its keep-out as well."""
+        out of its keep-out as well. The near pairs of each layer's shapes are found in compiled code
+        (routing.cpp), which sweeps the shapes in the order of their left edges."""
         space = spacing_rules(self.rules)
         count = len(self.resources)
-        found = [np.arange(count, dtype=np.int64) * (count + 1)]      # every resource meets itself
+        entries = [(number, layer, rect, keepout) for number, resource in enumerate(self.resources)
+                   for keepout, shapes in ((False, resource.shapes), (True, resource.keepout))
+                   for layer, rect in shapes]
+        owners, layers, rects, kept = zip(*entries) if entries else ((), (), (), ())
+        owners, layers, kept = np.array(owners, dtype=np.int64), np.array(layers), np.array(kept, dtype=bool)
+        rects = np.array(rects, dtype=np.int64).reshape(-1, 4)
+        # each resource meets itself, and its own key sorts first among its conflicts
+        width = count + 1
+        found = [np.arange(count, dtype=np.int64) * width]
         crowded = []
         for layer, limit in space.items():
-            owners, rects, kept = [], [], []
-            for number, resource in enumerate(self.resources):
-                for shapes, keepout in ((resource.shapes, False), (resource.keepout, True)):
-                    for shape_layer, rect in shapes:
-                        if shape_layer == layer:
-                            owners.append(number)
-                            rects.append(rect)
-                            kept.append(keepout)
-            if not rects:
+            on_layer = np.flatnonzero(layers == layer)
+            if not len(on_layer):
                 continue
-            owners, kept = np.array(owners, dtype=np.int64), np.array(kept)
-            x0, y0, x1, y1 = np.array(rects, dtype=np.int64).T
-            for start in range(0, len(owners), CONFLICT_CHUNK):
-                part = slice(start, start + CONFLICT_CHUNK)
-                dx = np.maximum(0, np.maximum(x0[None, :] - x1[part, None], x0[part, None] - x1[None, :]))
-                dy = np.maximum(0, np.maximum(y0[None, :] - y1[part, None], y0[part, None] - y1[None, :]))
-                rows, cols = np.nonzero(dx * dx + dy * dy < limit * limit)
-                found.append(owners[rows + start] * count + owners[cols])
-                beside = kept[rows + start] & ~kept[cols]
-                crowded.append(owners[rows[beside] + start] * count + owners[cols[beside]])
-        keys = np.unique(np.concatenate(found))
-        first, second = keys // count, keys % count
-        bounds = np.searchsorted(first, np.arange(count + 1))
-        second = second.tolist()
-        conflicts = []
-        for number in range(count):
-            others = second[bounds[number]:bounds[number + 1]]
-            others.remove(number)
-            conflicts.append([number] + others)
-        crowding = {number: set() for number, resource in enumerate(self.resources) if resource.keepout}
-        for key in np.unique(np.concatenate(crowded)).tolist() if crowded else []:
-            crowding[key // count].add(key % count)
-        return conflicts, {number: frozenset(found) for number, found in crowding.items()}
+            on_layer = on_layer[np.argsort(rects[on_layer, 0], kind="stable")]
+            rows, cols = compiled.near_pairs(*rects[on_layer].T, limit)
+            rows, cols = on_layer[rows], on_layer[cols]
+            first, second = owners[rows], owners[cols]
+            found.append(first * width + np.where(first == second, 0, second + 1))
+            beside = kept[rows] & ~kept[cols]
+            crowded.append(first[beside] * count + second[beside])
+        keys = distinct(np.concatenate(found))
+        first, second = keys // width, keys % width - 1
+        second[second < 0] = first[second < 0]
+        conflicts = Conflicts(np.searchsorted(first, np.arange(count + 1)), second)
+        crowding = {number: frozenset() for number, resource in enumerate(self.resources) if resource.keepout}
+        if crowded:
+            keys = distinct(np.concatenate(crowded))
+            first, second = keys // count, keys % count
+            bounds = np.searchsorted(first, np.arange(count + 1))
+            for number in crowding:
+                crowding[number] = frozenset(second[bounds[number]:bounds[number + 1]].tolist())
+        return conflicts, crowding
+
+
+class Conflicts:
+    """For each resource, itself and then the resources it conflicts with, in order."""
+
+    def __init__(self, starts, members):
+        self.starts = starts
+        self.members = members
+
+    def __len__(self):
+        return len(self.starts) - 1
+
+    def __getitem__(self, number):
+        return self.members[self.starts[number]:self.starts[number + 1]]
+
+def distinct(keys):
+    """The keys sorted, each once."""
+    keys = np.sort(keys)
+    return keys[np.concatenate(([True], keys[1:] != keys[:-1]))] if len(keys) else keys
 
 
 def square(half):

@@ -145,17 +145,22 @@ def merge_rows(n_slots, p_slots, offset):
 
 
 def half_score(columns):
-    aligned = sum(1 for n, p in columns if n.kind == GATE and p.kind == GATE)
-    # gate ends of the two rows one column apart leave no room for a contact pad in the gap
-    staggered = sum(1 for (n, _), (_, p) in zip(columns, columns[1:]) if n.kind == GATE and p.kind == GATE)
-    staggered += sum(1 for (_, p), (n, _) in zip(columns, columns[1:]) if n.kind == GATE and p.kind == GATE)
-    spans = {}
+    """4 a column, less 3 for each column whose two gates align, 12 for each pair of gate ends one
+    column apart in the two rows (they leave no room for a contact pad in the gap), and the span in
+    columns of each signal net."""
+    aligned = staggered = 0
+    first, last = {}, {}
+    n_gate_before = p_gate_before = False
     for index, (n, p) in enumerate(columns):
+        n_gate, p_gate = n.kind == GATE, p.kind == GATE
+        aligned += n_gate and p_gate
+        staggered += (n_gate_before and p_gate) + (p_gate_before and n_gate)
+        n_gate_before, p_gate_before = n_gate, p_gate
         for slot in (n, p):
-            if slot.net and slot.net not in SUPPLIES and slot.kind != EMPTY:
-                low, high = spans.get(slot.net, (index, index))
-                spans[slot.net] = (min(low, index), max(high, index))
-    wiring = sum(high - low for low, high in spans.values())
+            if slot.net and slot.kind != EMPTY and slot.net not in SUPPLIES:
+                first.setdefault(slot.net, index)
+                last[slot.net] = index
+    wiring = sum(last[net] - first[net] for net in last)
     return 4 * len(columns) - 3 * aligned + 12 * staggered + wiring
 
 

@@ -1,6 +1,9 @@
-import heapq
 import math
 from dataclasses import dataclass
+
+import numpy as np
+
+from glueswitch import compiled
 
 ITERATIONS = 24             # negotiation rounds at one placement
 STALL_ROUNDS = 8            # rounds without a new least overuse after which a placement is given up
@@ -41,9 +44,17 @@ class Router:
                 raise RoutingError(f"net {net} has a pin but no terminal to join it to", net)
         # a net without terminals joins its devices through shared diffusion alone
         self.nets = [net for net in nets if self.needs_route(net)]
+        self.row = {net: number for number, net in enumerate(self.nets)}
         count = len(graph.resources)
-        self.history = [1.0] * count
-        self.pressure = [dict() for _ in range(count)]     # resource -> {net: holds}
+        self.cost = np.array([resource.cost for resource in graph.resources], dtype=float)
+        self.history = np.ones(count)
+        # pressure[row of a net, resource]: how many of the net's resources are that one or conflict with it
+        self.pressure = np.zeros((len(self.nets), count), dtype=np.int32)
+        self.holders = np.zeros(count, dtype=np.int32)        # nets with pressure on each resource
+        self.conflicts = [np.asarray(others, dtype=np.int64) for others in graph.conflicts] \
+            if isinstance(graph.conflicts, list) else graph.conflicts
+        self.refused = {}
+        self.paths = PathSearch(graph)
         self.routes = {}
         self.present = PRESENT_START
 
@@ -53,73 +64,48 @@ class Router:
     # CLAIMS
 
     def claim(self, net, resources, sign):
-        conflicts, pressure = self.graph.conflicts, self.pressure
-        for resource in resources:
-            for other in conflicts[resource]:
-                held = pressure[other]
-                count = held.get(net, 0) + sign
-                if count:
-                    held[net] = count
-                else:
-                    del held[net]
+        if not resources:
+            return
+        row = self.pressure[self.row[net]]
+        touched = np.concatenate([self.conflicts[resource] for resource in resources])
+        before = row != 0
+        row += sign * np.bincount(touched, minlength=len(row)).astype(np.int32)
+        self.holders += (row != 0).astype(np.int32) - before
 
     def others(self, resource, net):
-        held = self.pressure[resource]
-        return len(held) - (net in held)
+        return int(self.holders[resource]) - bool(self.pressure[self.row[net], resource])
+
+    def refusals(self, net):
+        """Resources that the net may not use, whatever the other nets do."""
+        if net not in self.refused:
+            self.refused[net] = np.array([resource.nets is not None and net not in resource.nets
+                                          for resource in self.graph.resources], dtype=bool)
+        return self.refused[net]
+
+    def step_costs(self, net):
+        """What a step over each resource costs the net in this round; infinite where it is refused.
+
+        The expression is the one the pure-Python search evaluated for each step, in the same order,
+        so the costs are equal to the last bit."""
+        sharing = self.holders - (self.pressure[self.row[net]] != 0)
+        costs = self.cost * self.history * (1.0 + self.present * sharing)
+        costs[self.refusals(net)] = np.inf
+        return costs
 
     # SEARCH
 
-    def search(self, net, sources, targets, own, barred=frozenset()):
-        """Cheapest path from the sources to any target, bounded below by distance where targets lie on the grid."""
-        graph = self.graph
-        adjacent, resources = graph.adjacent, graph.resources
-        pressure, history, present = self.pressure, self.history, self.present
-        xs, ys = graph.vertex_x, graph.vertex_y
-        placed = [vertex for vertex in targets if xs[vertex] is not None]
-        if len(placed) == len(targets):
-            left, right = min(xs[v] for v in placed), max(xs[v] for v in placed)
-            bottom, top = min(ys[v] for v in placed), max(ys[v] for v in placed)
-            scale = graph.least_cost
+    def search(self, net, sources, targets, own, barred=frozenset(), costs=None):
+        """Cheapest path from the sources to any target: (vertices from the target back, resources),
+        or None where no target can be reached.
 
-            def bound(vertex):
-                x, y = xs[vertex], ys[vertex]
-                if x is None:
-                    return 0.0
-                return scale * (max(0, left - x, x - right) + max(0, bottom - y, y - top))
-        else:
-            def bound(vertex):
-                return 0.0
-        best = {vertex: 0.0 for vertex in sources}
-        came = {}
-        frontier = [(bound(vertex), 0.0, vertex) for vertex in sorted(sources)]
-        heapq.heapify(frontier)
-        while frontier:
-            _, cost, vertex = heapq.heappop(frontier)
-            if cost > best[vertex]:
-                continue
-            if vertex in targets:
-                path, steps = [vertex], []
-                while path[-1] in came:
-                    previous, number = came[path[-1]]
-                    steps.append(number)
-                    path.append(previous)
-                return path, steps
-            for nxt, number in adjacent[vertex]:
-                resource = resources[number]
-                if resource.nets is not None and net not in resource.nets or number in barred:
-                    continue
-                if number in own:
-                    step = 0.0
-                else:
-                    held = pressure[number]
-                    sharing = len(held) - (net in held)
-                    step = resource.cost * history[number] * (1.0 + present * sharing)
-                total = cost + step
-                if total < best.get(nxt, math.inf):
-                    best[nxt] = total
-                    came[nxt] = (vertex, number)
-                    heapq.heappush(frontier, (total + bound(nxt), total, nxt))
-        return None
+        Resources the net already holds cost nothing; given-up and refused ones cannot be used."""
+        costs = (self.step_costs(net) if costs is None else costs).copy()
+        if own:
+            costs[list(own)] = 0.0
+        if barred:
+            costs[list(barred)] = np.inf
+        costs[self.refusals(net)] = np.inf
+        return self.paths.cheapest(costs, sources, targets, own)
 
     def route_net(self, net):
         graph = self.graph
@@ -127,12 +113,13 @@ class Router:
         if net in graph.pin_vertex:
             groups.append({graph.pin_vertex[net]})
         tree = set(groups.pop(0))
+        costs = self.step_costs(net)           # pressure, history and present hold still while one net routes
         own = set()
         barred = set()
         while groups:
             targets = set().union(*groups)
             while True:
-                found = self.search(net, tree, targets, own, barred)
+                found = self.search(net, tree, targets, own, barred, costs)
                 if found is None:
                     raise Unreachable(f"net {net} has no legal path between its terminals", net)
                 path, steps = found
@@ -168,9 +155,10 @@ class Router:
     def overused(self):
         found = {}
         for net in self.nets:
-            for resource in sorted(self.routes[net].resources):
-                if self.others(resource, net):
-                    found.setdefault(resource, set()).add(net)
+            held = np.array(sorted(self.routes[net].resources), dtype=np.int64)
+            shared = self.holders[held] - (self.pressure[self.row[net], held] != 0) > 0
+            for resource in held[shared].tolist():
+                found.setdefault(resource, set()).add(net)
         return found
 
     def repair(self, net, resources, iterations=ITERATIONS):
@@ -206,3 +194,39 @@ class Router:
         worst = max(sorted(self.nets), key=lambda net: sum(net in nets for nets in overused.values()))
         raise Congested(f"net {worst} still shares routing resources after {rounds} rounds",
                         worst, overused)
+
+
+
+class PathSearch:
+    """The graph's adjacency in arrays, for the compiled search in routing.cpp."""
+
+    def __init__(self, graph):
+        adjacent = graph.adjacent
+        start = np.zeros(len(adjacent) + 1, dtype=np.int64)
+        start[1:] = np.cumsum([len(neighbours) for neighbours in adjacent])
+        vertex = np.array([vertex for neighbours in adjacent for vertex, _ in neighbours], dtype=np.int64)
+        resource = np.array([number for neighbours in adjacent for _, number in neighbours], dtype=np.int64)
+        self.placed = np.array([x is not None for x in graph.vertex_x], dtype=np.uint8)
+        self.xs = np.array([x or 0 for x in graph.vertex_x], dtype=np.int64)
+        self.ys = np.array([y or 0 for y in graph.vertex_y], dtype=np.int64)
+        self.search = compiled.Search(start, vertex, resource, self.xs, self.ys, self.placed, graph.least_cost)
+        self.heads = {}             # resource -> vertices its steps lead to
+        for neighbours in adjacent:
+            for second, number in neighbours:
+                self.heads.setdefault(number, set()).add(second)
+        self.sinks = {vertex for vertex, neighbours in enumerate(adjacent) if not neighbours}
+
+    def cheapest(self, costs, sources, targets, own=()):
+        """The bound holds while every step costs at least the cheapest wire, but a resource the net
+        holds costs nothing. route_net holds only resources that lead back to the vertices it
+        searches from, or to another net's pin, from which no step leads on, so the bound stands;
+        an own resource that leads anywhere else turns it off."""
+        bounded = all(head in sources or (head in self.sinks and head not in targets)
+                      for number in own for head in self.heads.get(number, ()))
+        targets = np.array(sorted(targets), dtype=np.int64)
+        box = None
+        if bounded and self.placed[targets].all():
+            xs, ys = self.xs[targets], self.ys[targets]
+            box = (int(xs.min()), int(xs.max()), int(ys.min()), int(ys.max()))
+        sources = np.array(sorted(sources), dtype=np.int64)
+        return self.search(np.ascontiguousarray(costs, dtype=np.float64), sources, targets, box)

@@ -73,11 +73,20 @@ class ShapeIndex:
                     yield entry
 
     def blockers(self, rect):
-        """Nets of the shapes nearer than the spacing; None stands for a shape without a net."""
+        """Nets of the shapes nearer than the spacing; None stands for a shape without a net.
+
+        A shape in several buckets is met more than once, which adds its net again and no more."""
+        x0, y0, x1, y1 = rect
+        margin = self.wide_space
+        space, wide_space = self.space ** 2, self.wide_space ** 2
         found = set()
-        for other, net, wide in self.near(rect, self.wide_space):
-            if distance(rect, other) < (self.wide_space if wide else self.space):
-                found.add(net)
+        for bx in range((x0 - margin) // BUCKET, (x1 + margin) // BUCKET + 1):
+            for by in range((y0 - margin) // BUCKET, (y1 + margin) // BUCKET + 1):
+                for other, net, wide in self.buckets.get((bx, by), ()):
+                    dx = max(0, other[0] - x1, x0 - other[2])
+                    dy = max(0, other[1] - y1, y0 - other[3])
+                    if dx * dx + dy * dy < (wide_space if wide else space):
+                        found.add(net)
         return found
 
 
@@ -95,12 +104,22 @@ class Shapes:
         self.cnt_e = nm("Cnt_e")
         self.sides = {"poly": (nm("Gat_b") + 1) // 2, "m1": (nm("M1_b") + 1) // 2,
                       "m2": (nm("Mn_b") + 1) // 2, "cont": 0, "via1": 0}
+        self.known = {}
 
     def add(self, layer, rect, net, wide=False):
         self.planes[layer].add(rect, net, wide)
+        self.known.clear()
 
     def allowed(self, layer, rect):
-        """None where any net may draw the shape, else the set of nets that may (possibly empty)."""
+        """None where any net may draw the shape, else the set of nets that may (possibly empty).
+
+        A contact's two versions share their cut and poly or Metal2 pads, so answers are kept."""
+        key = (layer, rect)
+        if key not in self.known:
+            self.known[key] = self.judge(layer, rect)
+        return self.known[key]
+
+    def judge(self, layer, rect):
         side = self.sides[layer]
         if rect[0] < side or rect[2] > self.width - side:
             return frozenset()

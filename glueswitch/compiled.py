@@ -1,0 +1,85 @@
+import ctypes
+from functools import cache
+from pathlib import Path
+
+import numpy as np
+
+LIBRARY = Path(__file__).with_name("_routing.so")       # built by make setup
+SOURCE = Path(__file__).with_name("routing.cpp")
+
+
+class CompiledError(Exception):
+    pass
+
+
+@cache
+def library():
+    try:
+        loaded = ctypes.CDLL(str(LIBRARY))
+    except OSError as error:
+        raise CompiledError(f"the compiled router cannot be loaded ({error}); make setup builds it from "
+                            f"{SOURCE}") from None
+    size, pointer = ctypes.c_int64, ctypes.c_void_p
+    loaded.glueswitch_search.restype = size
+    loaded.glueswitch_search.argtypes = [
+        size, pointer, pointer, pointer, pointer, pointer, pointer, pointer, ctypes.c_int32,
+        size, size, size, size, ctypes.c_double, pointer, size, pointer, pointer, pointer, size]
+    loaded.glueswitch_near_pairs.restype = size
+    loaded.glueswitch_near_pairs.argtypes = [size, pointer, pointer, pointer, pointer, size, pointer, pointer,
+                                             size]
+    return loaded
+
+
+def address(values, dtype):
+    """The address of an array's data, which must be contiguous and of the type the C code reads."""
+    if values.dtype != dtype or not values.flags.c_contiguous:
+        raise TypeError(f"the compiled router takes contiguous {np.dtype(dtype).name} arrays, not {values.dtype}")
+    return values.ctypes.data
+
+
+def near_pairs(x0, y0, x1, y1, limit):
+    """Every ordered pair (i, j), i == j included, of rectangles sorted by x0 that come nearer
+    than limit, as two index arrays."""
+    x0, y0, x1, y1 = (np.ascontiguousarray(values, dtype=np.int64) for values in (x0, y0, x1, y1))
+    if len(x0) > 1 and np.any(x0[1:] < x0[:-1]):
+        raise ValueError("near_pairs takes rectangles sorted by their left edge")
+    capacity = 64 * len(x0) + 1
+    while True:
+        first, second = np.empty(capacity, dtype=np.int64), np.empty(capacity, dtype=np.int64)
+        found = library().glueswitch_near_pairs(len(x0), *(address(values, np.int64) for values in (x0, y0, x1, y1)),
+                                                int(limit), address(first, np.int64),
+                                                address(second, np.int64), capacity)
+        if found <= capacity:
+            return first[:found], second[:found]
+        capacity = found
+
+
+class Search:
+    """The compiled search over one graph, whose arrays it keeps, so that each call passes only
+    what changes: the costs, the sources and the targets."""
+
+    def __init__(self, start, vertex, resource, xs, ys, placed, scale):
+        self.arrays = (start, vertex, resource, xs, ys, placed)       # kept alive for the addresses
+        self.count = len(start) - 1
+        self.fixed = [address(values, np.int64) for values in (start, vertex, resource)]
+        self.places = [address(xs, np.int64), address(ys, np.int64), address(placed, np.uint8)]
+        self.scale = float(scale)
+        self.path = np.zeros(self.count + 1, dtype=np.int64)
+        self.steps = np.zeros(self.count + 1, dtype=np.int64)
+        self.is_target = np.zeros(self.count, dtype=np.uint8)
+
+    def __call__(self, costs, sources, targets, box):
+        """(path, steps) as routing.cpp gives them, or None where no target is reached."""
+        bounded = box is not None
+        left, right, bottom, top = box if bounded else (0, 0, 0, 0)
+        self.is_target[:] = 0
+        self.is_target[targets] = 1
+        length = library().glueswitch_search(
+            self.count, *self.fixed, address(costs, np.float64), *self.places, int(bounded), left, right,
+            bottom, top, self.scale, address(sources, np.int64), len(sources), address(self.is_target, np.uint8),
+            address(self.path, np.int64), address(self.steps, np.int64), len(self.path))
+        if length < 0:
+            raise CompiledError(f"a path is longer than the graph's {self.count} vertices")
+        if length == 0:
+            return None
+        return self.path[:length].tolist(), self.steps[:length - 1].tolist()

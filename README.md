@@ -22,15 +22,15 @@ make          # Python 3.12 environment in .venv, then every view
 make check    # unit tests
 ```
 
-The environment needs only the Python 3.12 interpreter under `/root/.pyenv` and access to PyPI. Its package cache stays in `build/`, so it also works with an empty HOME. `make setup` compiles the environment's bytecode, because this machine sets PYTHONDONTWRITEBYTECODE and the kit import would otherwise compile its sources on every run. `make clean` removes `build/`.
+The environment needs only the Python 3.12 interpreter under `/root/.pyenv`, g++ and access to PyPI. Its package cache stays in `build/`, so it also works with an empty HOME. `make setup` also builds the router's compiled part, `glueswitch/_routing.so` from `glueswitch/routing.cpp`. This machine sets PYTHONDONTWRITEBYTECODE, which the Makefile unsets for everything it runs, so that each import writes the bytecode of what it loads and the kit import does not compile its sources again on the next run. `make clean` removes `build/`.
 
-`make` draws every cell of `CELLS` into `build/gds/` and `build/lef/`. The committed LEF in `lef/` must equal the rebuilt one, and `make lef` copies a fresh build there after a change to the synthesiser or a netlist. One cell alone is drawn with
+`make` draws every cell of `CELLS` into `build/gds/` and `build/lef/`, and `make rmux4_lr` one cell alone. A cell is drawn again only where its CDL, its description, a file under `glueswitch/` or `tech/`, or the version of the GDS writer's packages differs from what it was last drawn from. `build/gds/CELL.inputs` holds the digest of those contents, so file times play no part, and `glueswitch synth --force` draws regardless. The committed LEF in `lef/` must equal the rebuilt one, and `make lef` copies a fresh build there after a change to the synthesiser or a netlist. One cell alone is drawn with
 
 ```
 .venv/bin/glueswitch synth cfgbit
 ```
 
-which reads `cells/cfgbit.cdl` (the schematic) and `cells/cfgbit.yaml` (the cell description) and prints the cell size, its area beside the kit equivalent's and the synthesis time. The kit equivalent does not bound the width: a cell that routes only above that area is still drawn, the line says by how much it is over, and its area goal in `signoff/glueswitch.toml` fails. A `max_sites` in the description is a hard stop. `make` draws the cells in two worker processes (`--jobs 2`); each prints the time of its kit import once, and each cell's time leaves that import out. The synthesiser and the counts that bound it are described in `doc/synthesis.rst`.
+which reads `cells/cfgbit.cdl` (the schematic) and `cells/cfgbit.yaml` (the cell description) and prints the cell size, its area beside the kit equivalent's and the synthesis time. The kit equivalent does not bound the width: a cell that routes only above that area is still drawn, the line says by how much it is over, and its area goal in `signoff/glueswitch.toml` fails. A `max_sites` in the description is a hard stop. `make` draws the cells in two worker processes (`--jobs 2`), or in one where only one cell is to be drawn; each prints the time of its kit import once, and each cell's wall and CPU times leave that import out. The synthesiser and the counts that bound it are described in `doc/synthesis.rst`.
 
 `make lib` characterises the cells at tt, ss and ss_cold and writes the Liberty to `lib/`, the Verilog models to `verilog/` and the cfgbit write decks `benches/cfgbit_write_hot.sp` and `benches/cfgbit_write_cold.sp`, whose WE pulses are the min_pulse_width of the slow Liberty at 125 C and at -40 C (`glueswitch write-bench`). `make characterise` writes them all under `build/` only, as CI does. Either first runs `signoff extract` for the netlists it simulates, and draws the cells if `build/gds/` lacks one. Each ngspice run has one thread, and `JOBS` of them run at a time (default: every core). The committed files must equal the rebuilt ones, so a change to a cell or to the characteriser is followed by `make lib`. The method, its figures and the delays beside the kit's are in `doc/characterisation.rst`.
 
@@ -42,7 +42,7 @@ which reads `cells/cfgbit.cdl` (the schematic) and `cells/cfgbit.yaml` (the cell
 
 | folder | holds |
 |---|---|
-| `glueswitch/` | the synthesiser: CDL reader, placement, routing graph, router, assembly, GDS and LEF writers; the pin-access check; the characteriser with its Liberty writer and the Verilog model writer; the writer of the cfgbit write deck; a runner of the bench decks on a schematic for tests and studies |
+| `glueswitch/` | the synthesiser: CDL reader, placement, routing graph, router (its path search and spacing sweep in `routing.cpp`), assembly, GDS and LEF writers; the pin-access check; the characteriser with its Liberty writer and the Verilog model writer; the writer of the cfgbit write deck; a runner of the bench decks on a schematic for tests and studies |
 | `tech/` | `make_rules.py` and the rule table it generates from the kit's DRC deck |
 | `cells/` | CDL netlists and cell descriptions of the release 1 cells: cfgbit, rmux4_lr and pnor8_sl |
 | `block/` | the routed block: its Verilog, SDC, flow configuration, the Tcl that fixes our cells at every track offset and the check of that placement |
