@@ -27,6 +27,9 @@ def library():
     loaded.glueswitch_near_pairs.restype = size
     loaded.glueswitch_near_pairs.argtypes = [size, pointer, pointer, pointer, pointer, size, pointer, pointer,
                                              size]
+    loaded.glueswitch_near_between.restype = size
+    loaded.glueswitch_near_between.argtypes = [size, pointer, pointer, pointer, pointer, size, pointer, pointer,
+                                               pointer, pointer, pointer, pointer, pointer, size]
     return loaded
 
 
@@ -49,6 +52,26 @@ def near_pairs(x0, y0, x1, y1, limit):
         found = library().glueswitch_near_pairs(len(x0), *(address(values, np.int64) for values in (x0, y0, x1, y1)),
                                                 int(limit), address(first, np.int64),
                                                 address(second, np.int64), capacity)
+        if found <= capacity:
+            return first[:found], second[:found]
+        capacity = found
+
+
+def near_between(rects, others, limits):
+    """Every pair (i, j) of rects[i] and others[j] nearer than limits[j], as two index arrays."""
+    rects = np.ascontiguousarray(np.reshape(rects, (-1, 4)), dtype=np.int64)
+    others = np.ascontiguousarray(np.reshape(others, (-1, 4)), dtype=np.int64)
+    limits = np.ascontiguousarray(limits, dtype=np.int64)
+    if len(limits) != len(others):
+        raise ValueError("near_between takes one limit for each of the other rectangles")
+    columns = [np.ascontiguousarray(values) for values in (*rects.T, *others.T)]
+    capacity = 16 * len(rects) + 1
+    while True:
+        first, second = np.empty(capacity, dtype=np.int64), np.empty(capacity, dtype=np.int64)
+        found = library().glueswitch_near_between(
+            len(rects), *(address(values, np.int64) for values in columns[:4]), len(others),
+            *(address(values, np.int64) for values in columns[4:]), address(limits, np.int64),
+            address(first, np.int64), address(second, np.int64), capacity)
         if found <= capacity:
             return first[:found], second[:found]
         capacity = found

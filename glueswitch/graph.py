@@ -138,6 +138,7 @@ class RoutingGraph:
 
     def build_wires(self):
         rail_rows = self.rail_rows
+        found = []
         for layer in ("m1", "poly", "m2"):
             ys = self.rows[layer]
             for i in range(len(self.xs)):
@@ -147,20 +148,22 @@ class RoutingGraph:
                     here = self.index[(layer, i, j)]
                     if i + 1 < len(self.xs):
                         right = self.index[(layer, i + 1, j)]
-                        self.add_resource(*self.wire(layer, here, right), (here, right))
+                        found.append((*self.wire(layer, here, right), (here, right)))
                     if j + 1 < len(ys) and not (layer == "m1" and ys[j + 1] in rail_rows):
                         if layer == "poly" and (ys[j], ys[j + 1]) == self.placement.crossing:
                             low, high = self.placement.poly_band
                             if not low <= self.xs[i] <= high:
                                 continue
                         up = self.index[(layer, i, j + 1)]
-                        self.add_resource(*self.wire(layer, here, up), (here, up))
+                        found.append((*self.wire(layer, here, up), (here, up)))
+        self.add_resources(found)
 
     def build_contacts(self):
         """Gate contacts from poly and Via1 from Metal2 down to Metal1, each with either Metal1 pad."""
         m1_row = {y: j for j, y in enumerate(self.rows["m1"])}
         cuts = (("poly", self.contact_shape, self.m1_contact_pad, CONTACT_COST),
                 ("m2", self.via_shape, self.m1_via_pad, VIA_COST))
+        found = []
         for i, x in enumerate(self.xs):
             for layer, shapes, m1_pad, cost in cuts:
                 for j, y in enumerate(self.rows[layer]):
@@ -169,7 +172,19 @@ class RoutingGraph:
                     for vertical in (False, True):
                         drawn = [(shape_layer, shift(rect, x, y)) for shape_layer, rect in shapes]
                         drawn.append(("m1", shift(pad(m1_pad, vertical), x, y)))
-                        self.add_resource(drawn, cost, (other, metal))
+                        found.append((drawn, cost, (other, metal)))
+        self.add_resources(found)
+
+    def add_resources(self, found):
+        """Adds (shapes, cost, ends) in order, their shapes judged together first."""
+        by_layer = {}
+        for shapes, _, _ in found:
+            for layer, rect in shapes:
+                by_layer.setdefault(layer, []).append(rect)
+        for layer, rects in by_layer.items():
+            self.shapes.prefetch(layer, rects)
+        for shapes, cost, ends in found:
+            self.add_resource(shapes, cost, ends)
 
     # TERMINALS
 

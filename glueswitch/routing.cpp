@@ -122,4 +122,29 @@ int64_t glueswitch_near_pairs(int64_t count, const int64_t *x0, const int64_t *y
     return found;
 }
 
+// Every pair (i, j) of a rectangle i of the first set and j of the second whose distance is less
+// than the second's limit for j, as above. The second set is a cell's fixed shapes on one layer,
+// few beside the routing's, so each pair is tried.
+int64_t glueswitch_near_between(int64_t count, const int64_t *x0, const int64_t *y0, const int64_t *x1,
+                                const int64_t *y1, int64_t other_count, const int64_t *other_x0,
+                                const int64_t *other_y0, const int64_t *other_x1, const int64_t *other_y1,
+                                const int64_t *limits, int64_t *first, int64_t *second,
+                                int64_t capacity) {
+    int64_t found = 0;
+    for (int64_t i = 0; i < count; ++i) {
+        for (int64_t j = 0; j < other_count; ++j) {
+            int64_t dx = std::max<int64_t>({0, other_x0[j] - x1[i], x0[i] - other_x1[j]});
+            int64_t dy = std::max<int64_t>({0, other_y0[j] - y1[i], y0[i] - other_y1[j]});
+            if (dx * dx + dy * dy < limits[j] * limits[j]) {
+                if (found < capacity) {
+                    first[found] = i;
+                    second[found] = j;
+                }
+                ++found;
+            }
+        }
+    }
+    return found;
+}
+
 }  // extern "C"

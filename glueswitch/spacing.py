@@ -1,6 +1,8 @@
 import math
 from collections import defaultdict
 
+from glueswitch import compiled
+
 BUCKET = 1000           # nm, spatial index cell
 LAYERS = ("activ", "poly", "cont", "m1", "via1", "m2")
 
@@ -119,13 +121,32 @@ class Shapes:
             self.known[key] = self.judge(layer, rect)
         return self.known[key]
 
-    def judge(self, layer, rect):
+    def prefetch(self, layer, rects):
+        """Judges many shapes of one layer at once, their blockers found in compiled code."""
+        rects = [rect for rect in dict.fromkeys(rects) if (layer, rect) not in self.known]
+        plane = self.planes[layer]
+        if not rects:
+            return
+        if not plane.shapes:
+            for rect in rects:
+                self.known[(layer, rect)] = self.judge(layer, rect, set())
+            return
+        limits = [plane.wide_space if wide else plane.space for _, _, wide in plane.shapes]
+        first, second = compiled.near_between(rects, [other for other, _, _ in plane.shapes], limits)
+        found = [set() for _ in rects]
+        for index, other in zip(first.tolist(), second.tolist()):
+            found[index].add(plane.shapes[other][1])
+        for rect, blockers in zip(rects, found):
+            self.known[(layer, rect)] = self.judge(layer, rect, blockers)
+
+    def judge(self, layer, rect, blockers=None):
         side = self.sides[layer]
         if rect[0] < side or rect[2] > self.width - side:
             return frozenset()
         if layer == "m2" and not any(low <= rect[1] and rect[3] <= high for low, high in self.metal2_band):
             return frozenset()
-        blockers = self.planes[layer].blockers(rect)
+        if blockers is None:
+            blockers = self.planes[layer].blockers(rect)
         if None in blockers or len(blockers) > 1:
             return frozenset()
         nets = None if not blockers else frozenset(blockers)

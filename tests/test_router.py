@@ -1,3 +1,4 @@
+import random
 from types import SimpleNamespace
 
 import pytest
@@ -110,6 +111,24 @@ def test_metal1_beside_wide_metal_keeps_the_wide_spacing(rules, shapes, nearer, 
     shapes.add("m1", rail, "VSS", wide=True)
     probe = (1000, rail[3] + rules.nm("M1_e") - nearer, 1000 + STRAP, 1500)
     assert shapes.legal("m1", probe, "A") is legal
+
+
+def test_shapes_judged_together_are_judged_as_one_at_a_time(rules, metal2_band):
+    together, alone = (Shapes(rules, WIDTH, metal2_band) for _ in range(2))
+    for shapes in (together, alone):
+        shapes.add("m1", (0, -220, WIDTH, 220), "VSS", wide=True)
+        shapes.add("m1", (1000, 1000, 1000 + STRAP, 2000), "A")
+        shapes.add("m1", (1600, 1000, 1600 + STRAP, 2000), "B")
+        shapes.add("activ", (2500, 1000, 3500, 1500), None)
+        shapes.add("poly", (2900, 900, 3030, 1600), "G")
+    numbers = random.Random(3)
+    for layer in ("m1", "poly", "m2"):
+        probes = []
+        for _ in range(200):
+            left, bottom = numbers.randrange(0, WIDTH - 400, 5), numbers.randrange(-300, 2500, 5)
+            probes.append((left, bottom, left + numbers.randrange(5, 400, 5), bottom + numbers.randrange(5, 400, 5)))
+        together.prefetch(layer, probes)
+        assert [together.allowed(layer, probe) for probe in probes] == [alone.judge(layer, probe) for probe in probes]
 
 
 # NEGOTIATION

@@ -282,6 +282,32 @@ def test_no_rectangles_have_no_pairs():
     assert near([], LIMIT) == []
 
 
+def test_rectangles_near_others_pair_by_each_other_limit():
+    numbers = random.Random(2)
+    squares = [(left, bottom, left + 200, bottom + 200) for left, bottom in
+               ((numbers.randrange(0, 3000, 5), numbers.randrange(0, 3000, 5)) for _ in range(40))]
+    others = [(0, 1000, 3000, 1400), (1500, 0, 1700, 3000), (100, 100, 300, 300)]
+    for limits in ([180, 180, 180], [180, 300, 500], [500, 300, 180]):
+        expected = []
+        for i, square in enumerate(squares):
+            for j, other in enumerate(others):
+                if brute_pairs([square, other], limits[j]) == [(0, 0), (0, 1), (1, 0), (1, 1)]:
+                    expected.append((i, j))
+        first, second = compiled.near_between(squares, others, limits)
+        assert sorted(zip(first.tolist(), second.tolist())) == expected
+
+
+@pytest.mark.parametrize("gap, paired", [(300, False), (295, True)])
+def test_a_rectangle_pairs_with_another_just_inside_its_limit(gap, paired):
+    first, _ = compiled.near_between([(0, 0, 100, 100)], [(100 + gap, 0, 200 + gap, 100)], [300])
+    assert (len(first) == 1) is paired
+
+
+def test_near_between_needs_a_limit_for_each_other_rectangle():
+    with pytest.raises(ValueError):
+        compiled.near_between([(0, 0, 100, 100)], [(0, 0, 100, 100), (0, 0, 100, 100)], [300])
+
+
 def test_unsorted_rectangles_are_refused():
     with pytest.raises(ValueError, match="sorted"):
         compiled.near_pairs([100, 0], [0, 0], [200, 100], [100, 100], LIMIT)
