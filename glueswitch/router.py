@@ -54,6 +54,7 @@ class Router:
         self.conflicts = [np.asarray(others, dtype=np.int64) for others in graph.conflicts] \
             if isinstance(graph.conflicts, list) else graph.conflicts
         self.refused = {}
+        self.restricted = None      # (resource, the nets allowed on it) where not every net is
         self.paths = PathSearch(graph)
         self.routes = {}
         self.present = PRESENT_START
@@ -78,8 +79,12 @@ class Router:
     def refusals(self, net):
         """Resources that the net may not use, whatever the other nets do."""
         if net not in self.refused:
-            self.refused[net] = np.array([resource.nets is not None and net not in resource.nets
-                                          for resource in self.graph.resources], dtype=bool)
+            if self.restricted is None:
+                self.restricted = [(number, resource.nets) for number, resource in enumerate(self.graph.resources)
+                                   if resource.nets is not None]
+            refused = np.zeros(len(self.cost), dtype=bool)
+            refused[[number for number, nets in self.restricted if net not in nets]] = True
+            self.refused[net] = refused
         return self.refused[net]
 
     def step_costs(self, net):
@@ -210,11 +215,17 @@ class PathSearch:
         self.xs = np.array([x or 0 for x in graph.vertex_x], dtype=np.int64)
         self.ys = np.array([y or 0 for y in graph.vertex_y], dtype=np.int64)
         self.search = compiled.Search(start, vertex, resource, self.xs, self.ys, self.placed, graph.least_cost)
-        self.heads = {}             # resource -> vertices its steps lead to
-        for neighbours in adjacent:
-            for second, number in neighbours:
-                self.heads.setdefault(number, set()).add(second)
+        self.by_resource = np.argsort(resource, kind="stable")
+        self.resource_order = resource[self.by_resource]
+        self.vertex = vertex
+        self.heads = {}             # resource -> vertices its steps lead to, as asked for
         self.sinks = {vertex for vertex, neighbours in enumerate(adjacent) if not neighbours}
+
+    def heads_of(self, number):
+        if number not in self.heads:
+            low, high = np.searchsorted(self.resource_order, [number, number + 1])
+            self.heads[number] = self.vertex[self.by_resource[low:high]].tolist()
+        return self.heads[number]
 
     def cheapest(self, costs, sources, targets, own=()):
         """The bound holds while every step costs at least the cheapest wire, but a resource the net
@@ -222,7 +233,7 @@ class PathSearch:
         searches from, or to another net's pin, from which no step leads on, so the bound stands;
         an own resource that leads anywhere else turns it off."""
         bounded = all(head in sources or (head in self.sinks and head not in targets)
-                      for number in own for head in self.heads.get(number, ()))
+                      for number in own for head in self.heads_of(number))
         targets = np.array(sorted(targets), dtype=np.int64)
         box = None
         if bounded and self.placed[targets].all():
