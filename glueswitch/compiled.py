@@ -24,9 +24,9 @@ def library():
     loaded.glueswitch_search.argtypes = [
         size, pointer, pointer, pointer, pointer, pointer, pointer, pointer, ctypes.c_int32,
         size, size, size, size, ctypes.c_double, pointer, size, pointer, pointer, pointer, size]
-    loaded.glueswitch_near_pairs.restype = size
-    loaded.glueswitch_near_pairs.argtypes = [size, pointer, pointer, pointer, pointer, size, pointer, pointer,
-                                             size]
+    loaded.glueswitch_near_keys.restype = size
+    loaded.glueswitch_near_keys.argtypes = [size, pointer, pointer, pointer, pointer, pointer, pointer, size, size,
+                                            size, pointer, size, pointer, size, pointer]
     loaded.glueswitch_near_between.restype = size
     loaded.glueswitch_near_between.argtypes = [size, pointer, pointer, pointer, pointer, size, pointer, pointer,
                                                pointer, pointer, pointer, pointer, pointer, size]
@@ -40,21 +40,23 @@ def address(values, dtype):
     return values.ctypes.data
 
 
-def near_pairs(x0, y0, x1, y1, limit):
-    """Every ordered pair (i, j), i == j included, of rectangles sorted by x0 that come nearer
-    than limit, as two index arrays."""
-    x0, y0, x1, y1 = (np.ascontiguousarray(values, dtype=np.int64) for values in (x0, y0, x1, y1))
-    if len(x0) > 1 and np.any(x0[1:] < x0[:-1]):
-        raise ValueError("near_pairs takes rectangles sorted by their left edge")
-    capacity = 64 * len(x0) + 1
+def near_keys(x0, y0, x1, y1, owners, kept, limit, resources):
+    """The conflict keys and crowded keys of the near pairs, as routing.cpp forms them."""
+    columns = [np.ascontiguousarray(values, dtype=np.int64) for values in (x0, y0, x1, y1, owners)]
+    kept = np.ascontiguousarray(kept, dtype=np.uint8)
+    if len(columns[0]) > 1 and np.any(columns[0][1:] < columns[0][:-1]):
+        raise ValueError("near_keys takes rectangles sorted by their left edge")
+    capacity, crowded_capacity = 64 * len(kept) + 1, 16 * len(kept) + 1
     while True:
-        first, second = np.empty(capacity, dtype=np.int64), np.empty(capacity, dtype=np.int64)
-        found = library().glueswitch_near_pairs(len(x0), *(address(values, np.int64) for values in (x0, y0, x1, y1)),
-                                                int(limit), address(first, np.int64),
-                                                address(second, np.int64), capacity)
-        if found <= capacity:
-            return first[:found], second[:found]
-        capacity = found
+        keys, crowded = np.empty(capacity, dtype=np.int64), np.empty(crowded_capacity, dtype=np.int64)
+        crowded_found = ctypes.c_int64(0)
+        found = library().glueswitch_near_keys(
+            len(kept), *(address(values, np.int64) for values in columns), address(kept, np.uint8), int(limit),
+            resources + 1, resources, address(keys, np.int64), capacity, address(crowded, np.int64),
+            crowded_capacity, ctypes.addressof(crowded_found))
+        if found <= capacity and crowded_found.value <= crowded_capacity:
+            return keys[:found], crowded[:crowded_found.value]
+        capacity, crowded_capacity = max(capacity, found), max(crowded_capacity, crowded_found.value)
 
 
 def near_between(rects, others, limits):

@@ -238,6 +238,7 @@ class RoutingGraph:
             self.pin_vertex[net] = len(self.vertices)
             self.vertices.append(("pin", net, 0))
             self.adjacent.append([])
+        bars = []
         for y in rows:
             j = m1_row[y]
             for first in range(len(self.xs)):
@@ -248,16 +249,20 @@ class RoutingGraph:
                 rect = (self.xs[first] - half, y - bar_half, self.xs[last] + half, y + bar_half)
                 covered = tuple(self.index[("m1", i, j)] for i in range(first, last + 1))
                 keepout = [("m2", box) for box in room.keepout(rect, self.m1_via_pad[1], via_half)]
-                number = self.add_resource([("m1", rect)], rect[2] - rect[0], None, covered, keepout)
-                if number is None:
+                bars.append((rect, covered, keepout))
+        self.shapes.prefetch("m1", [rect for rect, _, _ in bars])
+        self.shapes.prefetch("m2", [box for _, _, keepout in bars for _, box in keepout])
+        for rect, covered, keepout in bars:
+            number = self.add_resource([("m1", rect)], rect[2] - rect[0], None, covered, keepout)
+            if number is None:
+                continue
+            allowed = self.resources[number].nets
+            for net in nets:
+                if allowed is not None and net not in allowed:
                     continue
-                allowed = self.resources[number].nets
-                for net in nets:
-                    if allowed is not None and net not in allowed:
-                        continue
-                    for vertex in covered:
-                        self.adjacent[vertex].append((self.pin_vertex[net], number))
-                    self.pins.setdefault(net, []).append(number)
+                for vertex in covered:
+                    self.adjacent[vertex].append((self.pin_vertex[net], number))
+                self.pins.setdefault(net, []).append(number)
 
     # CONFLICTS
 
@@ -285,12 +290,9 @@ class RoutingGraph:
             if not len(on_layer):
                 continue
             on_layer = on_layer[np.argsort(rects[on_layer, 0], kind="stable")]
-            rows, cols = compiled.near_pairs(*rects[on_layer].T, limit)
-            rows, cols = on_layer[rows], on_layer[cols]
-            first, second = owners[rows], owners[cols]
-            found.append(first * width + np.where(first == second, 0, second + 1))
-            beside = kept[rows] & ~kept[cols]
-            crowded.append(first[beside] * count + second[beside])
+            keys, beside = compiled.near_keys(*rects[on_layer].T, owners[on_layer], kept[on_layer], limit, count)
+            found.append(keys)
+            crowded.append(beside)
         keys = distinct(np.concatenate(found))
         first, second = keys // width, keys % width - 1
         second[second < 0] = first[second < 0]

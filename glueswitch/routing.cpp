@@ -92,20 +92,30 @@ int64_t glueswitch_search(int64_t vertex_count, const int64_t *adjacency_start,
 }
 
 // Every ordered pair (i, j) of rectangles, i == j included, whose distance is less than limit:
-// the squares of the x and y gaps summed, each gap 0 where the two overlap along that axis.
-// The rectangles come sorted by their left edge, so each one meets only those after it whose
-// left edge lies less than limit right of its own right edge. Returns the number of pairs, of which
-// the first capacity are written.
-int64_t glueswitch_near_pairs(int64_t count, const int64_t *x0, const int64_t *y0, const int64_t *x1,
-                              const int64_t *y1, int64_t limit, int64_t *first, int64_t *second,
-                              int64_t capacity) {
-    int64_t found = 0;
+// the squares of the x and y gaps summed, each gap 0 where the two overlap along that axis. The
+// rectangles come sorted by their left edge, so each one meets only those after it whose left edge
+// lies less than limit right of its own right edge. Each pair gives the routing graph's key
+// owner[i] * width + owner[j] + 1, or owner[i] * width where both shapes are of one resource, so
+// that a resource's own key sorts first among its own; and, where i is a pin bar's keep-out and j
+// a drawn shape, owner[i] * resources + owner[j] in crowded. Returns the number of keys, of which
+// the first capacity are written; *crowded_found is the number of crowded keys, of which at most
+// crowded_capacity are written.
+int64_t glueswitch_near_keys(int64_t count, const int64_t *x0, const int64_t *y0, const int64_t *x1,
+                             const int64_t *y1, const int64_t *owner, const uint8_t *kept, int64_t limit,
+                             int64_t width, int64_t resources, int64_t *keys, int64_t capacity,
+                             int64_t *crowded, int64_t crowded_capacity, int64_t *crowded_found) {
+    int64_t found = 0, beside = 0;
     auto emit = [&](int64_t a, int64_t b) {
         if (found < capacity) {
-            first[found] = a;
-            second[found] = b;
+            keys[found] = owner[a] * width + (owner[a] == owner[b] ? 0 : owner[b] + 1);
         }
         ++found;
+        if (kept[a] && !kept[b]) {
+            if (beside < crowded_capacity) {
+                crowded[beside] = owner[a] * resources + owner[b];
+            }
+            ++beside;
+        }
     };
     for (int64_t i = 0; i < count; ++i) {
         for (int64_t j = i; j < count && x0[j] < x1[i] + limit; ++j) {
@@ -119,11 +129,12 @@ int64_t glueswitch_near_pairs(int64_t count, const int64_t *x0, const int64_t *y
             }
         }
     }
+    *crowded_found = beside;
     return found;
 }
 
 // Every pair (i, j) of a rectangle i of the first set and j of the second whose distance is less
-// than the second's limit for j, as above. The second set is a cell's fixed shapes on one layer,
+// than the limit for j, measured as above. The second set is a cell's fixed shapes on one layer,
 // few beside the routing's, so each pair is tried.
 int64_t glueswitch_near_between(int64_t count, const int64_t *x0, const int64_t *y0, const int64_t *x1,
                                 const int64_t *y1, int64_t other_count, const int64_t *other_x0,

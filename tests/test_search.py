@@ -239,10 +239,17 @@ def brute_pairs(rectangles, limit):
     return sorted(found)
 
 
-def near(rectangles, limit):
+def near(rectangles, limit, kept=None):
+    """Pairs of the compiled sweep, each rectangle its own resource, decoded from the keys; with
+    kept, the crowded pairs too."""
+    count = len(rectangles)
     columns = [list(column) for column in zip(*rectangles)] or [[], [], [], []]
-    first, second = compiled.near_pairs(*columns, limit)
-    return sorted(zip(first.tolist(), second.tolist()))
+    keys, crowded = compiled.near_keys(*columns, list(range(count)), kept or [0] * count, limit, count)
+    width = count + 1
+    pairs = sorted((key // width, key // width if key % width == 0 else key % width - 1) for key in keys.tolist())
+    if kept is None:
+        return pairs
+    return pairs, sorted((key // count, key % count) for key in crowded.tolist())
 
 
 def offset(across, up):
@@ -282,6 +289,19 @@ def test_no_rectangles_have_no_pairs():
     assert near([], LIMIT) == []
 
 
+def test_a_keepout_crowds_only_drawn_shapes_beside_it():
+    """Rectangle 0 is a keep-out, 1 a drawn shape beside it, 2 another keep-out beside that."""
+    rectangles = [(0, 0, 200, 200), (300, 0, 500, 200), (600, 0, 800, 200)]
+    pairs, crowded = near(rectangles, LIMIT, kept=[1, 0, 1])
+    assert pairs == brute_pairs(rectangles, LIMIT)
+    assert crowded == [(0, 1), (2, 1)]
+
+
+def test_shapes_of_one_resource_give_its_own_key():
+    keys, _ = compiled.near_keys([0, 300], [0, 0], [200, 500], [200, 200], [4, 4], [0, 0], LIMIT, 5)
+    assert sorted(keys.tolist()) == [4 * 6] * 4
+
+
 def test_rectangles_near_others_pair_by_each_other_limit():
     numbers = random.Random(2)
     squares = [(left, bottom, left + 200, bottom + 200) for left, bottom in
@@ -310,7 +330,7 @@ def test_near_between_needs_a_limit_for_each_other_rectangle():
 
 def test_unsorted_rectangles_are_refused():
     with pytest.raises(ValueError, match="sorted"):
-        compiled.near_pairs([100, 0], [0, 0], [200, 100], [100, 100], LIMIT)
+        compiled.near_keys([100, 0], [0, 0], [200, 100], [100, 100], [0, 1], [0, 0], LIMIT, 2)
 
 
 # MISSING LIBRARY
@@ -325,7 +345,7 @@ def fresh_library(monkeypatch):
 def test_a_missing_library_fails(fresh_library, tmp_path):
     fresh_library.setattr(compiled, "LIBRARY", tmp_path / "_routing.so")
     with pytest.raises(compiled.CompiledError, match="cannot be loaded"):
-        compiled.near_pairs([0], [0], [100], [100], LIMIT)
+        compiled.near_keys([0], [0], [100], [100], [0], [0], LIMIT, 1)
 
 
 def test_a_broken_library_fails(fresh_library, tmp_path):
@@ -333,7 +353,7 @@ def test_a_broken_library_fails(fresh_library, tmp_path):
     broken.write_text("not a shared library\n")
     fresh_library.setattr(compiled, "LIBRARY", broken)
     with pytest.raises(compiled.CompiledError, match="cannot be loaded"):
-        compiled.near_pairs([0], [0], [100], [100], LIMIT)
+        compiled.near_keys([0], [0], [100], [100], [0], [0], LIMIT, 1)
 
 
 def test_the_library_loads_again_after_a_failure(fresh_library, tmp_path):
