@@ -92,6 +92,7 @@ class Search:
         self.path = np.zeros(self.count + 1, dtype=np.int64)
         self.steps = np.zeros(self.count + 1, dtype=np.int64)
         self.is_target = np.zeros(self.count, dtype=np.uint8)
+        self.outputs = [address(self.is_target, np.uint8), address(self.path, np.int64), address(self.steps, np.int64)]
 
     def __call__(self, costs, sources, targets, box):
         """(path, steps) as routing.cpp gives them, or None where no target is reached."""
@@ -101,8 +102,7 @@ class Search:
         self.is_target[targets] = 1
         length = library().glueswitch_search(
             self.count, *self.fixed, address(costs, np.float64), *self.places, int(bounded), left, right,
-            bottom, top, self.scale, address(sources, np.int64), len(sources), address(self.is_target, np.uint8),
-            address(self.path, np.int64), address(self.steps, np.int64), len(self.path))
+            bottom, top, self.scale, address(sources, np.int64), len(sources), *self.outputs, len(self.path))
         if length < 0:
             raise CompiledError(f"a path is longer than the graph's {self.count} vertices")
         if length == 0:
