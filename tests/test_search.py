@@ -1,12 +1,12 @@
 import heapq
 import random
-from types import SimpleNamespace
 
 import pytest
 
 from glueswitch import compiled
 from glueswitch.graph import Resource
 from glueswitch.router import Router, Unreachable
+from test_router import fake_graph as router_graph
 
 NET = "A"
 PITCH = 100
@@ -14,17 +14,11 @@ PITCH = 100
 
 def fake_graph(vertices, paths, positions=None):
     """Resources both ways between the given pairs; positions in nm turn on the compiled A* bound."""
-    resources, adjacent = [], [[] for _ in range(vertices)]
-    for number, (cost, *pairs) in enumerate(paths):
-        resources.append(Resource([], cost, None))
-        for first, second in pairs:
-            adjacent[first].append((second, number))
-            adjacent[second].append((first, number))
-    xs = [x for x, _ in positions] if positions else [None] * vertices
-    ys = [y for _, y in positions] if positions else [None] * vertices
-    return SimpleNamespace(resources=resources, conflicts=[[number] for number in range(len(paths))],
-                           adjacent=adjacent, terminals={NET: [{0}, {vertices - 1}]}, pin_vertex={},
-                           crowding={}, vertex_x=xs, vertex_y=ys, least_cost=1.0)
+    graph = router_graph(vertices, paths, {NET: [{0}, {vertices - 1}]})
+    if positions:
+        graph.vertex_x = [x for x, _ in positions]
+        graph.vertex_y = [y for _, y in positions]
+    return graph
 
 
 def one_way(graph, cost, first, second):
