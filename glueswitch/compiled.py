@@ -44,6 +44,8 @@ def near_keys(x0, y0, x1, y1, owners, kept, limit, resources):
     """The conflict keys and crowded keys of the near pairs, as routing.cpp forms them."""
     columns = [np.ascontiguousarray(values, dtype=np.int64) for values in (x0, y0, x1, y1, owners)]
     kept = np.ascontiguousarray(kept, dtype=np.uint8)
+    if any(len(values) != len(kept) for values in columns):
+        raise ValueError("near_keys takes one owner and one keep-out flag for each rectangle")
     if len(columns[0]) > 1 and np.any(columns[0][1:] < columns[0][:-1]):
         raise ValueError("near_keys takes rectangles sorted by their left edge")
     capacity, crowded_capacity = 64 * len(kept) + 1, 16 * len(kept) + 1

@@ -322,6 +322,11 @@ def test_near_between_needs_a_limit_for_each_other_rectangle():
         compiled.near_between([(0, 0, 100, 100)], [(0, 0, 100, 100), (0, 0, 100, 100)], [300])
 
 
+def test_near_keys_needs_an_owner_for_each_rectangle():
+    with pytest.raises(ValueError, match="owner"):
+        compiled.near_keys([0, 300], [0, 0], [200, 500], [200, 200], [0], [0, 0], LIMIT, 2)
+
+
 def test_unsorted_rectangles_are_refused():
     with pytest.raises(ValueError, match="sorted"):
         compiled.near_keys([100, 0], [0, 0], [200, 100], [100, 100], [0, 1], [0, 0], LIMIT, 2)
