@@ -101,12 +101,12 @@ R15   medium   Widening at the cell sides took cfgbit to 13 sites, over the Gate
                                                                             halves; the narrowest of three placements tried first;       suite table in ``doc/synthesis.rst`` gives sites per case:
                                                                             widening at the most overused gaps; stop at the kit          every case routes, none at its kit equivalent's area, which
                                                                             equivalent's area.                                           stands in ``signoff/pending``.
-R16   medium   At 20 s a cell in one process, ten cells and the Cnt_f       Every cell in under 10 s on one core, every attempt          cfgbit in 2.0 s on one core, and in 1.4 to 1.8 s in the
-               fault's rebuild overrun the synthesis step.                  included; two worker processes; counts bound every search.   Cnt_f fault build, each without the kit import; see
-                                                                                                                                         ``doc/budget.rst`` and ``doc/synthesis.rst`` for the runs.
-                                                                                                                                         Six cases of the routability suite take longer (dff_r 91.6
-                                                                                                                                         s of CPU in the CI run of cb298d0); open in
-                                                                                                                                         ``signoff/pending`` as runtime:large_cells.
+R16   medium   At 20 s a cell in one process, ten cells and the Cnt_f       Every cell in under 10 s on one core, every attempt          In the two-core CI run of 07c1af6, cfgbit 1.3 s, rmux4_lr
+               fault's rebuild overrun the synthesis step.                  included; two worker processes; counts bound every search.   6.5 s and pnor8_sl 8.7 s of CPU, each without the kit import
+                                                                                                                                         (``doc/synthesis.rst``; pnor8_sl took 10.1 s in that of
+                                                                                                                                         588063f). In the suite, mux4_tree (11 devices) takes 11.2 s
+                                                                                                                                         and dff_r (32 devices) 21.2 s; open in ``signoff/pending``
+                                                                                                                                         as runtime:large_cells.
 ===== ======== ============================================================ ============================================================ ============================================================
 
 Findings at the review of main 553aa0f
@@ -142,6 +142,33 @@ R20   medium   rmux4_lr's I0 falling against the restorer draws charge for  Pin 
                The plan's largest value, 19.9 fF, failed the arcs check,
                whose ngspice range was 0.95 to 9.74 fF (a signoff run of
                the work tree before commit 66f7ba2).
+===== ======== ============================================================ ============================================================ ============================================================
+
+Findings on the CI budget
+-------------------------
+
+Found by measurement of the two-core CI runs, then read again by a second reviewer with the fault patches and logs (the corrected readings are folded into the rows).
+
+===== ======== ============================================================ ============================================================ ============================================================
+id    severity failing case                                                 fix                                                          shown by
+===== ======== ============================================================ ============================================================ ============================================================
+R21   high     The CI budget does not hold for ten cells: the two-core CI   The path search and the spacing sweeps in C++, ties broken   Two-core CI run of 07c1af6 (``doc/budget.rst``): ``make
+               run of 14c31bb took 2298 s for three cells, and every step   as before; the pressure in numpy; a make target per cell     check`` 310 s against 617 s in that of 0703759, ``make all``
+               but setup grows by about nine minutes a cell. Corrected by a drawn by content; fault builds that compile only the         27 s against 75 s, the faults check 318 s against 767 s.
+               second reader: signoff runs its checks side by side and the  bytecode they import; each fault naming the items it must    Synthesis now costs about 5.5 s of CPU a release 1 cell. The
+               faults after them, so the faults check (784 s) is most of    fail where its check allows it.                              characteriser's cost and serial unit tests are not touched
+               signoff's time.                                                                                                           here; ``runtime:unit_tests`` stays open.
+R22   high     Every fault build redrew every cell, although the restorer   Each cell is rebuilt where the digest of its CDL, its        ``tests/test_inputs.py``: a changed CDL or description
+               and CDL-swap patches touch rmux4_lr alone. Corrected: the    description, every file under ``glueswitch/`` and ``tech/``  redraws its cell alone, a changed rule table, synthesiser
+               label-swap patch is in the assembler, so it must redraw      and the GDS writer's versions differs from that of its last  source or ``routing.cpp`` every cell, new file times none.
+               every cell, or the copied GDS of rmux4_lr would pass lvs and drawing (``build/gds/CELL.inputs``); file times play no      In the faults check of the CI run of 07c1af6 the restorer
+               the fault go uncaught.                                       part.                                                        and CDL-swap builds draw rmux4_lr alone and keep the other
+                                                                                                                                         two, and the Cnt_f and label-swap builds draw all three
+                                                                                                                                         (``doc/budget.rst``).
+R23   high     signoff's copy leaves out every ``__pycache__`` folder, the  ``make setup`` compiles no bytecode. The Makefile unsets     Fault build logs of the two-core CI runs of 0703759
+               environment's included, so each fault build compiled the     PYTHONDONTWRITEBYTECODE, so each import writes the bytecode  (bytecode 81 to 137 s, then kit imports of 25 to 58 s) and
+               environment's bytecode again (58 s of wall time for 9 s of   of what it loads, and a copy compiles only that. A build of  07c1af6 (no bytecode step, kit imports of 36.9 to 84.3 s
+               CPU in the CI run of 6eb61e5) before its kit import.         one cell draws it in one process.                            with the four builds side by side), in ``doc/budget.rst``.
 ===== ======== ============================================================ ============================================================ ============================================================
 
 Cases of the second reading

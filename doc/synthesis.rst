@@ -20,7 +20,7 @@ Routing graph
 
 Vertices lie on Metal1, poly and Metal2 at every routing position of a placement. The x positions are the column centres, plus evenly spaced positions wherever two columns are at least 0.34 um apart (two Metal1 half pitches), so a stretched gap gains gate-contact sites beside the column that has a strap. The y positions are the Metal1 half pitch (0.17 um) counted from each rail side, plus the centre of the gap between the N and P rows. Metal2 keeps to the two bands clear of the grid pad on every rail (design review of the plan, R3).
 
-Each step a route can take is a resource: a wire between two neighbouring vertices, a gate contact with its poly and Metal1 pads, a Via1 with its pads, or a pin bar. A contact and a via come in two versions, with the Metal1 pad's endcap across or along. Every resource is checked once against the fixed shapes (devices, diffusion contacts and their straps, rails) and keeps the set of nets allowed to use it. A resource over a net's own strap or gate is allowed to that net only. Poly nearer than Gat.d to Activ is refused, except for the part that lies on the net's own gate. Then every pair of resources whose shapes on one layer come nearer than the kit's spacing is stored as a conflict, once, in numpy. The search reads only these tables.
+Each step a route can take is a resource: a wire between two neighbouring vertices, a gate contact with its poly and Metal1 pads, a Via1 with its pads, or a pin bar. A contact and a via come in two versions, with the Metal1 pad's endcap across or along. Every resource is checked once against the fixed shapes (devices, diffusion contacts and their straps, rails) and keeps the set of nets allowed to use it. A resource over a net's own strap or gate is allowed to that net only. Poly nearer than Gat.d to Activ is refused, except for the part that lies on the net's own gate. Then every pair of resources whose shapes on one layer come nearer than the kit's spacing is stored as a conflict, once. The pairs are found by a sweep over each layer's shapes in the order of their left edges, in compiled code (``glueswitch/routing.cpp``), and sorted into tables with numpy. The shapes of all wires and of all contacts are judged against the fixed shapes together, their near pairs also found in compiled code, before the resources are added in order. The search reads only these tables.
 
 Gate poly is drawn over its own Activ and the Gat.c end caps, not across the whole band. A gate in the free part of a band beside a narrow finger can therefore be contacted there, and poly can run across the band above a narrow finger.
 
@@ -43,6 +43,10 @@ Router
 
 All nets are routed together by negotiated congestion. A net that holds a resource, or one in conflict with it, adds to that resource's present cost for every other net, and a resource that is still shared at the end of a round adds to its history cost. A net with several terminals grows a tree from its first terminal, joining the nearest remaining terminal or its pin bar each time. The search is bounded below by the Manhattan distance to the targets times the cheapest wire cost. After the first round only the nets that still share a resource are routed again.
 
+The negotiation stays in Python, with the pressure of each net on each resource in a numpy array. The path search is A* in C++ (``glueswitch/routing.cpp``), built by ``make setup`` into ``glueswitch/_routing.so`` and called through ctypes. Before each net is routed in a round, numpy computes one cost a resource for that net (the same expression in the same order as before, so the costs agree to the last bit), and each search sets the net's own resources to zero and its refused and given-up ones to infinity. The C++ search takes vertices in the order of (cost plus bound, cost, vertex) and a neighbour only at a strictly lower cost, as the pure-Python search did with ``heapq``. Equal-cost paths are common on this grid, so the tie order decides the route, and keeping it keeps every layout. The rectangles and labels of the three release 1 cells and the nine suite cases, drawn on the trees of commits 329cec3 and 588063f, are equal (a comparison of their digests, not committed), and the rebuilt LEF equals the committed LEF. The bound assumes that every step costs at least the cheapest wire, which an own resource at no cost breaks where it leads away from the vertices searched from. ``route_net`` never holds such a resource, and the search turns the bound off where a caller gives one.
+
+We tried scipy first (``scipy.sparse.csgraph.dijkstra`` over a cost vector a search, the least of parallel resources for each pair of vertices). It found paths of the same cost but broke ties differently, and rmux4_lr then routed only at 11 sites (39.92 um2, over its kit equivalent's 38.1 um2) after nine attempts, in 41.6 s. Under the profiler a scipy search took about 1.8 ms and a C++ search about 0.5 ms, against 11 ms in Python (trials on the tree of commit 329cec3, not committed). ``tests/test_search.py`` compares the compiled search with a plain Dijkstra on small graphs, with ties in both orders, unreachable targets, and own, refused and barred resources, and the compiled sweeps with an all-pairs check.
+
 Assembly fills the gaps that one net leaves between facing edges. Where a gap faces only corner to corner, where a fill would reach another net, or where two contacts or vias of one net come nearer than their spacing, assembly refuses the route. That net's resources around the place get more history cost and the net is routed again (a repair).
 
 Placement and widening
@@ -51,6 +55,13 @@ Placement and widening
 The placer scores what the router will need (plan, Synthesiser step 4). A net with devices or gates in both halves must cross the VDD rail in poly, which it can do only in a column where neither P row holds another net's device; the upper half is shifted against the lower so that each such net has a crossing column, and a placement that leaves a net without one scores 20 more (``place.CROSSING_MISSING``, five columns' worth). Gate columns of two nets never share a column in one half, so every gate keeps a contact site in the gap between its rows.
 
 The three best placements are tried narrowest first: each try is on whichever pending placement is narrowest at that moment, so the first layout that routes is the narrowest any of them reached. A try whose negotiation ends with a shared resource is stretched by 0.085 um at the column gaps that hold the most shared resources, one gap for every ten columns, so that a wide cell grows in proportion. A net with no legal path at all gets an empty column at the nearest place where no device is split. Negotiation stops early once eight rounds have passed without a new least count of shared resources. Widening is bounded by these counts, and by ``max_sites`` where the cell description gives it (else by 40 sites). The kit equivalent's area does not bound it (design review, R17): a cell that routes only above that area is drawn, ``make all`` prints by how much it is over, and the cell's area goal in ``signoff/glueswitch.toml`` fails. A net that is still not routed when the counts run out stops the run with the net named.
+
+Builds
+------
+
+Each cell is its own make target (``make rmux4_lr``), and ``make all`` draws every cell whose inputs have changed since it was last drawn. The inputs are the cell's CDL and description, every file under ``glueswitch/`` and ``tech/`` (the rule table and ``routing.cpp`` among them, bytecode and the built library left out) and the versions of gdsfactory and ihp-gdsfactory, which write the GDS. Their SHA-256 digest is written to ``build/gds/CELL.inputs`` after the GDS and LEF, and a cell is drawn again where the digest differs or a view or the digest is missing. File times play no part, because signoff's copy of the tree for a fault need not keep them. A cell that is to be drawn loses its old views first, so a failed build leaves none behind.
+
+So a fault that patches one cell's netlist draws that cell alone, in one process with one kit import (the restorer and CDL-swap faults draw rmux4_lr), and the Cnt_f and label-swap faults, which patch the rule table and the assembler, draw every cell (design review, R22). ``tests/test_inputs.py`` changes one input at a time in a copy of the tree and checks which cells are drawn again, and runs ``glueswitch synth`` with the drawing replaced to check that one changed cell is drawn in the calling process with one kit import.
 
 Counts
 ------
@@ -73,34 +84,29 @@ The present cost starts at 0.5 per other net and grows by 1.6 a round. History g
 Results
 -------
 
-The routability suite in ``tests/cases/layout/`` holds ordinary netlists of our own, sized as a library would size them. ``make check`` draws each case in two spawned workers, bounded only by the default of 40 sites (a suite case has no kit equivalent in its description), and writes its sites, area and CPU time to ``build/suite/summary.txt``. The figures below are that file from the ``make check`` of the CI run of commit cb298d0 (fresh clone, empty HOME, 8 cores, two workers); cfgbit's row is from ``make all`` in the same run, which bounds it at its kit equivalent. CPU time is the worker's own, without the kit import, which the suite does not need. The kit column is the area of the kit cells that do the same work, from the platform's LEF sizes; a kit cell is one row (3.78 um) high, so 2 of our sites hold as much area as 4 of its.
+The routability suite in ``tests/cases/layout/`` holds ordinary netlists of our own, sized as a library would size them. ``make check`` draws each case in two spawned workers, bounded only by the default of 40 sites (a suite case has no kit equivalent in its description), and writes its sites, area and CPU time to ``build/suite/summary.txt``. The release 1 cells are drawn by ``make all``, which bounds each at its kit equivalent's area goal. The seconds leave out the kit import, which the suite does not need.
 
-================ ======= ===== ======== ====== ================================================
-case             devices sites area um2 CPU s  kit equivalent
-================ ======= ===== ======== ====== ================================================
-cfgbit           14      9     32.66    2.5    sg13g2_dlhq_1 + sg13g2_inv_1, 36.3 um2
-nand2            4       5     18.14    1.6    sg13g2_nand2_1, 7.26 um2
-nor2             4       4     14.52    0.8    sg13g2_nor2_1, 7.26 um2
-aoi22            8       6     21.77    5.1    sg13g2_a22oi_1, 10.89 um2
-xor2             12      10    36.29    30.8   sg13g2_xor2_1, 14.52 um2
-mux2             12      9     32.66    21.1   sg13g2_mux2_1, 18.14 um2
-latch_r          18      12    43.55    22.2   sg13g2_dlhrq_1, 27.22 um2
-nor8_load        9       9     32.66    31.9   two sg13g2_nor4_1 + sg13g2_and2_1, 30.84 um2
-mux4_tree        11      13    47.17    52.6   sg13g2_mux4_1, 38.1 um2
-dff_r            32      20    72.58    91.6   sg13g2_dfrbpq_1, 48.99 um2
-================ ======= ===== ======== ====== ================================================
+The table sets the two-core CI run of commit 0703759, the last with the search in Python, beside two-core CI runs of commits 588063f and 07c1af6 with the compiled search (fresh clones, empty HOME; ``taskset -c 0,1`` for 0703759 and 07c1af6, each alone on the machine, and ``taskset -c 2,3`` for 588063f while another CI run used cores 0 and 1). Commit 07c1af6 adds to 588063f the conflict keys formed in compiled code and smaller changes to the router. The suite's seconds are CPU seconds from ``build/suite/summary.txt``. For the cells, 0703759's ``make all`` printed only each cell's wall time in its worker, which on two cores with two workers is close to its CPU time, and the later runs print both (their CPU seconds are given). The sites of every case and cell are those of all three runs, and the kit column is the area of the kit cells that do the same work, from the platform's LEF sizes (a kit cell is one row, 3.78 um, high, so 2 of our sites hold as much area as 4 of its).
 
-Every case routes, and every signal pin of each takes each single-cut Via1 of the platform at every track offset. Only cfgbit is at or under its kit equivalent. The small gates keep their devices in one half of the double-height cell, so that half's rows set the width and the other half is empty; the larger cases need several widenings, each a full negotiation in Python, and so miss the plan's 10 s a cell. Both stand in ``signoff/pending`` (area:ordinary_netlists, runtime:large_cells).
+================ ======= ===== ======== ======== ======= ======= ================================================
+case             devices sites area um2 0703759  588063f 07c1af6 kit equivalent
+================ ======= ===== ======== ======== ======= ======= ================================================
+cfgbit           14      9     32.66    3.6      1.6     1.3     sg13g2_dlhq_1 + sg13g2_inv_1, 36.3 um2
+rmux4_lr         11      10    36.29    34.2     6.0     6.5     sg13g2_mux4_1, 38.1 um2
+pnor8_sl         10      10    36.29    56.4     10.1    8.7     two sg13g2_nor4_1 + sg13g2_and2_1 + sg13g2_nor2b_1, 39.92 um2
+nand2            4       5     18.14    3.0      0.6     0.9     sg13g2_nand2_1, 7.26 um2
+nor2             4       4     14.52    2.0      0.6     0.7     sg13g2_nor2_1, 7.26 um2
+aoi22            8       6     21.77    7.8      1.5     2.2     sg13g2_a22oi_1, 10.89 um2
+xor2             12      10    36.29    42.5     5.2     7.5     sg13g2_xor2_1, 14.52 um2
+mux2             12      9     32.66    31.0     2.8     4.1     sg13g2_mux2_1, 18.14 um2
+latch_r          18      12    43.55    30.1     4.4     4.7     sg13g2_dlhrq_1, 27.22 um2
+nor8_load        9       9     32.66    43.9     6.0     6.4     two sg13g2_nor4_1 + sg13g2_and2_1, 30.84 um2
+mux4_tree        11      13    47.17    73.9     9.9     11.2    sg13g2_mux4_1, 38.1 um2
+dff_r            32      20    72.58    150.3    19.1    21.2    sg13g2_dfrbpq_1, 48.99 um2
+suite, in all                           384.5    50.1    58.9
+================ ======= ===== ======== ======== ======= ======= ================================================
 
-The release 1 cells, from ``make all`` in the CI run of commit 47e3220, when widening was still bounded at the kit equivalent:
-
-================ ======= ===== ======== ====== ================================================
-cell             devices sites area um2 CPU s  kit equivalent
-================ ======= ===== ======== ====== ================================================
-cfgbit           14      9     32.66    2.3    sg13g2_dlhq_1 + sg13g2_inv_1, 36.3 um2
-rmux4_lr         11      10    36.29    28.8   sg13g2_mux4_1, 38.1 um2
-pnor8_sl         10      10    36.29    38.0   two sg13g2_nor4_1 + sg13g2_and2_1 + sg13g2_nor2b_1, 39.92 um2
-================ ======= ===== ======== ====== ================================================
+The search is no longer most of the time. Timed by phase on the tree of 07c1af6 (8.8 s in all, a run not committed), pnor8_sl spends about two thirds of its time building the routing graph of each of its 16 attempts (2.5 s on the conflict tables, 3.4 s on wires, contacts and pin bars judged against the fixed shapes in Python), 2.4 s negotiating, and 0.2 s placing. Its attempts take 0.4 to 0.6 s each. The host's speed varies from run to run: the same tree drew pnor8_sl in 6.9 to 10.7 s of CPU in the runs made for this note (10.7 s in a CI run that shared its two cores with another, not used here). Every release 1 cell is within the plan's 10 s in the run of 07c1af6, and the suite within its 60 s of CPU, but pnor8_sl and the suite have little room left. mux4_tree, with 11 devices, still takes over 10 s, and dff_r has 32 devices, over the 30 the plan bounds; both stand in ``signoff/pending`` (runtime:large_cells). Every case routes, and every signal pin of each takes each single-cut Via1 of the platform at every track offset. Only the release 1 cells are at or under their kit equivalents. The small gates keep their devices in one half of the double-height cell, so that half's rows set the width and the other half is empty (area:ordinary_netlists in ``signoff/pending``).
 
 rmux4_lr is the suite's mux4_tree with a narrower tree (0.36 um against 0.48 and 0.64 um) and its own inverters; at these sizes it routes within its 10 sites, where mux4_tree, unbounded, takes 13. It does so only just: with any other restorer width tried from 0.75 to 1.24 um, with other tree, sense or output widths, or at the Cnt_f fault's contact pitch, it does not route within 10 sites. Since widening is no longer stopped at the kit area, such variants are drawn wider: the restorer fault's rmux4_lr at 12 sites and the Cnt_f fault's at 11 (``doc/budget.rst``), so a resized rmux4_lr costs area over its kit equivalent.
 
