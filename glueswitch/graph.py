@@ -320,6 +320,7 @@ class Conflicts:
     def __getitem__(self, number):
         return self.members[self.starts[number]:self.starts[number + 1]]
 
+
 def distinct(keys):
     """The keys sorted, each once."""
     keys = np.sort(keys)

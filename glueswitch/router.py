@@ -201,7 +201,6 @@ class Router:
                         worst, overused)
 
 
-
 class PathSearch:
     """The graph's adjacency in arrays, for the compiled search in routing.cpp."""
 
