@@ -104,13 +104,13 @@ step                                    14c31bb  0703759  07c1af6
 ``make check``                          589 s    617 s    310 s
 ``make all``                            72 s     75 s     27 s
 ``make characterise``                   516 s    468 s    597 s
-``make block``                          (none)   308 s    360 s  
-``signoff run``                         1028 s   1010 s   615 s  
-the faults check in it                  784 s    767 s    318 s  
-whole run                               2298 s   2573 s   1945 s 
+``make block``                          (none)   308 s    360 s
+``signoff run``                         1028 s   1010 s   615 s
+the faults check in it                  784 s    767 s    318 s
+whole run                               2298 s   2573 s   1945 s
 ======================================= ======== ======== ========
 
-``make setup`` no longer compiles the environment's bytecode (the bytecode step took 55 s and more in earlier runs). ``make all`` drew cfgbit, rmux4_lr and pnor8_sl in 1.3, 6.5 and 8.7 s of CPU after kit imports of 12.0 and 11.8 s, against 3.6, 34.2 and 56.4 s in the run of 0703759. The suite took 58.9 s of CPU in ``make check`` against 384.5 s. ``make characterise`` is unchanged in this commit; it took 597 s here and 600 s in the two-core CI run of ddcafcc, so the host was slower on this day than on that of 0703759, and the figures of the other steps are, if anything, high.
+``make setup`` no longer compiles the environment's bytecode (that step took 55 s of the setup in the two-core CI run of 66f7ba2). ``make all`` drew cfgbit, rmux4_lr and pnor8_sl in 1.3, 6.5 and 8.7 s of CPU after kit imports of 12.0 and 11.8 s, against 3.6, 34.2 and 56.4 s in the run of 0703759. The suite took 58.9 s of CPU in ``make check`` against 384.5 s. ``make characterise`` is unchanged in this commit; it took 597 s here and 600 s in the two-core CI run of ddcafcc, so the host was slower on this day than on that of 0703759, and the figures of the other steps are, if anything, high.
 
 The fault builds, from the ``build.log`` of each under ``build/signoff/glueswitch/faults/`` (0703759 before, 07c1af6 after). Before, each build first compiled the environment's bytecode and then drew every cell in two workers; now the first import in each copy compiles only what it loads, and a build draws only the cells whose inputs its patch changed.
 
@@ -123,6 +123,6 @@ select CDL swapped          3, then 1      81 s, 217 s                  47 s    
 select labels swapped       3, then 3      137 s, 175 s                 116 s           83.3 and 84.3 s
 =========================== ============== ============================ =============== ======================
 
-The kit imports of 0703759's builds took 25.1 to 57.7 s after the bytecode step. The four builds run side by side on the two cores, so each import here includes compiling what it loads while three other builds do the same, and those of the two builds that draw every cell run in two workers each. The widths are those of the earlier runs: rmux4_lr at 11 sites in the Cnt_f build and 12 in the restorer build. Each fault is caught on the items it names: drc on all three cells for Cnt_f, tree_node_low for the restorer, rmux4_lr's logic items for the CDL swap (1 of its 10 items passed) and lvs on rmux4_lr for the label swap. The faults check took 318 s against the 8 minutes set for four faults. On patched copies, ``signoff run --only`` with an item named ran drc and lvs on every cell all the same, and logic on rmux4_lr alone (runs not committed), so the Cnt_f entry names its check alone, the label entry names rmux4_lr, and the CDL-swap entry names ``logic:rmux4_lr/*``.
+The kit imports of 0703759's builds took 25.1 to 57.7 s after the bytecode step. The four builds run side by side on the two cores, so each import here includes compiling what it loads while three other builds do the same, and those of the two builds that draw every cell run in two workers each. The widths are those of the earlier runs: rmux4_lr at 11 sites in the Cnt_f build and 12 in the restorer build. Each fault is caught: drc fails on all three cells for Cnt_f, spec on tree_node_low for the restorer, logic on rmux4_lr for the CDL swap (1 of its 10 items passed) and lvs on rmux4_lr for the label swap. The faults check took 318 s against the 8 minutes set for four faults. On patched copies, ``signoff run --only`` with an item named ran drc and lvs on every cell all the same, and logic on rmux4_lr alone (runs not committed), so the Cnt_f entry names its check alone, the label entry names rmux4_lr, and the CDL-swap entry names ``logic:rmux4_lr/*``.
 
-Each release 1 cell now costs about 5.5 s of CPU to draw (16.5 s for the three in the run of 07c1af6) and a suite case about 6.5 s (58.9 s for nine), against 31 s and 43 s before. On two cores with two workers, ten such cells would take ``make all`` about 12 + 10 x 5.5 / 2 = 40 s. A fault build that draws one cell took 47 to 57 s here, and one that draws every cell 113 to 116 s, most of it the first kit import in the copy while the other builds ran. With ten cells and five faults, of which two draw every cell, the faults check would grow by about 10 x 5.5 = 55 s of CPU a full build and by the checks of the fifth fault. These are projections from the figures above, not runs.
+Each release 1 cell now costs about 5.5 s of CPU to draw (16.5 s for the three in the run of 07c1af6) and a suite case about 6.5 s (58.9 s for nine), against 31 s and 43 s before. On two cores with two workers, ten such cells would take ``make all`` about 12 + 10 x 5.5 / 2 = 40 s. A fault build that draws one cell took 47 to 57 s here, and one that draws every cell 113 to 116 s, most of it the first kit import in the copy while the other builds ran. With ten cells, each of the two builds that draw every cell would draw seven more, about 7 x 5.5 = 39 s more CPU each, and dor8_k's precharge fault adds a build of one cell and its check. These are projections from the figures above, not runs.

@@ -43,7 +43,7 @@ Router
 
 All nets are routed together by negotiated congestion. A net that holds a resource, or one in conflict with it, adds to that resource's present cost for every other net, and a resource that is still shared at the end of a round adds to its history cost. A net with several terminals grows a tree from its first terminal, joining the nearest remaining terminal or its pin bar each time. The search is bounded below by the Manhattan distance to the targets times the cheapest wire cost. After the first round only the nets that still share a resource are routed again.
 
-The negotiation stays in Python, with the pressure of each net on each resource in a numpy array. The path search is A* in C++ (``glueswitch/routing.cpp``), built by ``make setup`` into ``glueswitch/_routing.so`` and called through ctypes. Before each net is routed in a round, numpy computes one cost a resource for that net (the same expression in the same order as before, so the costs agree to the last bit), and each search sets the net's own resources to zero and its refused and given-up ones to infinity. The C++ search takes vertices in the order of (cost plus bound, cost, vertex) and a neighbour only at a strictly lower cost, as the pure-Python search did with ``heapq``. Equal-cost paths are common on this grid, so the tie order decides the route, and keeping it keeps every layout. The rectangles and labels of the three release 1 cells and the nine suite cases, drawn on the trees of commits 329cec3 and 588063f, are equal (a comparison of their digests, not committed), and the rebuilt LEF equals the committed LEF. The bound assumes that every step costs at least the cheapest wire, which an own resource at no cost breaks where it leads away from the vertices searched from. ``route_net`` never holds such a resource, and the search turns the bound off where a caller gives one.
+The negotiation stays in Python, with the pressure of each net on each resource in a numpy array. The path search is A* in C++ (``glueswitch/routing.cpp``), built by ``make setup`` into ``glueswitch/_routing.so`` and called through ctypes. Before each net is routed in a round, numpy computes one cost a resource for that net (the same expression in the same order as before, so the costs agree to the last bit), and each search sets the net's own resources to zero and its refused and given-up ones to infinity. The C++ search takes vertices in the order of (cost plus bound, cost, vertex) and a neighbour only at a strictly lower cost, as the pure-Python search did with ``heapq``. Equal-cost paths are common on this grid, so the tie order decides the route, and keeping it keeps every layout. The rectangles and labels of the three release 1 cells and the nine suite cases, drawn on the trees of commits 329cec3 and 2f8e991, are equal (a comparison of their digests, not committed), and the rebuilt LEF equals the committed LEF. The bound assumes that every step costs at least the cheapest wire, which an own resource at no cost breaks where it leads away from the vertices searched from. ``route_net`` never holds such a resource, and the search turns the bound off where a caller gives one.
 
 We tried scipy first (``scipy.sparse.csgraph.dijkstra`` over a cost vector a search, the least of parallel resources for each pair of vertices). It found paths of the same cost but broke ties differently, and rmux4_lr then routed only at 11 sites (39.92 um2, over its kit equivalent's 38.1 um2) after nine attempts, in 41.6 s. Under the profiler a scipy search took about 1.8 ms and a C++ search about 0.5 ms, against 11 ms in Python (trials on the tree of commit 329cec3, not committed). ``tests/test_search.py`` compares the compiled search with a plain Dijkstra on small graphs, with ties in both orders, unreachable targets, and own, refused and barred resources, and the compiled sweeps with an all-pairs check.
 
