@@ -81,19 +81,13 @@ $(CELLS): setup
 lef: views
 	cp $(BUILD)/lef/*.lef lef/
 
-# Draws every cell again where build/gds lacks one, for the steps that read the GDS.
-DRAW_MISSING = for cell in $(CELLS); do \
-	  [ -f $(BUILD)/gds/$$cell.gds ] || { $(MAKE) --no-print-directory views; break; }; \
-	done
-
 # CHARACTERISATION
-# The tables come from ngspice on the netlists that signoff extract takes from the GDS, so the cells
-# are drawn first where build/gds lacks one. Each ngspice run has one thread, JOBS of them at a time.
+# The tables come from ngspice on the netlists that signoff extract takes from the GDS, so any cell
+# whose inputs changed is drawn first. Each ngspice run has one thread, JOBS of them at a time.
 # The cfgbit write decks take their WE pulses from the min_pulse_width of the slow Liberty at the
 # temperature their rows run at, 125 C or -40 C.
-characterise: setup
+characterise: views
 	@start=$$(date +%s); \
-	$(DRAW_MISSING); \
 	signoff extract signoff/glueswitch.toml; \
 	$(PYTHON) -m glueswitch.cli characterise --jobs $(JOBS) --lib-dir $(BUILD)/lib $(CELLS); \
 	$(PYTHON) -m glueswitch.cli verilog --lib $(TYPICAL_LIB) --out-dir $(BUILD)/verilog $(CELLS); \
@@ -117,9 +111,8 @@ FLOW_HOME ?= /opt/orfs/flow
 BLOCK_WORK := $(BUILD)/block
 BLOCK_RESULTS := $(BLOCK_WORK)/results/ihp-sg13g2/glue_block/base
 
-block: setup
+block: views
 	@start=$$(date +%s); \
-	$(DRAW_MISSING); \
 	rm -rf $(BLOCK_WORK); \
 	mkdir -p $(BLOCK_WORK); \
 	if ! $(MAKE) --no-print-directory -f $(FLOW_HOME)/Makefile DESIGN_CONFIG=$(CURDIR)/block/config.mk \

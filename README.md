@@ -32,9 +32,9 @@ The environment needs only the Python 3.12 interpreter under `/root/.pyenv`, g++
 
 which reads `cells/cfgbit.cdl` (the schematic) and `cells/cfgbit.yaml` (the cell description) and prints the cell size, its area beside the kit equivalent's and the synthesis time. The kit equivalent does not bound the width: a cell that routes only above that area is still drawn, the line says by how much it is over, and its area goal in `signoff/glueswitch.toml` fails. A `max_sites` in the description is a hard stop. `make` draws the cells in two worker processes (`--jobs 2`), or in one where only one cell is to be drawn; each prints the time of its kit import once, and each cell's wall and CPU times leave that import out. The synthesiser and the counts that bound it are described in `doc/synthesis.rst`.
 
-`make lib` characterises the cells at tt, ss and ss_cold and writes the Liberty to `lib/`, the Verilog models to `verilog/` and the cfgbit write decks `benches/cfgbit_write_hot.sp` and `benches/cfgbit_write_cold.sp`, whose WE pulses are the min_pulse_width of the slow Liberty at 125 C and at -40 C (`glueswitch write-bench`). `make characterise` writes them all under `build/` only, as CI does. Either first runs `signoff extract` for the netlists it simulates, and draws the cells if `build/gds/` lacks one. Each ngspice run has one thread, and `JOBS` of them run at a time (default: every core). The committed files must equal the rebuilt ones, so a change to a cell or to the characteriser is followed by `make lib`. The method, its figures and the delays beside the kit's are in `doc/characterisation.rst`.
+`make lib` characterises the cells at tt, ss and ss_cold and writes the Liberty to `lib/`, the Verilog models to `verilog/` and the cfgbit write decks `benches/cfgbit_write_hot.sp` and `benches/cfgbit_write_cold.sp`, whose WE pulses are the min_pulse_width of the slow Liberty at 125 C and at -40 C (`glueswitch write-bench`). `make characterise` writes them all under `build/` only, as CI does. Either first draws any cell whose inputs changed and runs `signoff extract` for the netlists it simulates. Each ngspice run has one thread, and `JOBS` of them run at a time (default: every core). The committed files must equal the rebuilt ones, so a change to a cell or to the characteriser is followed by `make lib`. The method, its figures and the delays beside the kit's are in `doc/characterisation.rst`.
 
-`make block` places and routes the block in `block/` with OpenROAD-flow-scripts from the ihp-sg13g2 platform in `$FLOW_HOME` (default `/opt/orfs/flow`), in `build/block/`. It uses the committed LEF and Liberty and the GDS in `build/gds/`, which it draws first where one is missing, and starts from an empty folder each time. It prints the flow's stage times and the router's violations per iteration, and fails unless each of our cells has fixed instances at all seven Metal2 track offsets in R0 and MY and instances under the grid's TopMetal1 stripes. `signoff run` judges the routed block in its routed check. The block and its results are described in `doc/block.rst`.
+`make block` places and routes the block in `block/` with OpenROAD-flow-scripts from the ihp-sg13g2 platform in `$FLOW_HOME` (default `/opt/orfs/flow`), in `build/block/`. It uses the committed LEF and Liberty and the GDS in `build/gds/`, drawing first any cell whose inputs changed, and starts from an empty folder each time. It prints the flow's stage times and the router's violations per iteration, and fails unless each of our cells has fixed instances at all seven Metal2 track offsets in R0 and MY and instances under the grid's TopMetal1 stripes. `signoff run` judges the routed block in its routed check. The block and its results are described in `doc/block.rst`.
 
 `make check` also draws the routability suite in `tests/cases/layout/`, ordinary netlists of our own from a NAND2 to a 32-device flip-flop, and checks that every pin of each takes the platform's Via1 at every Metal2 track offset; it writes the sites, area and CPU time of each case to `build/suite/summary.txt`.
 
