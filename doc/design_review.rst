@@ -156,8 +156,10 @@ R21   high     The CI budget does not hold for ten cells: the two-core CI   The 
                run of 14c31bb took 2298 s for three cells, and every step   as before; the pressure in numpy; a make target per cell     check`` 310 s against 617 s in that of 0703759, ``make all``
                but setup grows by about nine minutes a cell. Corrected by a drawn by content; fault builds that compile only the         27 s against 75 s, the faults check 318 s against 767 s.
                second reader: signoff runs its checks side by side and the  bytecode they import; each fault naming the items it must    Synthesis now costs about 5.5 s of CPU a release 1 cell. The
-               faults after them, so the faults check (784 s) is most of    fail where its check allows it.                              characteriser's cost and serial unit tests are not touched
-               signoff's time.                                                                                                           here; ``runtime:unit_tests`` stays open.
+               faults after them, so the faults check (784 s) is most of    fail where its check allows it.                              fault builds that draw every cell take 113 and 116 s against
+               signoff's time.                                                                                                           their 60 s (``runtime:fault_builds``). The characteriser's
+                                                                                                                                         cost and serial unit tests are not touched here;
+                                                                                                                                         ``runtime:unit_tests`` stays open.
 R22   high     Every fault build redrew every cell, although the restorer   Each cell is rebuilt where the digest of its CDL, its        ``tests/test_inputs.py``: a changed CDL or description
                and CDL-swap patches touch rmux4_lr alone. Corrected: the    description, every file under ``glueswitch/`` and ``tech/``  redraws its cell alone, a changed rule table, synthesiser
                label-swap patch is in the assembler, so it must redraw      and the GDS writer's versions differs from that of its last  source or ``routing.cpp`` every cell, new file times none.
