@@ -51,8 +51,6 @@ class Router:
         # pressure[row of a net, resource]: how many of the net's resources are that one or conflict with it
         self.pressure = np.zeros((len(self.nets), count), dtype=np.int32)
         self.holders = np.zeros(count, dtype=np.int32)        # nets with pressure on each resource
-        self.conflicts = [np.asarray(others, dtype=np.int64) for others in graph.conflicts] \
-            if isinstance(graph.conflicts, list) else graph.conflicts
         self.refused = {}
         self.restricted = None      # (resource, the nets allowed on it) where not every net is
         self.paths = PathSearch(graph)
@@ -68,7 +66,7 @@ class Router:
         if not resources:
             return
         row = self.pressure[self.row[net]]
-        touched = np.concatenate([self.conflicts[resource] for resource in resources])
+        touched = np.concatenate([self.graph.conflicts[resource] for resource in resources]).astype(np.int64)
         before = row != 0
         row += sign * np.bincount(touched, minlength=len(row)).astype(np.int32)
         self.holders += (row != 0).astype(np.int32) - before

@@ -75,20 +75,11 @@ class ShapeIndex:
                     yield entry
 
     def blockers(self, rect):
-        """Nets of the shapes nearer than the spacing; None stands for a shape without a net.
-
-        A shape in several buckets is met more than once, which adds its net again and no more."""
-        x0, y0, x1, y1 = rect
-        margin = self.wide_space
-        space, wide_space = self.space ** 2, self.wide_space ** 2
+        """Nets of the shapes nearer than the spacing; None stands for a shape without a net."""
         found = set()
-        for bx in range((x0 - margin) // BUCKET, (x1 + margin) // BUCKET + 1):
-            for by in range((y0 - margin) // BUCKET, (y1 + margin) // BUCKET + 1):
-                for other, net, wide in self.buckets.get((bx, by), ()):
-                    dx = max(0, other[0] - x1, x0 - other[2])
-                    dy = max(0, other[1] - y1, y0 - other[3])
-                    if dx * dx + dy * dy < (wide_space if wide else space):
-                        found.add(net)
+        for other, net, wide in self.near(rect, self.wide_space):
+            if distance(rect, other) < (self.wide_space if wide else self.space):
+                found.add(net)
         return found
 
 
@@ -115,7 +106,8 @@ class Shapes:
     def allowed(self, layer, rect):
         """None where any net may draw the shape, else the set of nets that may (possibly empty).
 
-        A contact's two versions share their cut and poly or Metal2 pads, so answers are kept."""
+        Answers are kept, so shapes judged together by prefetch, and the cut and pads that a contact's
+        two versions share, are judged once."""
         key = (layer, rect)
         if key not in self.known:
             self.known[key] = self.judge(layer, rect)
@@ -126,10 +118,6 @@ class Shapes:
         rects = [rect for rect in dict.fromkeys(rects) if (layer, rect) not in self.known]
         plane = self.planes[layer]
         if not rects:
-            return
-        if not plane.shapes:
-            for rect in rects:
-                self.known[(layer, rect)] = self.judge(layer, rect, set())
             return
         limits = [plane.wide_space if wide else plane.space for _, _, wide in plane.shapes]
         first, second = compiled.near_between(rects, [other for other, _, _ in plane.shapes], limits)
