@@ -187,11 +187,15 @@ def _leakage_state(cell, state):
         stored = state.pop(cell.latch["state"], None)
         if stored is None:
             raise CharacteriseError(f"{cell.name}: leakage state {state} gives no stored value")
-    unknown = set(state) - set(cell.free_inputs)
+    unknown = set(state) - set(cell.inputs)
     if unknown:
         raise CharacteriseError(f"{cell.name}: leakage state names {', '.join(sorted(unknown))}, "
-                                f"which is no free input")
+                                f"which is no input")
     values = cell.complete(state)
+    for pin, leader in cell.followers.items():
+        if pin in state and int(state[pin]) != values[pin]:
+            raise CharacteriseError(f"{cell.name}: leakage state {state} names {pin} at {state[pin]}, "
+                                    f"but {pin} is the complement of {leader}")
     if cell.legal and not cell.legal(values):
         raise CharacteriseError(f"{cell.name}: leakage state {state} breaks the legal condition")
     return {"inputs": values, "stored": stored}

@@ -10,6 +10,7 @@ from glueswitch.compiled import CompiledError
 from glueswitch.description import read_description
 from glueswitch.gds import import_ihp, write_gds
 from glueswitch.inputs import cell_inputs, is_current, stamp_path, synthesiser_files, writer_versions
+from glueswitch.leakage import LeakageError, measure, worst
 from glueswitch.lef import cell_lef, site_lef
 from glueswitch.router import RoutingError
 from glueswitch.rules import load_rules
@@ -178,6 +179,45 @@ def write_bench(args):
     return 0
 
 
+def leakage_table(args):
+    """Standby leakage of a cell beside its kit equivalent, as signoff's leakage benches print it."""
+    settings = {}
+    for key, variable in (("netlist", "SIGNOFF_NETLIST"), ("header", "SIGNOFF_HEADER"),
+                          ("vdd", "SIGNOFF_VDD"), ("work", "SIGNOFF_DIR")):
+        settings[key] = getattr(args, key) or os.environ.get(variable)
+        if not settings[key]:
+            print(f"glueswitch: leakage needs --{key} or {variable}", file=sys.stderr)
+            return 1
+    try:
+        vdd = float(settings["vdd"])
+    except ValueError:
+        print(f"glueswitch: VDD {settings['vdd']!r} is no number", file=sys.stderr)
+        return 1
+    corner = os.environ.get("SIGNOFF_CORNER", f"{vdd:g} V")
+    print(f"{args.cell} at {corner}: current of each side as the power of every source over VDD, "
+          "signal pins included", flush=True)
+
+    def report(item, cell):
+        kind = "" if item.state.standby else ", not standby"
+        print(f"{item.state.label} ({item.state.text(cell)}{kind}): ours {item.ours_na:.4g} nA, "
+              f"kit {item.kit_na:.4g} nA, {item.ratio:.3g} times", flush=True)
+
+    try:
+        readings = measure(args.cell, args.cells, settings["netlist"], settings["header"], vdd,
+                           settings["work"], report=report)
+        chosen = worst(readings)
+    except LeakageError as error:
+        print(f"glueswitch: {error}", file=sys.stderr)
+        return 1
+    for item in readings:
+        print(f"{item.state.label}_ours_na = {item.ours_na:.6g}")
+        print(f"{item.state.label}_kit_na = {item.kit_na:.6g}")
+        print(f"{item.state.label}_ratio = {item.ratio:.6g}")
+    print(f"largest ratio of a standby state in {chosen.state.label}")
+    print(f"ratio = {chosen.ratio:.6g}")
+    return 0
+
+
 def job_count(text):
     try:
         count = int(text)
@@ -220,7 +260,16 @@ def main(argv=None):
     command = commands.add_parser("write-bench", help="the cfgbit write deck at the Liberty's min_pulse_width")
     command.add_argument("libs", nargs="+", metavar="LIB", help="Liberty files, the widest pulse of each slew taken")
     command.add_argument("--out", required=True, help="deck to write")
+    command = commands.add_parser("leakage", help="standby leakage beside the kit equivalent, run by signoff")
+    command.add_argument("cell", metavar="CELL")
+    command.add_argument("--cells", default="cells", help="folder of cell descriptions")
+    command.add_argument("--netlist", help="netlist of the cell (default: $SIGNOFF_NETLIST)")
+    command.add_argument("--header", help="models, temperature and vdd (default: $SIGNOFF_HEADER)")
+    command.add_argument("--vdd", help="supply in V (default: $SIGNOFF_VDD)")
+    command.add_argument("--work", help="folder of the ngspice runs (default: $SIGNOFF_DIR)")
     args = parser.parse_args(argv)
+    if args.command == "leakage":
+        return leakage_table(args)
     if args.command == "characterise":
         return characterise_cells(args)
     if args.command == "verilog":

@@ -39,13 +39,19 @@ def cdl_as_spice(text):
     return re.sub(r"(?m)^M", "XM", text)
 
 
+def header_lines(process, vdd, temp):
+    """The kit's MOS models at a process, the temperature and the supply parameter vdd."""
+    if process not in PROCESSES:
+        raise SpiceError(f"unknown process {process!r}; the kit's are {', '.join(PROCESSES)}")
+    return [f".lib cornerMOSlv.lib mos_{process}", f".temp {temp}", f".param vdd={vdd}"]
+
+
 def run_deck(deck, netlists, folder, process="tt", vdd=1.2, temp=25, timeout=600):
     """Runs the deck's body under a header of models, temperature, vdd and the netlists, in folder.
 
     Returns every 'name = number' that ngspice printed, names in lower case. Fails on a non-zero
     exit, a failed measure or a run that printed nothing."""
-    if process not in PROCESSES:
-        raise SpiceError(f"unknown process {process!r}; the kit's are {', '.join(PROCESSES)}")
+    header = header_lines(process, vdd, temp)
     if shutil.which("ngspice") is None:
         raise SpiceError("ngspice is not on PATH")
     init = spiceinit()
@@ -54,8 +60,7 @@ def run_deck(deck, netlists, folder, process="tt", vdd=1.2, temp=25, timeout=600
     (folder / ".spiceinit").write_text(spiceinit_text())
     (folder / "cells.spice").write_text("\n".join(netlists) + "\n")
     title, _, body = deck.partition("\n")
-    header = [title, f".lib cornerMOSlv.lib mos_{process}", f".temp {temp}", f".param vdd={vdd}",
-              ".include cells.spice"]
+    header = [title] + header + [".include cells.spice"]
     (folder / "run.sp").write_text("\n".join(header) + "\n" + body)
     environment = dict(os.environ, PDK_ROOT=str(init.parents[3]), PDK="ihp-sg13g2", OMP_NUM_THREADS="1")
     try:
@@ -65,7 +70,10 @@ def run_deck(deck, netlists, folder, process="tt", vdd=1.2, temp=25, timeout=600
         raise SpiceError(f"{folder}/run.sp: ngspice ran past {timeout} s") from None
     (folder / "run.log").write_text(result.stdout + result.stderr)
     if result.returncode != 0:
-        raise SpiceError(f"{folder}/run.sp: ngspice exited {result.returncode}, see run.log")
+        # A study's run folder is often gone by the time the message is read, so its first error goes along.
+        errors = [line.strip() for line in (result.stdout + result.stderr).splitlines() if "error" in line.lower()]
+        first = f" ({errors[0]})" if errors else ""
+        raise SpiceError(f"{folder}/run.sp: ngspice exited {result.returncode}{first}, see run.log")
     # ngspice-45 reads a failed measure as 1 in a param expression of others, so one failure voids
     # the run, as it does in signoff.
     failed = re.findall(r"(?m)^\s*\.meas\w*\s+\w+\s+(\w+)\b.*\bfailed!\s*$", result.stdout + result.stderr)

@@ -195,7 +195,7 @@ def test_low_figure_is_the_worst_input(tmp_path, pin):
 # THE RUNNER
 
 def test_a_failed_run_is_an_error(tmp_path):
-    with pytest.raises(SpiceError, match="exited"):
+    with pytest.raises(SpiceError, match=r"exited 1 \(.*nosuchcell.*\), see run.log$"):
         simulate(tmp_path, "broken deck\nX0 a b nosuchcell\n.tran 1n 2n\n.end\n", [])
 
 

@@ -200,6 +200,8 @@ def test_cfgbit_arcs():
 @pytest.mark.parametrize("case, words", [
     ("never_legal", "never_legal: no input state meets the legal condition"),
     ("standby_illegal", "standby_illegal: leakage state {'A': 1, 'B': 1} breaks the legal condition"),
+    ("follower_named_wrong", "follower_named_wrong: leakage state {'S': 1, 'S_N': 1, 'A': 0, 'B': 0} names "
+                             "S_N at 1, but S_N is the complement of S"),
 ])
 def test_bad_legal_condition_fails(case, words):
     with pytest.raises(CharacteriseError, match=f"^{re.escape(words)}$"):

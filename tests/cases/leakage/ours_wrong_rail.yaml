@@ -1,0 +1,15 @@
+# Drawn as an inverter, described as a buffer: our output is at the wrong rail.
+name: ours_wrong_rail
+function: "Z = A"
+ports:
+  - {name: A, direction: input}
+  - {name: Z, direction: output, function: "A"}
+  - {name: VDD, direction: power}
+  - {name: VSS, direction: ground}
+standby:
+  - {A: 0}
+kit_equivalent:
+  cells: [sg13g2_buf_1]
+  area_um2: 7.26
+  instances:
+    buffer: {cell: sg13g2_buf_1, A: A, X: Z}
