@@ -173,6 +173,21 @@ R23   high     signoff's copy leaves out every ``__pycache__`` folder, the  ``ma
                CPU in the CI run of 6eb61e5) before its kit import.         one cell draws it in one process.                            with the four builds side by side), in ``doc/budget.rst``.
 ===== ======== ============================================================ ============================================================ ============================================================
 
+Findings on the leakage bench
+-----------------------------
+
+Found by a reviewer of the plan's leakage bench, with runs of the kit cells.
+
+===== ======== ============================================================ ============================================================ ============================================================
+id    severity failing case                                                 fix                                                          shown by
+===== ======== ============================================================ ============================================================ ============================================================
+R25   medium   At ff_hot with GATE = 0, an unforced sg13g2_dlhq_1 and       The kit latch is forced with ``.ic`` on its qint and qint_b  ``tests/test_leakage.py``: cfgbit and the kit latch hold
+               sg13g2_inv_1 settle to Q = 1 for D = 0 and for D = 1, so a   as ours on S and S_N, and every output of both sides, kit    each stored value at its rail, and the kit latch forced the
+               check of the outputs at any rail passes a kit state that is  nets included, is checked at the level that the state        wrong way stops the bench. Forced, the kit reads 60.92 nA
+               not the one intended (13% lenient for D = 0, 8% harsh for    intends before the current is read.                          and 80.77 nA for Q = 0 with D = 0 and D = 1 (``signoff
+               D = 1).                                                                                                                   run --only spec`` of 544b7fb, ``doc/leakage.rst``).
+===== ======== ============================================================ ============================================================ ============================================================
+
 Cases of the second reading
 ---------------------------
 
@@ -183,8 +198,10 @@ case  failing case                                                   state
 ===== ============================================================== =====================================================================
 1     cfgbit_rst with WE = 1, D = 1 and RST = 1 pulls both storage   Not built. cfgbit_rst must drive its write stacks from D and not RST,
       nodes low.                                                     and WE = 1, D = 1, RST = 1 must be a legal state for the logic check.
-2     A leakage bench that reads only VDD misses current between     Not built. Leakage is to be the net power of all sources, signal pins
-      signal pins through off pass devices.                          included, over VDD, for our cells and the kit's alike.
+2     A leakage bench that reads only VDD misses current between     Built. ``glueswitch leakage`` reads each side's current as the power of
+      signal pins through off pass devices.                          every source over VDD, signal pins included, for our cells and the
+                                                                     kit's alike (``doc/leakage.rst``; ``tests/test_leakage.py`` checks
+                                                                     the sum on fixed numbers).
 3     The tree node can meet 40% of VDD while the mux stays high.    Row tree_node_low_z reads Z in the tree-node run, after a stored high:
                                                                      at most 0.1 of VDD, worst 1.6e-5 (CI run of 47e3220).
 4     Seven placed instances meet all seven track offsets only by    The block fixes fourteen instances of each cell, one at each site

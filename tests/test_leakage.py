@@ -1,3 +1,4 @@
+import os
 import re
 import shutil
 from pathlib import Path
@@ -10,12 +11,14 @@ from glueswitch.characterise import SETTLED_SHARE, read_cell, when_text
 from glueswitch.cli import main
 from glueswitch.leakage import Level, LeakageError, Reading, State, measure, reading, worst
 from glueswitch.libread import read_liberty
+from glueswitch.logic import Function
 from glueswitch.spice import cdl_as_spice, header_lines
 
 ROOT = Path(__file__).resolve().parents[1]
 CELLS = ROOT / "cells"
 CASES = ROOT / "tests" / "cases" / "leakage"
 TYPICAL_LIB = ROOT / "lib" / "glueswitch_typ_1p20V_25C.lib"
+KIT_TYPICAL_LIB = Path("ihp-sg13g2", "libs.ref", "sg13g2_stdcell", "lib", "sg13g2_stdcell_typ_1p20V_25C.lib")
 FF_HOT = ("ff", 1.32, 125)
 TT = ("tt", 1.2, 25)
 
@@ -205,10 +208,33 @@ def test_kit_latch_forced_the_wrong_way_stops_the_bench(tmp_path):
 
 
 # AGAINST THE TYPICAL LIBERTY
-# The Liberty's leakage comes from the characteriser's own deck on the extracted netlist, and signoff's
+# Our Liberty's leakage comes from the characteriser's own deck on the extracted netlist, and signoff's
 # arcs check simulates it again. Here one state of each cell is read on its schematic, which leaks
 # 3% to 5% more at tt. Each must be within 8% of its own state's leakage_power and nearer to it than
-# to any other state's of another value, which catches a factor of two and a swapped state.
+# to any other state's of another value, which catches a factor of two and a swapped state. The kit
+# side reads 3% to 8% below the sum of its cells' leakage_power in the kit's typical Liberty, so it is
+# held within 15%, which catches a factor of two.
+
+def kit_liberty_pw(name, state):
+    """The kit equivalent's leakage in the state, summed from the kit's typical Liberty over its cells."""
+    description = yaml.safe_load((CELLS / f"{name}.yaml").read_text())
+    cell = read_cell(CELLS / f"{name}.yaml")
+    equivalent = leakage.read_equivalent(name, description, cell)
+    levels = dict(state.inputs)
+    if state.stored is not None:
+        levels[cell.latch["state"]] = state.stored
+    nets = {net: int(function(levels)) for net, function in {**cell.outputs, **equivalent.nets}.items()}
+    library = read_liberty(Path(os.environ["PDK_ROOT"], KIT_TYPICAL_LIB))
+    total = 0.0
+    for instance in equivalent.instances:
+        pins = {pin: levels[net] if net in state.inputs else nets[net] for pin, net in instance.pins.items()}
+        group = library.children("cell", instance.cell)[0]
+        matches = [float(power.attribute("value")) for power in group.children("leakage_power")
+                   if Function(power.attribute("when"))(pins)]
+        assert len(matches) == 1, (instance.cell, pins)
+        total += matches[0]
+    return total
+
 
 @pytest.mark.parametrize("name, label", [("cfgbit", "s0"), ("rmux4_lr", "s0"), ("pnor8_sl", "s1")])
 def test_one_state_against_the_typical_liberty(tmp_path, name, label):
@@ -226,3 +252,5 @@ def test_one_state_against_the_typical_liberty(tmp_path, name, label):
     assert ours_pw == pytest.approx(expected, rel=0.08)
     nearest = min(written.values(), key=lambda value: abs(value - ours_pw))
     assert nearest == pytest.approx(expected, rel=1e-3)      # rmux4_lr's select codes mirror each other
+    kit_pw = item.kit_na * TT[1] * 1e3
+    assert kit_pw == pytest.approx(kit_liberty_pw(name, item.state), rel=0.15)
