@@ -30,14 +30,14 @@ From ``signoff run signoff/glueswitch.toml --only spec`` on commit 544b7fb, at f
 
 cfgbit, WE = 0:
 
-===== ===== ========= ======== ========== =====
-D     Q     stored    ours     kit        ratio
-===== ===== ========= ======== ========== =====
-0     0     forced    16.42    60.92      0.269
-0     1     forced    19.73    68.96      0.286
-1     0     forced    23.10    80.77      0.286
-1     1     forced    19.79    74.38      0.266
-===== ===== ========= ======== ========== =====
+===== ============ ======== ========== =====
+D     Q, forced    ours     kit        ratio
+===== ============ ======== ========== =====
+0     0            16.42    60.92      0.269
+0     1            19.73    68.96      0.286
+1     0            23.10    80.77      0.286
+1     1            19.79    74.38      0.266
+===== ============ ======== ========== =====
 
 rmux4_lr, the two inputs that are neither selected nor listed held low:
 

@@ -491,15 +491,20 @@ def spiceinit_text():
 
 def run_ngspice(deck, folder, corner, netlist, what):
     """Runs a deck under the kit's models at the corner and returns what ngspice printed."""
+    title, _, body = deck.partition("\n")
+    header = [title, f".lib cornerMOSlv.lib mos_{corner.process}", f".temp {corner.temp:g}",
+              f".include {Path(netlist).resolve()}"]
+    return run_batch("\n".join(header) + "\n" + body, folder, what)
+
+
+def run_batch(deck, folder, what):
+    """Runs a whole deck in folder, one ngspice thread, and returns what ngspice printed."""
     if shutil.which("ngspice") is None:
         raise CharacteriseError("ngspice is not on PATH")
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
     (folder / ".spiceinit").write_text(spiceinit_text())
-    title, _, body = deck.partition("\n")
-    header = [title, f".lib cornerMOSlv.lib mos_{corner.process}", f".temp {corner.temp:g}",
-              f".include {Path(netlist).resolve()}"]
-    (folder / "deck.sp").write_text("\n".join(header) + "\n" + body)
+    (folder / "deck.sp").write_text(deck)
     environment = dict(os.environ, PDK="ihp-sg13g2", OMP_NUM_THREADS="1")
     result = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=folder, capture_output=True, text=True,
                             env=environment)

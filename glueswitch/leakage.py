@@ -1,14 +1,11 @@
 import os
 import re
-import shutil
-import subprocess
 from collections import Counter
 from dataclasses import dataclass
 from pathlib import Path
 
-from glueswitch import spice
 from glueswitch.characterise import (LEAKAGE_NS, OPTIONS, SETTLED_SHARE, CharacteriseError, read_cell,
-                                     read_figures, subckt_ports)
+                                     read_figures, run_batch, subckt_ports)
 from glueswitch.description import read_description
 from glueswitch.logic import Function, LogicError
 
@@ -267,22 +264,10 @@ def worst(readings):
 
 # RUNS
 def run_ngspice(deck, folder, what):
-    if shutil.which("ngspice") is None:
-        raise LeakageError("ngspice is not on PATH")
-    folder = Path(folder)
-    folder.mkdir(parents=True, exist_ok=True)
     try:
-        (folder / ".spiceinit").write_text(spice.spiceinit_text())
-    except spice.SpiceError as error:
+        return run_batch(deck, folder, what)
+    except CharacteriseError as error:
         raise LeakageError(str(error)) from None
-    (folder / "deck.sp").write_text(deck)
-    environment = dict(os.environ, PDK="ihp-sg13g2", OMP_NUM_THREADS="1")
-    result = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=folder, capture_output=True, text=True,
-                            env=environment)
-    (folder / "run.log").write_text(result.stdout + result.stderr)
-    if result.returncode != 0:
-        raise LeakageError(f"{what}: ngspice exited {result.returncode}, see {folder}/run.log")
-    return result.stdout
 
 
 def measure(name, cells, netlist, header, vdd, folder, kit_path=None, report=None, only=None):
