@@ -126,3 +126,12 @@ select labels swapped       3, then 3      137 s, 175 s                 116 s   
 The kit imports of 0703759's builds took 25.1 to 57.7 s after the bytecode step. The four builds run side by side on the two cores, so each import here includes compiling what it loads while three other builds do the same, and those of the two builds that draw every cell run in two workers each. The widths are those of the earlier runs: rmux4_lr at 11 sites in the Cnt_f build and 12 in the restorer build. Each fault is caught: drc fails on all three cells for Cnt_f, spec on tree_node_low for the restorer, logic on rmux4_lr for the CDL swap (1 of its 10 items passed) and lvs on rmux4_lr for the label swap. The faults check took 318 s against the 8 minutes set for four faults. On patched copies, ``signoff run --only`` with an item named ran drc and lvs on every cell all the same, and logic on rmux4_lr alone (runs not committed), so the Cnt_f entry names its check alone, the label entry names rmux4_lr, and the CDL-swap entry names ``logic:rmux4_lr/*``.
 
 Each release 1 cell now costs about 5.5 s of CPU to draw (16.5 s for the three in the run of 07c1af6) and a suite case about 6.5 s (58.9 s for nine), against 31 s and 43 s before. On two cores with two workers, ten such cells would take ``make all`` about 12 + 10 x 5.5 / 2 = 40 s. A fault build that draws one cell took 47 to 57 s here, and one that draws every cell 113 to 116 s, most of it the first kit import in the copy while the other builds ran. With ten cells, each of the two builds that draw every cell would draw seven more, about 7 x 5.5 = 39 s more CPU each, and dor8_k's precharge fault adds a build of one cell and its check. These are projections from the figures above, not runs.
+
+Standby leakage benches
+-----------------------
+
+Commit 681e9b1 added the leakage bench of each cell (``doc/leakage.rst``), its tests and the V_OL study's tests. Its CI run ran under ``taskset -c 0,1`` on two cores (fresh clone, empty HOME, the lock folder beside it) and took 1654 s in all: ``make setup`` 29 s, ``make check`` 268 s, ``make all`` 25 s, ``make characterise`` 505 s, ``make block`` 386 s and ``signoff run`` 439 s, of which the spec check took 249 s and the faults check 188 s. The run ended SIGNOFF OPEN, with only ss_cold_delay_rise failing, as listed.
+
+The leakage benches run at ff_hot alone. Each is one ngspice run of about 0.5 s for each state of the cell's description, so the cost grows with the states and not the corners. In that run cfgbit (4 states) took 3 s, rmux4_lr (16 states) 8 s and pnor8_sl (3 states) 3 s of wall time inside the spec check, by the times of their logs. The other benches of the spec check run on the same two cores at the same time. The spec check took 249 s against 295 s in the run of 07c1af6, which is within the host's spread, so the 14 s are not seen in the step's total. The new tests (``tests/test_leakage.py`` and ``tests/test_pseudo_nmos_vol.py``, 46 tests) took 12.7 s on two cores (``taskset -c 2,3``, the tree of 9211ef9), most of it 23 ngspice runs of the leakage tests.
+
+For the release 3 cells we count the states that the plan's leakage table names: rmux8_lr and rmux4_tg like rmux4_lr or more (every select code with two input levels each, 16 to 32 states), cfgbit_rst 4, dor8_k and rbuf_ts 2 to 4, sbswitch 4, dcvsl_mux2 up to 8. About 90 states for the ten cells would take about 45 s of ngspice time at ff_hot, about 25 s of wall time on two cores. This is a projection from the figures above, not a run.

@@ -26,7 +26,7 @@ pnor8_sl     two sg13g2_nor4_1, sg13g2_and2_1, sg13g2_nor2b_1              NOR o
 Results
 -------
 
-From ``signoff run signoff/glueswitch.toml --only spec`` on commit 544b7fb, at ff_hot. Currents are in nA.
+From ``signoff run signoff/glueswitch.toml --only spec`` on commit 544b7fb, at ff_hot. The two-core CI run of commit 681e9b1 printed the same figures. Currents are in nA.
 
 cfgbit, WE = 0:
 
