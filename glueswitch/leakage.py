@@ -1,4 +1,3 @@
-import os
 import re
 from collections import Counter
 from dataclasses import dataclass
@@ -8,8 +7,9 @@ from glueswitch.characterise import (LEAKAGE_NS, OPTIONS, SETTLED_SHARE, Charact
                                      read_figures, run_batch, subckt_ports)
 from glueswitch.description import read_description
 from glueswitch.logic import Function, LogicError
+from glueswitch.spice import SpiceError, kit_file
 
-KIT_NETLIST = Path("ihp-sg13g2", "libs.ref", "sg13g2_stdcell", "spice", "sg13g2_stdcell.spice")
+KIT_NETLIST = ("libs.ref", "sg13g2_stdcell", "spice", "sg13g2_stdcell.spice")
 SUPPLIES = ("VDD", "VSS")
 
 
@@ -19,13 +19,10 @@ class LeakageError(Exception):
 
 # KIT CELLS
 def kit_netlist():
-    pdk_root = os.environ.get("PDK_ROOT")
-    if not pdk_root:
-        raise LeakageError("PDK_ROOT is not set, so the kit's cell netlist cannot be found")
-    path = Path(pdk_root, KIT_NETLIST)
-    if not path.is_file():
-        raise LeakageError(f"no {path}")
-    return path
+    try:
+        return kit_file(*KIT_NETLIST, what="cell netlist")
+    except SpiceError as error:
+        raise LeakageError(str(error)) from None
 
 
 def kit_subcircuits(names, path):
@@ -125,23 +122,20 @@ class State:
 
 
 def read_states(name, description, cell):
-    """Every standby and active leakage state, each naming every input of the cell at a level."""
+    """Every standby and active leakage state, each naming every input of the cell at a level.
+
+    The characteriser has read and checked the same states, in the same order, into cell."""
+    entries = [(key, number, entry) for key in ("standby", "active_leakage")
+               for number, entry in enumerate(description.get(key, []))]
     states = []
-    for key, prefix in (("standby", "s"), ("active_leakage", "a")):
-        for number, entry in enumerate(description.get(key, [])):
-            entry = dict(entry)
-            stored = entry.pop(cell.latch["state"], None) if cell.latch else None
-            missing = [pin for pin in cell.inputs if pin not in entry]
-            if missing:
-                raise LeakageError(f"{name}: {key} state {number + 1} leaves {', '.join(missing)} unnamed")
-            if cell.latch and stored not in (0, 1):
-                raise LeakageError(f"{name}: {key} state {number + 1} gives no stored value")
-            levels = {pin: entry[pin] for pin in cell.inputs}
-            if any(level not in (0, 1) for level in levels.values()):
-                raise LeakageError(f"{name}: {key} state {number + 1} has a level other than 0 and 1")
-            if cell.legal and not cell.legal(levels):
-                raise LeakageError(f"{name}: {key} state {number + 1} breaks the legal condition")
-            states.append(State(f"{prefix}{number}", levels, stored, key == "standby"))
+    for (key, number, entry), state in zip(entries, cell.leakage_states, strict=True):
+        missing = [pin for pin in cell.inputs if pin not in entry]
+        if missing:
+            raise LeakageError(f"{name}: {key} state {number + 1} leaves {', '.join(missing)} unnamed")
+        if any(level not in (0, 1) for level in entry.values()):
+            raise LeakageError(f"{name}: {key} state {number + 1} has a level other than 0 and 1")
+        prefix = "s" if key == "standby" else "a"
+        states.append(State(f"{prefix}{number}", state["inputs"], state["stored"], key == "standby"))
     if not any(state.standby for state in states):
         raise LeakageError(f"{name}: the description lists no standby state")
     return states

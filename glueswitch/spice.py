@@ -18,14 +18,19 @@ class SpiceError(Exception):
     pass
 
 
-def spiceinit():
+def kit_file(*parts, what="models"):
+    """A file of the kit under PDK_ROOT, which must exist."""
     pdk_root = os.environ.get("PDK_ROOT")
     if not pdk_root:
-        raise SpiceError("PDK_ROOT is not set, so the kit's models cannot be found")
-    path = Path(pdk_root, "ihp-sg13g2", "libs.tech", "ngspice", ".spiceinit")
+        raise SpiceError(f"PDK_ROOT is not set, so the kit's {what} cannot be found")
+    path = Path(pdk_root, "ihp-sg13g2", *parts)
     if not path.is_file():
         raise SpiceError(f"no {path}")
     return path
+
+
+def spiceinit():
+    return kit_file("libs.tech", "ngspice", ".spiceinit")
 
 
 def spiceinit_text():

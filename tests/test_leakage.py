@@ -164,6 +164,16 @@ def test_every_input_must_be_named(tmp_path):
         run_case(tmp_path, "unnamed_input")
 
 
+def test_a_level_other_than_0_and_1_fails(tmp_path):
+    cells = tmp_path / "cells"
+    cells.mkdir()
+    text = (CASES / "inverter.yaml").read_text()
+    assert "  - {A: 1}\n" in text
+    (cells / "inverter.yaml").write_text(text.replace("  - {A: 1}\n", "  - {A: 2}\n"))
+    with pytest.raises(LeakageError, match="^inverter: standby state 2 has a level other than 0 and 1$"):
+        run_case(tmp_path, "inverter", cells=cells)
+
+
 def test_every_release_cell_names_every_input_in_every_state():
     for name in ("cfgbit", "rmux4_lr", "pnor8_sl"):
         description = yaml.safe_load((CELLS / f"{name}.yaml").read_text())
