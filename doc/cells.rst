@@ -16,7 +16,7 @@ rmux4_lr  10    4.80 x 7.56 36.29      sg13g2_mux4_1                            
 pnor8_sl  10    4.80 x 7.56 36.29      2 x sg13g2_nor4_1 + sg13g2_and2_1 + sg13g2_nor2b_1           39.92
 ========= ===== =========== ========== ============================================================ ===============
 
-rmux4_lr's kit area allows 10 sites (10.5 in area), and pnor8_sl's exactly 11. In standby at ff_hot the cells draw 0.29 (cfgbit), 0.46 (rmux4_lr) and 0.052 (pnor8_sl) times their kit equivalents' current at most, over the states of their descriptions (``doc/leakage.rst``).
+rmux4_lr's kit area allows 10 sites (10.5 in area), and pnor8_sl's exactly 11. In standby at ff_hot the cells draw 0.29 (cfgbit), 0.46 (rmux4_lr) and 0.052 (pnor8_sl) times their kit equivalents' current at most, over the states of their descriptions (``signoff run --only spec`` of 544b7fb, ``doc/leakage.rst``).
 
 rmux4_lr
 --------

@@ -83,7 +83,7 @@ Each kind of figure was compared once with a second simulation.
 
 - Our side. ``signoff sim signoff/glueswitch.toml CELL_leakage --corner tt`` on the same commit reads 0.083085 nA for cfgbit with D = 0 and Q = 0, 0.076089 nA for rmux4_lr in its first state and 0.078508 nA for pnor8_sl with SL = 1 and all inputs high. At 1.2 V these are 99.70, 91.31 and 94.21 pW, which the typical Liberty gives as 99.70, 91.31 and 94.21 pW for the same states. The Liberty comes from the characteriser's own deck, and signoff's arcs check simulates it again.
 - The test ``tests/test_leakage.py`` does the same for one state of each cell on the schematic, which cannot use the extracted netlist because the tests run before any cell is drawn. The schematics leak 3% to 5% more than the extracted cells, and the test holds each within 8% of its own state's leakage_power and nearer to it than to any state of another value.
-- The kit side. In the same test, the kit equivalent reads 373.2, 318.5 and 415.2 pW at tt against 397.3, 346.8 and 428.5 pW summed from the leakage_power of its cells in the kit's typical Liberty for the same pin levels, 3% to 8% below. The test holds it within 15%.
+- The kit side. In the same test, run with its figures printed on the work tree before commit 681e9b1, the kit equivalent reads 373.2, 318.5 and 415.2 pW at tt against 397.3, 346.8 and 428.5 pW summed from the leakage_power of its cells in the kit's typical Liberty for the same pin levels, 3% to 8% below. The test holds it within 15%.
 
 Not run
 -------
