@@ -618,11 +618,14 @@ def leakage_results(figures, cell, corner):
             if abs(level - target) > SETTLED_SHARE * vdd:
                 raise CharacteriseError(f"{cell.name} leakage at {corner.name}: {pin} is at {level:.3f} V "
                                         f"in state {when_text(cell, state)}, not at its rail")
-        power = vdd * -figures[f"i_vdd{k}"]
-        for pin in cell.inputs:
-            power += state["inputs"][pin] * vdd * -figures[f"i_v{k}_{pin}".lower()]
-        results.append((when_text(cell, state), power * 1e12))
+        sources = {f"vdd{k}": vdd, **{f"v{k}_{pin}".lower(): state["inputs"][pin] * vdd for pin in cell.inputs}}
+        results.append((when_text(cell, state), source_power(figures, sources) * 1e12))
     return results
+
+
+def source_power(figures, sources):
+    """The power that sources deliver, from their measured currents i_NAME and their voltages."""
+    return sum(-figures[f"i_{name}"] * volts for name, volts in sources.items())
 
 
 def when_text(cell, state):

@@ -4,7 +4,7 @@ from dataclasses import dataclass
 from pathlib import Path
 
 from glueswitch.characterise import (LEAKAGE_NS, OPTIONS, SETTLED_SHARE, CharacteriseError, read_cell,
-                                     read_figures, run_batch, subckt_ports)
+                                     read_figures, run_batch, source_power, subckt_ports)
 from glueswitch.description import read_description
 from glueswitch.logic import Function, LogicError
 from glueswitch.spice import SpiceError, kit_file
@@ -225,8 +225,7 @@ class Reading:
 
 def side_current(figures, sources, vdd, what):
     """The power of every source of one side, divided by VDD, in nA."""
-    power = sum(-figures[f"i_{source}"] * volts for source, volts in sources.items())
-    current = power / vdd * 1e9
+    current = source_power(figures, sources) / vdd * 1e9
     if not current > 0:
         raise LeakageError(f"{what}: the sources deliver {current:.4g} nA, which is no leakage")
     return current
@@ -264,7 +263,7 @@ def run_ngspice(deck, folder, what):
         raise LeakageError(str(error)) from None
 
 
-def measure(name, cells, netlist, header, vdd, folder, kit_path=None, report=None, only=None):
+def measure(name, cells, netlist, header, vdd, folder, report=None, only=None):
     """Reads every leakage state of a cell beside its kit equivalent, one ngspice run a state.
 
     only: labels of the states to read, for tests; every state by default."""
@@ -275,8 +274,7 @@ def measure(name, cells, netlist, header, vdd, folder, kit_path=None, report=Non
     except (CharacteriseError, OSError) as error:
         raise LeakageError(str(error)) from None
     equivalent = read_equivalent(name, description, cell)
-    kit = kit_subcircuits(sorted({instance.cell for instance in equivalent.instances}),
-                          kit_path or kit_netlist())
+    kit = kit_subcircuits(sorted({instance.cell for instance in equivalent.instances}), kit_netlist())
     check_wiring(name, equivalent, kit, cell)
     states = read_states(name, description, cell)
     if only is not None:
