@@ -1,26 +1,18 @@
 import concurrent.futures
-import os
 import re
-import shutil
-import subprocess
 import threading
-import time
-import tomllib
 from dataclasses import dataclass, field
 from pathlib import Path
 
-from glueswitch import spice
 from glueswitch.cdl import NetlistError
+from glueswitch.constraints import SEARCHES, run_search
+from glueswitch.constraints import tables as constraint_tables
 from glueswitch.description import read_description
 from glueswitch.logic import Function, LogicError, assignments, cube_text
-
-# GRID AND THRESHOLDS
-SLEWS_NS = (0.02, 0.06, 0.2, 0.6, 2.0)     # input slew, 20% to 80%
-LOADS_PF = (0.001, 0.003, 0.01, 0.03, 0.1)
-GRID_RATIO = 4                              # neighbouring points differ by less than this
-DELAY_SHARE = 0.5
-SLEW_LOW, SLEW_HIGH = 0.2, 0.8
-SETTLED_SHARE = 0.1                         # an output within 10% of its rail has settled
+from glueswitch.simulation import (DELAY_SHARE, GRID_RATIO, LOADS_PF, OPTIONS,  # noqa: F401
+                                   SETTLED_SHARE, SLEW_HIGH, SLEW_LOW, SLEWS_NS, TABLE_OPTIONS,
+                                   CharacteriseError, Corner, MissingFigures, alter_vector, check_grid,
+                                   cpu_seconds, pwl, ramp, read_corners, read_figures, run_ngspice)
 
 # COUNTS
 WINDOWS_NS = (40, 160, 640)                 # half periods tried in turn until every output settles
@@ -30,70 +22,7 @@ START_NS = 1.0                              # first input edge
 MARGIN_NS = 0.5                             # a window opens this long before its edge
 HELPER_RAMP_NS = 0.1                        # ramp of an input that is not the arc's own
 INTEGRATOR_PF = 1.0
-
-# ngspice's default charge tolerance (10 fC) is larger than the charge on most nodes of a cell, so it
-# lets the step grow through an edge and read rmux4_lr's delay 10% short in a trial; 0.1 fC and
-# trtol=1 read it within 0.4% of a run with a 1 ps step.
-OPTIONS = ".options trtol=1 chgtol=1e-16"
-
-PROCESS_WORDS = {"tt": "typ", "ss": "slow", "ff": "fast"}
-CHARACTERISED = ("tt", "ss", "ss_cold")
-
-
-class CharacteriseError(Exception):
-    pass
-
-
-class MissingFigures(CharacteriseError):
-    pass
-
-
-# CORNERS
-@dataclass(frozen=True)
-class Corner:
-    name: str
-    process: str
-    vdd: float
-    temp: float
-
-    @property
-    def library(self):
-        """The Liberty name, as the kit names its own: glueswitch_typ_1p20V_25C."""
-        if self.process not in PROCESS_WORDS:
-            raise CharacteriseError(f"corner {self.name}: no Liberty name for process {self.process}")
-        volts = f"{self.vdd:.2f}".replace(".", "p")
-        temp = f"{self.temp:g}".replace("-", "m")
-        return f"glueswitch_{PROCESS_WORDS[self.process]}_{volts}V_{temp}C"
-
-
-def read_corners(limits, names=CHARACTERISED):
-    try:
-        data = tomllib.loads(Path(limits).read_text())
-    except (OSError, tomllib.TOMLDecodeError) as error:
-        raise CharacteriseError(f"{limits}: cannot read the corners ({error})") from None
-    corners = {entry.get("name"): entry for entry in data.get("corner", [])}
-    chosen = []
-    for name in names:
-        if name not in corners:
-            raise CharacteriseError(f"{limits}: no corner {name}")
-        entry = corners[name]
-        try:
-            chosen.append(Corner(name, entry["process"], float(entry["vdd"]), float(entry["temp"])))
-        except (KeyError, TypeError, ValueError):
-            raise CharacteriseError(f"{limits}: corner {name} needs process, vdd and temp") from None
-    return chosen
-
-
-def check_grid(values, what):
-    """Positive, rising, and each point less than GRID_RATIO times the one before."""
-    if len(values) < 2:
-        raise CharacteriseError(f"{what} grid has {len(values)} point(s), at least 2 are needed")
-    for low, high in zip(values, values[1:]):
-        if not 0 < low < high:
-            raise CharacteriseError(f"{what} grid must be positive and rising: {low:g} then {high:g}")
-        if high >= GRID_RATIO * low:
-            raise CharacteriseError(f"{what} grid: {high:g} is {high / low:.2f} times {low:g}, "
-                                    f"the limit is under {GRID_RATIO}")
+QUIET_NS = 0.4                              # the static currents are read over this stretch
 
 
 # CELL DESCRIPTIONS
@@ -282,18 +211,24 @@ class Point:
     state: tuple
 
 
-def ramp(slew_ns):
-    """The full straight ramp whose 20% to 80% time is the slew."""
-    return slew_ns / (SLEW_HIGH - SLEW_LOW)
+def input_rises(arc, window):
+    """Whether the arc's input rises in the window: a data input rises and then falls, an enable
+    rises in both."""
+    return window == 0 or arc.timing_type == "rising_edge"
 
 
-def edges(cell, arc, window):
-    """Each edge of the arc's input: (start, end of its window, rises), in ns."""
+def edges(cell, arc, window, used=(0, 1)):
+    """Each edge of the arc's input that a deck makes, as {window: (start, end of its window, rises)},
+    in ns. A deck of the first window alone stops after it."""
     first, second = START_NS, START_NS + window
+    if tuple(used) not in ((0, 1), (0,)) or (arc.timing_type == "rising_edge" and tuple(used) != (0, 1)):
+        raise CharacteriseError(f"{arc.label(cell.name)}: no deck for windows {used}")
     if arc.timing_type == "rising_edge":
-        return [(first, START_NS + window / 2 - MARGIN_NS, True),
-                (second, START_NS + 2 * window - MARGIN_NS, True)]
-    return [(first, second - MARGIN_NS, True), (second, START_NS + 2 * window - MARGIN_NS, False)]
+        timeline = {0: (first, START_NS + window / 2 - MARGIN_NS, True),
+                    1: (second, START_NS + 2 * window - MARGIN_NS, True)}
+    else:
+        timeline = {0: (first, second - MARGIN_NS, True), 1: (second, START_NS + 2 * window - MARGIN_NS, False)}
+    return {e: timeline[e] for e in used}
 
 
 def output_edges(cell, arc, pin, sense):
@@ -312,101 +247,109 @@ def subckt_ports(netlist, cell):
     return match.group(1).split()
 
 
-def pwl(points):
-    return "pwl(" + " ".join(f"{t:.6g}n {v:.6g}" for t, v in points) + ")"
+def switching_inputs(cell, arc):
+    return [arc.related] + [pin for pin, leader in cell.followers.items() if leader == arc.related]
 
 
-def edge_deck(cell, arc, corner, points, ports, window):
-    """A deck of one instance a point, and the names of the figures it must print.
+def table_deck(cell, arc, corner, points, ports, window, used=(0, 1), options=TABLE_OPTIONS, max_step_ns=None):
+    """A deck of one instance that runs each point in turn, and the names of the figures it must print.
 
-    Each instance has its own supply, input sources and load. The arc's input rises at START_NS and
-    falls (or, for an enable, rises again) a half period later, so one deck gives both edges."""
+    A control loop alters the sources and the load and runs a transient for each point, so no edge
+    of another point sets the step. The arc's input rises at START_NS and falls (or, for an enable,
+    rises again) a half period later, so one run gives both edges; a table needed for the first edge
+    alone stops after it."""
     vdd = corner.vdd
-    lines = [f"* {arc.label(cell.name)} at {corner.name}, {len(points)} points, half period {window} ns"]
-    measures, expected, initial = [], [], []
-    windows = edges(cell, arc, window)
-    stop = START_NS + 2 * window
-    for k, point in enumerate(points):
-        node = {pin: f"n{k}_{pin}".lower() for pin in ports}
-        node["VDD"], node["VSS"] = f"vdd{k}", "0"
-        lines.append(f"Vdd{k} vdd{k} 0 {vdd:g}")
-        levels = dict(point.state)
-        sources = _arc_sources(cell, arc, point, window, vdd, levels)
-        for pin in cell.inputs:
-            lines.append(f"V{k}_{pin} {node[pin]} 0 {sources[pin]}")
-        lines.append(f"X{k} {' '.join(node[port] for port in ports)} {cell.name}")
-        for pin, _ in arc.outputs:
-            lines.append(f"C{k}_{pin} {node[pin]} 0 {point.load:g}p")
+    timeline = edges(cell, arc, window, used)
+    stop = max(end for _, end, _ in timeline.values()) + MARGIN_NS
+    switching = switching_inputs(cell, arc)
+    node = {pin: f"n_{pin}".lower() for pin in ports}
+    node["VDD"], node["VSS"] = "vdd", "0"
 
-        related = node[arc.related]
-        switching = [arc.related] + [pin for pin, leader in cell.followers.items() if leader == arc.related]
-        for e, (start, end, rises) in enumerate(windows):
-            opened = start - MARGIN_NS
-            edge = "rise" if rises else "fall"
-            for pin, sense in arc.outputs:
-                out = node[pin]
-                out_rises = output_edges(cell, arc, pin, sense)[e]
-                out_edge = "rise" if out_rises else "fall"
-                low, high = (SLEW_LOW, SLEW_HIGH) if out_rises else (SLEW_HIGH, SLEW_LOW)
-                measures += [
-                    f".meas tran d{e}_{k}_{pin} trig v({related}) val={DELAY_SHARE * vdd:g} {edge}=1 "
-                    f"td={opened:g}n targ v({out}) val={DELAY_SHARE * vdd:g} {out_edge}=1 td={opened:g}n",
-                    f".meas tran s{e}_{k}_{pin} trig v({out}) val={low * vdd:g} {out_edge}=1 td={opened:g}n "
-                    f"targ v({out}) val={high * vdd:g} {out_edge}=1 td={opened:g}n",
-                    f".meas tran a{e}_{k}_{pin} find v({out}) at={opened:g}n",
-                    f".meas tran b{e}_{k}_{pin} find v({out}) at={end:g}n"]
-                expected += [f"{kind}{e}_{k}_{pin}" for kind in "dsab"]
-            measures += [
-                f".meas tran qa{e}_{k} find v(q{k}_vdd) at={opened:g}n",
-                f".meas tran qb{e}_{k} find v(q{k}_vdd) at={end:g}n",
-                f".meas tran ia{e}_{k} find i(vdd{k}) at={opened:g}n",
-                f".meas tran ib{e}_{k} find i(vdd{k}) at={end:g}n"]
-            expected += [f"qa{e}_{k}", f"qb{e}_{k}", f"ia{e}_{k}", f"ib{e}_{k}"]
-            for pin in switching:
-                measures += [f".meas tran ca{e}_{k}_{pin} find v(q{k}_{pin}) at={opened:g}n",
-                             f".meas tran cb{e}_{k}_{pin} find v(q{k}_{pin}) at={end:g}n"]
-                expected += [f"ca{e}_{k}_{pin}", f"cb{e}_{k}_{pin}"]
-        if arc.timing_type == "rising_edge":
-            # the enable's own fall, while the data input still holds
-            opened, end = START_NS + window / 2 - MARGIN_NS, START_NS + 0.7 * window
-            measures += [f".meas tran ca2_{k}_{arc.related} find v(q{k}_{arc.related}) at={opened:g}n",
-                         f".meas tran cb2_{k}_{arc.related} find v(q{k}_{arc.related}) at={end:g}n"]
-            expected += [f"ca2_{k}_{arc.related}", f"cb2_{k}_{arc.related}"]
+    # INSTANCE
+    lines = [f"* {arc.label(cell.name)} at {corner.name}, {len(points)} points, half period {window} ns",
+             f"Vdd vdd 0 {vdd:g}"]
+    first = _arc_sources(cell, arc, points[0], window, vdd, used)
+    lines += [f"V_{pin} {node[pin]} 0 {pwl(first[pin])}" for pin in cell.inputs]
+    lines.append(f"X0 {' '.join(node[port] for port in ports)} {cell.name}")
+    lines += [f"C_{pin} {node[pin]} 0 {points[0].load:g}p" for pin, _ in arc.outputs]
 
-        # Charges are read off integrators (a current-controlled source into 1 pF, 1 mV a femtocoulomb),
-        # because ngspice's integ measure misread an input's charge after a fast edge by a factor of 7.
-        for source, name in [(f"Vdd{k}", "vdd")] + [(f"V{k}_{pin}", pin) for pin in switching]:
-            integrator = f"q{k}_{name}".lower()
-            lines.append(f"F{integrator} 0 {integrator} {source} 1")
-            lines.append(f"C{integrator} {integrator} 0 {INTEGRATOR_PF:g}p")
-            initial.append(f".ic v({integrator})=0")
-    lines.append(OPTIONS)
-    lines.append(f".tran 1n {stop:g}n")
+    # Charges are read off integrators (a current-controlled source into 1 pF, 1 mV a femtocoulomb),
+    # because ngspice's integ measure misread an input's charge after a fast edge by a factor of 7.
+    for source, name in [("Vdd", "vdd")] + [(f"V_{pin}", pin) for pin in switching]:
+        integrator = f"q_{name}".lower()
+        lines += [f"F{integrator} 0 {integrator} {source} 1", f"C{integrator} {integrator} 0 {INTEGRATOR_PF:g}p",
+                  f".ic v({integrator})=0"]
     if cell.latch and arc.timing_type == "rising_edge":
-        lines += _initial_state(cell, len(points), 0, corner)
-    lines += initial + measures
-    lines.append(".end")
+        lines += _initial_state(cell, 0, corner)
+    lines += [options, ".control"]
+
+    # POINTS
+    expected = []
+    for k, point in enumerate(points):
+        sources = _arc_sources(cell, arc, point, window, vdd, used)
+        lines += [f"alter @v_{pin.lower()}[pwl] = {alter_vector(sources[pin])}" for pin in cell.inputs]
+        lines += [f"alter c_{pin.lower()} = {point.load * 1e-12:.6g}" for pin, _ in arc.outputs]
+        lines.append(f"tran 1n {stop:g}n" + (f" 0 {max_step_ns:g}n" if max_step_ns else ""))
+        measures = _point_measures(cell, arc, k, window, timeline, node, switching, vdd)
+        lines += [f"meas tran {name} {text}" for name, text in measures] + ["destroy all"]
+        expected += [name for name, _ in measures]
+    lines += [".endc", ".end"]
     return "\n".join(lines) + "\n", [name.lower() for name in expected]
 
 
-def _arc_sources(cell, arc, point, window, vdd, levels):
-    """The source of each input for one instance: DC for side inputs, PWL for the switching ones."""
+def _point_measures(cell, arc, k, window, timeline, node, switching, vdd):
+    """(name, measure) pairs of one point: delay, slew and the levels around each edge of each output,
+    the supply's charge, and each switching input's charge."""
+    measures = []
+    for e, (start, end, rises) in timeline.items():
+        opened = start - MARGIN_NS
+        edge = "rise" if rises else "fall"
+        for pin, sense in arc.outputs:
+            out = node[pin]
+            out_edge = "rise" if output_edges(cell, arc, pin, sense)[e] else "fall"
+            low, high = (SLEW_LOW, SLEW_HIGH) if out_edge == "rise" else (SLEW_HIGH, SLEW_LOW)
+            middle = DELAY_SHARE * vdd
+            measures += [
+                (f"d{e}_{k}_{pin}", f"trig v({node[arc.related]}) val={middle:g} {edge}=1 td={opened:g}n "
+                                    f"targ v({out}) val={middle:g} {out_edge}=1 td={opened:g}n"),
+                (f"s{e}_{k}_{pin}", f"trig v({out}) val={low * vdd:g} {out_edge}=1 td={opened:g}n "
+                                    f"targ v({out}) val={high * vdd:g} {out_edge}=1 td={opened:g}n"),
+                (f"a{e}_{k}_{pin}", f"find v({out}) at={opened:g}n"),
+                (f"b{e}_{k}_{pin}", f"find v({out}) at={end:g}n")]
+        measures += [(f"{name}{e}_{k}", f"find v(q_vdd) at={at:g}n")
+                     for name, at in (("qs", opened - QUIET_NS), ("qa", opened), ("qe", end - QUIET_NS), ("qb", end))]
+        for pin in switching:
+            measures += [(f"ca{e}_{k}_{pin}", f"find v(q_{pin.lower()}) at={opened:g}n"),
+                         (f"cb{e}_{k}_{pin}", f"find v(q_{pin.lower()}) at={end:g}n")]
+    if arc.timing_type == "rising_edge":
+        # the enable's own fall, while the data input still holds
+        opened, end = START_NS + window / 2 - MARGIN_NS, START_NS + 0.7 * window
+        measures += [(f"ca2_{k}_{arc.related}", f"find v(q_{arc.related.lower()}) at={opened:g}n"),
+                     (f"cb2_{k}_{arc.related}", f"find v(q_{arc.related.lower()}) at={end:g}n")]
+    return measures
+
+
+def _arc_sources(cell, arc, point, window, vdd, used=(0, 1)):
+    """The (ns, volts) points of each input's source at one point: a level for side inputs, edges for
+    the switching ones."""
     full = ramp(point.slew)
     sources = {}
     if arc.timing_type == "rising_edge":
         data = cell.latch["data"]
         first, second, fall = START_NS, START_NS + window, START_NS + window / 2
-        sources[arc.related] = pwl([(0, 0), (first, 0), (first + full, vdd), (fall, vdd),
-                                    (fall + full, 0), (second, 0), (second + full, vdd)])
+        sources[arc.related] = [(0, 0), (first, 0), (first + full, vdd), (fall, vdd),
+                                (fall + full, 0), (second, 0), (second + full, vdd)]
         change = START_NS + 0.75 * window
-        sources[data] = pwl([(0, vdd), (change, vdd), (change + HELPER_RAMP_NS, 0)])
+        sources[data] = [(0, vdd), (change, vdd), (change + HELPER_RAMP_NS, 0)]
     else:
         first, second = START_NS, START_NS + window
-        rise = [(0, 0), (first, 0), (first + full, vdd), (second, vdd), (second + full, 0)]
-        sources[arc.related] = pwl(rise)
-        for pin, leader in cell.followers.items():
-            if leader == arc.related:
-                sources[pin] = pwl([(t, vdd - v) for t, v in rise])
+        edge = [(0, 0), (first, 0), (first + full, vdd)]
+        if tuple(used) == (0, 1):
+            edge += [(second, vdd), (second + full, 0)]
+        sources[arc.related] = edge
+        for pin in switching_inputs(cell, arc)[1:]:
+            sources[pin] = [(t, vdd - v) for t, v in edge]
+    levels = dict(point.state)
     for pin in cell.inputs:
         if pin in sources:
             continue
@@ -414,23 +357,17 @@ def _arc_sources(cell, arc, point, window, vdd, levels):
             value = levels[pin]
         elif pin in cell.followers and cell.followers[pin] in levels:
             value = 1 - levels[cell.followers[pin]]
-        elif pin in cell.followers and cell.followers[pin] == arc.related:
-            continue
         else:
             value = 0
-        sources[pin] = f"{value * vdd:g}"
+        sources[pin] = [(0, value * vdd), (START_NS, value * vdd)]
     return sources
 
 
-def _initial_state(cell, count, stored, corner):
-    lines = []
+def _initial_state(cell, stored, corner):
     if not cell.state_nodes:
         raise CharacteriseError(f"{cell.name}: the description gives no state_nodes to force the latch")
-    for k in range(count):
-        for name, node in cell.state_nodes.items():
-            value = stored if name == cell.latch["state"] else 1 - stored
-            lines.append(f".ic v(x{k}.{node.lower()})={value * corner.vdd:g}")
-    return lines
+    return [f".ic v(x0.{node.lower()})={(stored if name == cell.latch['state'] else 1 - stored) * corner.vdd:g}"
+            for name, node in cell.state_nodes.items()]
 
 
 def leakage_deck(cell, corner, ports):
@@ -460,60 +397,6 @@ def leakage_deck(cell, corner, ports):
     return "\n".join(lines) + "\n", [name.lower() for name in expected]
 
 
-# RUNS
-NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
-FIGURE = re.compile(r"(?m)^\s*([A-Za-z_]\w*)\s*=\s*(\S+)")
-
-
-def read_figures(text, expected, what):
-    """The expected 'name = number' lines of an ngspice log; a missing or garbled one fails."""
-    found = {}
-    for name, value in FIGURE.findall(text):
-        name = name.lower()
-        if name in found or name not in expected:
-            continue
-        if not re.fullmatch(NUMBER, value):
-            raise CharacteriseError(f"{what}: ngspice printed {name} = {value!r}, which is no number")
-        found[name] = float(value)
-    missing = [name for name in expected if name not in found]
-    if missing:
-        shown = ", ".join(missing[:4]) + (f" and {len(missing) - 4} more" if len(missing) > 4 else "")
-        raise MissingFigures(f"{what}: ngspice printed no {shown}")
-    return found
-
-
-def spiceinit_text():
-    try:
-        return spice.spiceinit_text()
-    except spice.SpiceError as error:
-        raise CharacteriseError(str(error)) from None
-
-
-def run_ngspice(deck, folder, corner, netlist, what):
-    """Runs a deck under the kit's models at the corner and returns what ngspice printed."""
-    title, _, body = deck.partition("\n")
-    header = [title, f".lib cornerMOSlv.lib mos_{corner.process}", f".temp {corner.temp:g}",
-              f".include {Path(netlist).resolve()}"]
-    return run_batch("\n".join(header) + "\n" + body, folder, what)
-
-
-def run_batch(deck, folder, what):
-    """Runs a whole deck in folder, one ngspice thread, and returns what ngspice printed."""
-    if shutil.which("ngspice") is None:
-        raise CharacteriseError("ngspice is not on PATH")
-    folder = Path(folder)
-    folder.mkdir(parents=True, exist_ok=True)
-    (folder / ".spiceinit").write_text(spiceinit_text())
-    (folder / "deck.sp").write_text(deck)
-    environment = dict(os.environ, PDK="ihp-sg13g2", OMP_NUM_THREADS="1")
-    result = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=folder, capture_output=True, text=True,
-                            env=environment)
-    (folder / "run.log").write_text(result.stdout + result.stderr)
-    if result.returncode != 0:
-        raise CharacteriseError(f"{what}: ngspice exited {result.returncode}, see {folder}/run.log")
-    return result.stdout
-
-
 # MEASUREMENT
 @dataclass
 class EdgeResult:
@@ -522,22 +405,28 @@ class EdgeResult:
     energy: float               # pJ, internal
 
 
-def instance_results(figures, cell, arc, corner, points, window):
-    """Per point: the edge results of each output, and the charge drawn by each switching input.
+def instance_results(figures, cell, arc, corner, points, window, used=(0, 1)):
+    """Per point: the edge results of each output, and the charge drawn by each switching input, in
+    the windows used.
 
     Raises CharacteriseError where an output did not start or end at its rail; the caller then tries
     a longer window."""
     vdd = corner.vdd
-    windows = edges(cell, arc, window)
+    timeline = edges(cell, arc, window, used)
     results = []
     for k, point in enumerate(points):
         outputs = {}
         charges = {}
-        for e, (start, end, rises) in enumerate(windows):
+        for e, (start, end, rises) in timeline.items():
             opened = start - MARGIN_NS
             middle = start + ramp(point.slew) * DELAY_SHARE
             charge = -_charge(figures, f"qa{e}_{k}", f"qb{e}_{k}")
-            before, after = -figures[f"ia{e}_{k}"], -figures[f"ib{e}_{k}"]
+            # The static currents come from the supply's charge over a quiet stretch, because a single
+            # reading of a source's current rings from step to step under the trapezoidal rule (up to
+            # 0.7 uA against pnor8_sl's 67 pA with SL high at ss).
+            seconds = QUIET_NS * 1e-9
+            before = -_charge(figures, f"qs{e}_{k}", f"qa{e}_{k}") / seconds
+            after = -_charge(figures, f"qe{e}_{k}", f"qb{e}_{k}") / seconds
             static = before * (middle - opened) + after * (end - middle)
             energy = vdd * (charge - static * 1e-9)
             for pin, sense in arc.outputs:
@@ -557,7 +446,7 @@ def instance_results(figures, cell, arc, corner, points, window):
                 outputs[(pin, e)] = EdgeResult(figures[f"d{e}_{k}_{pin}".lower()] * 1e9,
                                                figures[f"s{e}_{k}_{pin}".lower()] * 1e9,
                                                energy * 1e12 if pin == arc.outputs[0][0] else 0.0)
-            for name in [arc.related] + [p for p, leader in cell.followers.items() if leader == arc.related]:
+            for name in switching_inputs(cell, arc):
                 charges[(name, e)] = -_charge(figures, f"ca{e}_{k}_{name}", f"cb{e}_{k}_{name}")
         if arc.timing_type == "rising_edge":
             charges[(arc.related, 2)] = -_charge(figures, f"ca2_{k}_{arc.related}", f"cb2_{k}_{arc.related}")
@@ -574,23 +463,38 @@ class Unsettled(CharacteriseError):
     pass
 
 
-def simulate_points(cell, arc, corner, points, netlist, ports, folder):
-    """Runs the deck over the windows in turn until every output settles; the count bounds the tries.
+def simulate_points(cell, arc, corner, points, netlist, ports, folder, used=(0, 1), **deck_options):
+    """Runs the table deck over the half periods in turn until every output settles; the count bounds
+    the tries.
 
     An output that has not crossed a threshold leaves its measure unprinted, which also calls for the
     next window; a garbled figure or a failed run stops at once."""
     what = f"{arc.label(cell.name)} at {corner.name}"
     last = None
     for window in WINDOWS_NS:
-        deck, expected = edge_deck(cell, arc, corner, points, ports, window)
+        deck, expected = table_deck(cell, arc, corner, points, ports, window, used, **deck_options)
         text = run_ngspice(deck, Path(folder) / f"w{window:g}", corner, netlist, what)
         try:
             figures = read_figures(text, expected, what)
-            return instance_results(figures, cell, arc, corner, points, window)
+            return instance_results(figures, cell, arc, corner, points, window, used)
         except (Unsettled, MissingFigures) as error:
             last = error
     tried = ", ".join(f"{window:g}" for window in WINDOWS_NS)
     raise CharacteriseError(f"{last} (half periods tried: {tried} ns)")
+
+
+def table_windows(arc, picks):
+    """Each state that a table is run in, with the windows it runs, in a fixed order.
+
+    picks maps (output, window) to the slowest state of that edge. A table needed for the first window
+    alone stops after it. One needed for the second runs the first as well, because a second edge
+    from a settled start is not the same: rmux4_lr's ss_cold fall at 0.02 ns and 1 fF read 2.6% slower
+    that way, with its tree nodes where the operating point leaves them."""
+    windows = {}
+    for (_, window), state in picks.items():
+        windows.setdefault(state, set()).add(window)
+    return [(state, (0,) if windows[state] == {0} and arc.timing_type != "rising_edge" else (0, 1))
+            for state in sorted(windows)]
 
 
 def slowest_states(delays):
@@ -679,11 +583,11 @@ def characterise(cells, corners, extracted, cells_dir, lef_dir, work, jobs):
     timings = {}
     lock = threading.Lock()
 
-    def timed(corner, function, *arguments):
-        start = time.monotonic()
+    def timed(key, function, *arguments):
+        start = cpu_seconds()
         result = function(*arguments)
         with lock:
-            timings[corner] = timings.get(corner, 0.0) + time.monotonic() - start
+            timings[key] = timings.get(key, 0.0) + cpu_seconds() - start
         return result
 
     # side states at the middle of the grid, and leakage
@@ -691,26 +595,26 @@ def characterise(cells, corners, extracted, cells_dir, lef_dir, work, jobs):
     tasks = []
     for job in job_list:
         folder = work / job.corner.name / job.cell.name
+        cost = (job.corner.name, job.cell.name)
         tasks.append(((job.cell.name, job.corner.name, "leakage"), timed,
-                      (job.corner.name, _leakage, job, folder / "leakage")))
+                      (cost, _leakage, job, folder / "leakage")))
         for index, arc in enumerate(job.arcs):
             if len(arc.side_states) > 1:
                 points = [Point(*middle, state) for state in arc.side_states]
                 tasks.append(((job.cell.name, job.corner.name, "states", index), timed,
-                              (job.corner.name, simulate_points, job.cell, arc, job.corner, points,
+                              (cost, simulate_points, job.cell, arc, job.corner, points,
                                job.netlist, job.ports, folder / f"arc{index}_states")))
     first = run_jobs(tasks, jobs)
 
     # a latch's constraint searches, the longest tasks, ahead of the tables for the slowest state of
     # each edge
-    from glueswitch.constraints import SEARCHES, run_search
     tasks, chosen = [], {}
     for job in job_list:
         if job.cell.latch:
             for index, search in enumerate(SEARCHES):
                 tasks.append(((job.cell.name, job.corner.name, "search", index), timed,
-                              (job.corner.name, run_search, job.cell, search, job.corner, job.netlist,
-                               job.ports, work / job.corner.name / job.cell.name / f"search{index}")))
+                              ((job.corner.name, job.cell.name), run_search, job.cell, search, job.corner,
+                               job.netlist, job.ports, work / job.corner.name / job.cell.name / f"search{index}")))
     for job in job_list:
         folder = work / job.corner.name / job.cell.name
         for index, arc in enumerate(job.arcs):
@@ -722,11 +626,12 @@ def characterise(cells, corners, extracted, cells_dir, lef_dir, work, jobs):
             else:
                 chosen[(job.cell.name, job.corner.name, index)] = {
                     (pin, e): arc.side_states[0] for pin, _ in arc.outputs for e in (0, 1)}
-            for number, state in enumerate(sorted(set(chosen[(job.cell.name, job.corner.name, index)].values()))):
+            picks = chosen[(job.cell.name, job.corner.name, index)]
+            for number, (state, used) in enumerate(table_windows(arc, picks)):
                 points = [Point(slew, load, state) for slew in SLEWS_NS for load in LOADS_PF]
                 tasks.append(((job.cell.name, job.corner.name, "table", index, state), timed,
-                              (job.corner.name, simulate_points, job.cell, arc, job.corner, points,
-                               job.netlist, job.ports, folder / f"arc{index}_table{number}")))
+                              ((job.corner.name, job.cell.name), simulate_points, job.cell, arc, job.corner,
+                               points, job.netlist, job.ports, folder / f"arc{index}_table{number}", used)))
     second = run_jobs(tasks, jobs)
 
     figures = {corner.name: [] for corner in corners}
@@ -767,7 +672,7 @@ def _cell_figures(job, first, second, chosen, lef):
             if slew != middle:
                 continue
             for (pin, e), charge in charges.items():
-                rises = edges(cell, arc, WINDOWS_NS[0])[e][2] if e < 2 else False
+                rises = input_rises(arc, e) if e < 2 else False
                 if pin != arc.related:
                     rises = not rises
                 store = rise_charge if rises else fall_charge
@@ -779,7 +684,7 @@ def _cell_figures(job, first, second, chosen, lef):
             note_charges(arc, first[states_key], [middle] * len(arc.side_states))
         picks = chosen[(cell.name, corner.name, index)]
         tables = {}
-        for state in set(picks.values()):
+        for state, _ in table_windows(arc, picks):
             results = second[(cell.name, corner.name, "table", index, state)]
             note_charges(arc, results, [slew for slew in SLEWS_NS for _ in LOADS_PF])
             tables[state] = results
@@ -801,12 +706,11 @@ def _cell_figures(job, first, second, chosen, lef):
 
     constraints = {pin: [] for pin in cell.inputs}
     if cell.latch:
-        from glueswitch.constraints import SEARCHES, tables
         groups = {}
         for index, search in enumerate(SEARCHES):
             highs, lows = second[(cell.name, corner.name, "search", index)]
             pin = cell.latch["enable"] if search.kind == "width" else cell.latch["data"]
-            for timing_type, found in tables(search, highs, lows).items():
+            for timing_type, found in constraint_tables(search, highs, lows).items():
                 groups.setdefault((pin, timing_type), {}).update(found)
         for (pin, timing_type), found in groups.items():
             constraints[pin].append({"related": cell.latch["enable"], "type": timing_type, **found})

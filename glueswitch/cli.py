@@ -143,7 +143,9 @@ def characterise_cells(args):
     for corner in corners:
         path = out / f"{corner.library}.lib"
         path.write_text(library_text(corner, figures[corner.name], "glueswitch characterise"))
-        print(f"{corner.name}: {path}, {timings.get(corner.name, 0.0):.1f} s of ngspice runs", flush=True)
+        costs = {cell: timings.get((corner.name, cell), 0.0) for cell in args.cells_to_characterise}
+        shares = ", ".join(f"{cell} {seconds:.1f} s" for cell, seconds in costs.items())
+        print(f"{corner.name}: {path}, {sum(costs.values()):.1f} s of ngspice CPU ({shares})", flush=True)
     print(f"characterised {len(args.cells_to_characterise)} cells at {len(corners)} corners with "
           f"{args.jobs} workers in {time.monotonic() - start:.1f} s", flush=True)
     return 0

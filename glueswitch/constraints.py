@@ -1,15 +1,20 @@
+import math
 from dataclasses import dataclass
 from pathlib import Path
 
-from glueswitch.characterise import (LOADS_PF, OPTIONS, SETTLED_SHARE, SLEWS_NS,
-                                     CharacteriseError, pwl, ramp, read_figures, run_ngspice)
+from glueswitch.simulation import (LOADS_PF, OPTIONS, SETTLED_SHARE, SLEWS_NS, CharacteriseError,
+                                   alter_vector, pwl, ramp, read_figures, run_ngspice)
 
 # COUNTS
-BISECTION_STEPS = 13            # halvings after the two ends; 13 close 2 x 4.3 ns to about 1 ps
-SEARCH_NS = 1.0                 # a search reaches this far past half the ramps of both inputs
+RESOLUTION_NS = 0.002           # each point halves its range until the last interval is no wider
+SEARCH_NS = 0.5                 # a search reaches this far past half the ramps of both inputs
 SETTLE_NS = 2.0                 # outputs are read this long after the last input edge ends
 LEAD_NS = 0.2                   # a trial's first edge starts here
 LOAD_PF = LOADS_PF[len(LOADS_PF) // 2]     # on every output; the storage does not see it
+
+# ngspice's default largest step, a fiftieth of the run, spent 40 of a 2.4 ns trial's 124 time points
+# on the settled tail after WE falls.
+TRIAL_STEP_NS = 0.5
 
 
 @dataclass(frozen=True)
@@ -105,11 +110,6 @@ def reading_time(search, trial):
     return last + SETTLE_NS
 
 
-def _vector(points):
-    """A PWL source's points as ngspice's alter takes them, in seconds."""
-    return "[ " + " ".join(f"{t * 1e-9:.9g} {v:.6g}" for t, v in points) + " ]"
-
-
 # DECKS
 # A deck is one step: the cell is loaded once, and a control loop alters the sources and runs each
 # trial in turn, because trials of one table have their edges at different times and as parallel
@@ -151,9 +151,9 @@ def step_deck(cell, search, corner, ports, step_trials, title):
         when = max(reading_time(search, trial) for _, trial in members)
         for _, trial in members:
             k = stored.index(trial.stored)
-            lines.append(f"alter @v{k}_{enable.lower()}[pwl] = {_vector(enable_points(search, trial, vdd))}")
-            lines.append(f"alter @v{k}_{data.lower()}[pwl] = {_vector(data_points(search, trial, vdd))}")
-        lines.append(f"tran 1n {when + 0.1:.6g}n")
+            lines.append(f"alter @v{k}_{enable.lower()}[pwl] = {alter_vector(enable_points(search, trial, vdd))}")
+            lines.append(f"alter @v{k}_{data.lower()}[pwl] = {alter_vector(data_points(search, trial, vdd))}")
+        lines.append(f"tran 1n {when + 0.1:.6g}n 0 {TRIAL_STEP_NS:g}n")
         for t, trial in members:
             k = stored.index(trial.stored)
             for pin in cell.outputs:
@@ -203,8 +203,14 @@ def outcomes(figures, cell, corner, step_trials):
 PASS, FAIL = True, False
 
 
-def bisect(points, ranges, simulate, steps=BISECTION_STEPS):
-    """The least passing and the greatest failing offset of each point after a fixed count of steps.
+def step_count(low, high):
+    """The halvings that close a range to RESOLUTION_NS."""
+    return max(1, math.ceil(math.log2((high - low) / RESOLUTION_NS)))
+
+
+def bisect(points, ranges, simulate, steps=None):
+    """The least passing and the greatest failing offset of each point after a fixed count of steps:
+    one count for every point, or by default each point's step_count of its range.
 
     simulate([(point index, offset), ...]) gives PASS, FAIL or None (undecided) for each trial. The
     first step tries the two ends of every range; a lower end that does not fail or an upper end
@@ -224,9 +230,12 @@ def bisect(points, ranges, simulate, steps=BISECTION_STEPS):
                    else f"does not pass at its upper end {high:g} ns")
             raise CharacteriseError(f"the search at {_point_text(points[k])} {end}, so the constraint "
                                     f"lies outside the range searched")
-    for _ in range(steps):
+    counts = [step_count(*limits) for limits in ranges] if steps is None else [steps] * len(points)
+    for step in range(max(counts)):
         asked = []
         for k in range(len(points)):
+            if step >= counts[k]:
+                continue
             if bands[k] is None:
                 asked.append((k, (lows[k] + highs[k]) / 2))
             else:
@@ -271,6 +280,7 @@ def run_search(cell, search, corner, netlist, ports, folder):
     are written and fails otherwise, so it is never undecided."""
     points = table_points(search)
     ranges = [search_range(search, data, enable) for data, enable in points]
+    steps = max(step_count(low, high) for low, high in ranges)
     what = f"{search.label(cell)} at {corner.name}"
     values = (0, 1) if search.kind == "width" else (0 if search.rises else 1,)
     count = [0]
@@ -278,7 +288,7 @@ def run_search(cell, search, corner, netlist, ports, folder):
     def simulate(asked):
         step = count[0]
         count[0] += 1
-        title = "the two ends" if step == 0 else f"step {step} of {BISECTION_STEPS}"
+        title = "the two ends" if step == 0 else f"step {step} of {steps}"
         step_trials = [Trial(*points[k], offset, value) for k, offset in asked for value in values]
         deck, expected = step_deck(cell, search, corner, ports, step_trials, title)
         text = run_ngspice(deck, Path(folder) / f"step{step:02d}", corner, netlist, f"{what}, {title}")

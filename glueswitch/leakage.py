@@ -3,8 +3,8 @@ from collections import Counter
 from dataclasses import dataclass
 from pathlib import Path
 
-from glueswitch.characterise import (LEAKAGE_NS, OPTIONS, SETTLED_SHARE, CharacteriseError, read_cell,
-                                     read_figures, run_batch, source_power, subckt_ports)
+from glueswitch.characterise import LEAKAGE_NS, read_cell, source_power, subckt_ports
+from glueswitch.simulation import OPTIONS, SETTLED_SHARE, CharacteriseError, read_figures, run_batch
 from glueswitch.description import read_description
 from glueswitch.logic import Function, LogicError
 from glueswitch.spice import SpiceError, kit_file

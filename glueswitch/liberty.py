@@ -1,6 +1,6 @@
 from statistics import mean
 
-from glueswitch.characterise import LOADS_PF, SLEWS_NS, SLEW_HIGH, SLEW_LOW, DELAY_SHARE
+from glueswitch.simulation import DELAY_SHARE, LOADS_PF, SLEW_HIGH, SLEW_LOW, SLEWS_NS
 
 DELAY_TEMPLATE = "delay_template_5x5"
 POWER_TEMPLATE = "energy_template_5x5"

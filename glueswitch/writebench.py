@@ -3,7 +3,7 @@ from dataclasses import dataclass
 from pathlib import Path
 
 from glueswitch import constraints
-from glueswitch.characterise import OPTIONS, SETTLED_SHARE, ramp
+from glueswitch.simulation import OPTIONS, SETTLED_SHARE, ramp
 from glueswitch.libread import (LibertyError, find_cell, find_pin, find_table, index_of, pin_timings,
                                 read_liberty)
 

@@ -6,9 +6,9 @@ import yaml
 
 import glueswitch.characterise as characterise
 from glueswitch.characterise import (GRID_RATIO, LOADS_PF, OPTIONS, SLEWS_NS, CharacteriseError, Corner,
-                                     Point, check_grid, edge_deck, find_arcs, output_edges, read_cell,
+                                     Point, check_grid, find_arcs, output_edges, read_cell,
                                      read_figures, run_ngspice, simulate_points, slowest_states,
-                                     subckt_ports, when_text)
+                                     subckt_ports, table_deck, when_text)
 from glueswitch.logic import cube_text
 from glueswitch.spice import cdl_as_spice
 
@@ -155,12 +155,18 @@ def test_rmux4_lr_arcs():
             assert (low, high) == ((False, True) if arc.outputs[0][1] == "positive_unate" else (True, False))
 
 
-def source_points(text):
-    """A source's times and levels; a DC source has no times and one level."""
-    if text.startswith("pwl("):
-        tokens = text[len("pwl("):-1].split()
-        return tokens[0::2], [float(level) for level in tokens[1::2]]
-    return [], [float(text)]
+def point_sources(deck):
+    """Each point's sources as {pin: (times, levels)}, from the alter lines ahead of its transient."""
+    points, current = [], {}
+    for line in deck.splitlines():
+        match = re.fullmatch(r"alter @v_(\w+)\[pwl\] = \[ (.*) \]", line)
+        if match:
+            tokens = match.group(2).split()
+            current[match.group(1)] = (tokens[0::2], [float(level) for level in tokens[1::2]])
+        elif line.startswith("tran "):
+            points.append(current)
+            current = {}
+    return points
 
 
 def test_rmux4_lr_followers_are_driven_as_complements():
@@ -168,12 +174,14 @@ def test_rmux4_lr_followers_are_driven_as_complements():
     ports = subckt_ports((CELLS / "rmux4_lr.cdl").read_text(), "rmux4_lr")
     for arc in find_arcs(cell):
         points = [Point(0.2, 0.01, state) for state in arc.side_states]
-        deck, _ = edge_deck(cell, arc, TT, points, ports, 40)
-        sources = dict(re.findall(r"(?m)^V(\d+_\w+) \S+ 0 (.+)$", deck))
-        for k in range(len(points)):
+        deck, _ = table_deck(cell, arc, TT, points, ports, 40)
+        sources = point_sources(deck)
+        assert len(sources) == len(points)
+        for k, point in enumerate(sources):
+            assert set(point) == {pin.lower() for pin in cell.inputs}
             for follower, leader in cell.followers.items():
-                times, levels = source_points(sources[f"{k}_{follower}"])
-                leader_times, leader_levels = source_points(sources[f"{k}_{leader}"])
+                times, levels = point[follower.lower()]
+                leader_times, leader_levels = point[leader.lower()]
                 assert times == leader_times, (arc.label(cell.name), k, follower)
                 assert levels == pytest.approx([VDD - level for level in leader_levels]), \
                     (arc.label(cell.name), k, follower)

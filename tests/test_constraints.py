@@ -6,9 +6,9 @@ import pytest
 import glueswitch.constraints as constraints
 from glueswitch.characterise import SLEWS_NS, CharacteriseError, Corner, read_cell, read_figures, \
     run_ngspice, subckt_ports
-from glueswitch.constraints import (FAIL, LEAD_NS, PASS, SETTLE_NS, Search, Trial, bisect,
-                                    closing_time, data_points, enable_points, outcomes, run_search,
-                                    search_range, step_deck, tables)
+from glueswitch.constraints import (FAIL, LEAD_NS, PASS, RESOLUTION_NS, SEARCH_NS, SETTLE_NS, Search, Trial,
+                                    bisect, closing_time, data_points, enable_points, outcomes, run_search,
+                                    search_range, step_count, step_deck, tables)
 from glueswitch.spice import cdl_as_spice
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -138,9 +138,33 @@ def test_data_edge_is_offset_before_the_enable_fall(search, offset):
 
 
 def test_ranges_cover_both_ramps():
+    assert SEARCH_NS == 0.5
     low, high = search_range(RISE, 2.0, 0.02)
-    assert -low == high == pytest.approx(1.0 + (2.0 / 0.6 + 0.02 / 0.6) / 2)
-    assert search_range(WIDTH, None, 0.6) == (0.0, pytest.approx(1.0 + 2 * 0.6 / 0.6))
+    assert -low == high == pytest.approx(0.5 + (2.0 / 0.6 + 0.02 / 0.6) / 2)
+    assert search_range(WIDTH, None, 0.6) == (0.0, pytest.approx(0.5 + 2 * 0.6 / 0.6))
+
+
+# STEP COUNTS
+# Each point halves its range until the last interval is at most RESOLUTION_NS wide.
+
+@pytest.mark.parametrize("width, count", [(2 ** 10, 10), (2 ** 10 + 1e-6, 11), (2 ** 10 - 1e-6, 10), (1.0, 1),
+                                          (0.5, 1)])
+def test_step_count_closes_to_the_resolution(width, count):
+    assert RESOLUTION_NS == 0.002
+    assert step_count(0.0, width * RESOLUTION_NS) == count
+    assert width * RESOLUTION_NS / 2 ** count <= RESOLUTION_NS
+
+
+def test_points_stop_at_their_own_counts():
+    # the narrow range needs 3 halvings and the wide one 5, so the steps ask 2 trials, then 1
+    calls = []
+    ranges = [(0.0, 8 * RESOLUTION_NS), (0.0, 32 * RESOLUTION_NS)]
+    thresholds = [3.3 * RESOLUTION_NS, 20.1 * RESOLUTION_NS]
+    highs, lows = bisect([(0.02, 0.02), (2.0, 2.0)], ranges, threshold_simulation(thresholds, calls=calls))
+    assert calls == [4, 2, 2, 2, 1, 1]
+    for high, low, threshold in zip(highs, lows, thresholds):
+        assert low < threshold <= high
+        assert high - low <= RESOLUTION_NS
 
 
 def test_tables_give_setup_and_hold_of_one_search():
