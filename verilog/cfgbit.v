@@ -19,13 +19,13 @@ module cfgbit (
   assign Q_N = ~IQ;
 
   specify
-    $setuphold(negedge WE, posedge D, 0.1979, -0.1063);
-    $setuphold(negedge WE, negedge D, 0.2476, -0.1692);
-    $width(posedge WE, 0.1699);
-    (D => Q) = (0.1836, 0.5111);
-    (posedge WE => (Q : D)) = (0.1732, 0.4349);
-    (D -=> Q_N) = (0.2495, 0.4627);
-    (posedge WE => (Q_N : D)) = (0.1847, 0.4289);
+    $setuphold(negedge WE, posedge D, 0.198, -0.1055);
+    $setuphold(negedge WE, negedge D, 0.2484, -0.1688);
+    $width(posedge WE, 0.1709);
+    (D => Q) = (0.1837, 0.5111);
+    (posedge WE => (Q : D)) = (0.1731, 0.4349);
+    (D -=> Q_N) = (0.2495, 0.4628);
+    (posedge WE => (Q_N : D)) = (0.1846, 0.4289);
   endspecify
 
 endmodule
