@@ -9,7 +9,7 @@ CELLS = cfgbit rmux4_lr pnor8_sl
 PYTHON := $(VENV)/bin/python
 UV := $(VENV)/bin/uv
 UV_PACKAGE := uv==0.13.15
-PACKAGES := 'gdsfactory~=9.51.0' 'gplugins[sax]~=2.1.0' pdk-schema scikit-rf networkx pytest pyyaml
+PACKAGES := 'gdsfactory~=9.51.0' 'gplugins[sax]~=2.1.0' pdk-schema scikit-rf networkx pytest pytest-xdist pyyaml
 IHP_PACKAGE := ihp-gdsfactory==2.0.1
 
 # The cache stays inside the tree so that setup works with an empty HOME.
@@ -131,8 +131,10 @@ block: views
 	echo "block: wall time $$(( $$(date +%s) - start )) s"
 
 # TESTS
+# JOBS test workers side by side. loadgroup keeps the tests of one suite case on one worker, so that
+# the case is drawn once.
 check: setup
-	$(PYTHON) -m pytest -q tests
+	$(PYTHON) -m pytest -q -n $(JOBS) --dist loadgroup tests
 
 clean:
 	rm -rf $(BUILD)

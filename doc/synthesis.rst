@@ -84,7 +84,7 @@ The present cost starts at 0.5 per other net and grows by 1.6 a round. History g
 Results
 -------
 
-The routability suite in ``tests/cases/layout/`` holds ordinary netlists of our own, sized as a library would size them. ``make check`` draws each case in two spawned workers, bounded only by the default of 40 sites (a suite case has no kit equivalent in its description), and writes its sites, area and CPU time to ``build/suite/summary.txt``. The release 1 cells are drawn by ``make all``, which bounds each at its kit equivalent's area goal. The seconds leave out the kit import, which the suite does not need.
+The routability suite in ``tests/cases/layout/`` holds ordinary netlists of our own, sized as a library would size them. ``make check`` draws each case once, in a spawned process of the test worker that runs its tests, bounded only by the default of 40 sites (a suite case has no kit equivalent in its description), and writes its sites, area and CPU time to ``build/suite/summary.txt``. The release 1 cells are drawn by ``make all``, which bounds each at its kit equivalent's area goal. The seconds leave out the kit import, which the suite does not need.
 
 The table sets the two-core CI run of commit 0703759, the last with the search in Python, beside two-core CI runs of commits 588063f and 07c1af6 with the compiled search (fresh clones, empty HOME; ``taskset -c 0,1`` for 0703759 and 07c1af6, each alone on the machine, and ``taskset -c 2,3`` for 588063f while another CI run used cores 0 and 1). Commit 07c1af6 adds to 588063f the conflict keys formed in compiled code and smaller changes to the router. The suite's seconds are CPU seconds from ``build/suite/summary.txt``. For the cells, 0703759's ``make all`` printed only each cell's wall time in its worker, which on two cores with two workers is close to its CPU time, and the later runs print both (their CPU seconds are given). The sites of every case and cell are those of all three runs, and the kit column is the area of the kit cells that do the same work, from the platform's LEF sizes (a kit cell is one row, 3.78 um, high, so 2 of our sites hold as much area as 4 of its).
 

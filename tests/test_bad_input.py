@@ -175,6 +175,7 @@ def test_size_below_the_kit_least(cell):
 
 
 # WORKERS
+@pytest.mark.slow
 def test_two_workers_draw_the_good_cell_and_name_the_bad_one(tmp_path, capfd):
     layout_cases = CASES.parent / "layout"
     for source in (layout_cases / "inv_nand2.cdl", layout_cases / "inv_nand2.yaml",
