@@ -102,7 +102,7 @@ ss_cold width           WE 0.02        207.8         226.2             145.5
 Write row
 ---------
 
-``benches/cfgbit_write_hot.sp`` and ``benches/cfgbit_write_cold.sp`` each write a 1 over a stored 0 and a 0 over a stored 1 at every WE slew of the Liberty, with one WE pulse as wide as the min_pulse_width at that slew and 0.1 pF (the largest load of the tables) on both Q and Q_N. The hot deck takes its widths from the slow Liberty at 125 C and its row runs at 125 C, and the cold deck takes the slow Liberty at -40 C (ss_cold) and runs at -40 C, so ss and ss_cold each meet their own Liberty's pulse. Both rows run at all six corners. ``glueswitch write-bench`` writes the decks from the Liberty, so ``make characterise`` writes them again and the rebuilt check compares them with the committed ones. The stored value is forced with ``.ic`` on S and S_N, and Q and Q_N are read at least 4 ns after the last pulse ends. The rows cfgbit_write_hot and cfgbit_write_cold bound the worst distance of Q or Q_N from its rail at 10% of VDD.
+``benches/cfgbit_write_hot.sp`` and ``benches/cfgbit_write_cold.sp`` each write a 1 over a stored 0 and a 0 over a stored 1 at every WE slew of the Liberty, with one WE pulse as wide as the min_pulse_width at that slew and 0.1 pF (the largest load of the tables) on both Q and Q_N. The hot deck takes its widths from the slow Liberty at 125 C and its row runs at 125 C, and the cold deck takes the slow Liberty at -40 C (ss_cold) and runs at -40 C, so ss and ss_cold each meet their own Liberty's pulse. The hot row runs at every corner but ss_cold, which at 125 C is ss, and the cold row at every corner but ss, which at -40 C is ss_cold, so no point is run twice. ``glueswitch write-bench`` writes the decks from the Liberty, so ``make characterise`` writes them again and the rebuilt check compares them with the committed ones. The stored value is forced with ``.ic`` on S and S_N, and Q and Q_N are read at least 4 ns after the last pulse ends. The rows cfgbit_write_hot and cfgbit_write_cold bound the worst distance of Q or Q_N from its rail at 10% of VDD.
 
 In the CI run of commit 14c31bb every write reached its rails. The worst was 6.2e-4 of VDD at ss 125 C and 1.4e-4 at ss -40 C, and sf and fs, which have no Liberty of their own, stayed under 5e-5 at the slow Liberty's pulses. The figure therefore says pass or fail and not how much margin is left. While the deck was being written, a run at ss_cold failed 0.5% below the width of the 2 ns slew, and at ss 125 C widths 2% below still wrote (runs of the deck on the extracted netlist, not committed).
 
