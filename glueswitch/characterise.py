@@ -483,6 +483,15 @@ def simulate_points(cell, arc, corner, points, netlist, ports, folder, used=(0, 
     raise CharacteriseError(f"{last} (half periods tried: {tried} ns)")
 
 
+def slowest_picks(arc, results=None):
+    """{(output, window): side state} of the slowest state of each edge, from the results of the arc's
+    side-state deck, or the one state of an arc that has no such deck."""
+    if results is None:
+        return {(pin, window): arc.side_states[0] for pin, _ in arc.outputs for window in (0, 1)}
+    return slowest_states({state: {key: figure.delay for key, figure in result[0].items()}
+                           for state, result in zip(arc.side_states, results)})
+
+
 def table_windows(arc, picks):
     """Each state that a table is run in, with the windows it runs, in a fixed order.
 
@@ -618,15 +627,8 @@ def characterise(cells, corners, extracted, cells_dir, lef_dir, work, jobs):
     for job in job_list:
         folder = work / job.corner.name / job.cell.name
         for index, arc in enumerate(job.arcs):
-            key = (job.cell.name, job.corner.name, "states", index)
-            if key in first:
-                delays = {state: {name: figure.delay for name, figure in result[0].items()}
-                          for state, result in zip(arc.side_states, first[key])}
-                chosen[(job.cell.name, job.corner.name, index)] = slowest_states(delays)
-            else:
-                chosen[(job.cell.name, job.corner.name, index)] = {
-                    (pin, e): arc.side_states[0] for pin, _ in arc.outputs for e in (0, 1)}
-            picks = chosen[(job.cell.name, job.corner.name, index)]
+            states = first.get((job.cell.name, job.corner.name, "states", index))
+            picks = chosen[(job.cell.name, job.corner.name, index)] = slowest_picks(arc, states)
             for number, (state, used) in enumerate(table_windows(arc, picks)):
                 points = [Point(slew, load, state) for slew in SLEWS_NS for load in LOADS_PF]
                 tasks.append(((job.cell.name, job.corner.name, "table", index, state), timed,

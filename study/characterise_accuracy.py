@@ -8,7 +8,7 @@ ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
 from glueswitch.characterise import (LOADS_PF, OPTIONS, SLEWS_NS, CharacteriseError, Point,  # noqa: E402
-                                     find_arcs, read_cell, simulate_points, slowest_states, subckt_ports,
+                                     find_arcs, read_cell, simulate_points, slowest_picks, subckt_ports,
                                      table_windows)
 from glueswitch.simulation import read_corners  # noqa: E402
 
@@ -72,14 +72,11 @@ def tables(cell, corner, netlist, work):
     middle = (SLEWS_NS[len(SLEWS_NS) // 2], LOADS_PF[len(LOADS_PF) // 2])
     found = []
     for index, arc in enumerate(find_arcs(cell)):
+        results = None
         if len(arc.side_states) > 1:
             points = [Point(*middle, state) for state in arc.side_states]
             results = simulate_points(cell, arc, corner, points, netlist, ports, work / f"arc{index}_states")
-            picks = slowest_states({state: {key: figure.delay for key, figure in result[0].items()}
-                                    for state, result in zip(arc.side_states, results)})
-        else:
-            picks = {(pin, window): arc.side_states[0] for pin, _ in arc.outputs for window in (0, 1)}
-        for number, (state, used) in enumerate(table_windows(arc, picks)):
+        for number, (state, used) in enumerate(table_windows(arc, slowest_picks(arc, results))):
             points = [Point(slew, load, state) for slew in SLEWS_NS for load in LOADS_PF]
             found.append((f"arc{index}_table{number}", arc, state, used, points))
     return ports, found
