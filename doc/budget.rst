@@ -1,6 +1,45 @@
 CI step times
 =============
 
+Cost model
+----------
+
+The figures come from the two-core CI run of commit 94c9e55: a fresh clone with an empty HOME, the specification's lock folder beside it, and ``taskset -c 0,1`` over ``.ci/run``, with nothing else running on the machine. It took 1609 s in all and ended SIGNOFF OPEN, with only the listed row ss_cold_delay_rise failing. The budget column is the plan's, for ten cells and the block on two cores.
+
+Each step's cost is split into a fixed part and a part for each cell, and the projection adds the seven release 3 cells at the cost that their arcs, searches and tests suggest. The projection is arithmetic on the figures of this run, not a run.
+
+======================================= ======== ========== ============================ =========== ==========
+step                                    94c9e55  fixed      each cell                    ten cells   budget
+                                                                                         and block
+======================================= ======== ========== ============================ =========== ==========
+apt packages and machine tools          2 s      2 s        none                         2 s         (none)
+``make setup``                          33 s     33 s       none                         33 s        3 min
+``make check``                          208 s    140 s      about 23 s                   370 s       4 min
+``make all``                            26 s     12 s       1 to 4 s                     45 s        2 min
+``make characterise``                   347 s    10 s       33 to 156 s                  1410 s      13 min
+``make block``                          415 s    286 s      about 43 s                   716 s       8 min
+signoff, checks other than faults       287 s    about 20 s about 90 s                   920 s       14 min
+signoff, faults check                   291 s    none       73 s a fault, more where it  400 s       10 min
+                                                            draws every cell
+whole run                               1609 s                                           3900 s      60 min
+======================================= ======== ========== ============================ =========== ==========
+
+How each part was found:
+
+- ``make check``: pytest's durations in a run of the same tree under ``taskset -c 4,5``, while the characterisers below ran on cores 0 to 3 (197 s, 373 s of test time on two workers), give 122 s of test time to tests that belong to one cell (the bench decks, cfgbit's constraint and write tests, the leakage tests, rmux4_lr's ss_cold rise against a small step). That is a third of the test time, so about 23 s of the step a cell, and the suite, the bad-input cases, the hash-seed runs and the pin-access tests are the fixed rest.
+- ``make all``: the two workers import the kit once each (11.3 and 12.1 s side by side), then draw cfgbit, rmux4_lr and pnor8_sl in 1.5, 5.1 and 7.8 s of CPU. rmux8_lr and dor8_k are counted at twice pnor8_sl.
+- ``make characterise``: the characteriser's own CPU print, halved for two workers: cfgbit 156 s, rmux4_lr 145 s and pnor8_sl 33 s (``doc/characterisation.rst`` splits them further). rmux4_tg is counted as rmux4_lr, rmux8_lr at 2.7 times rmux4_lr for its arcs (about 32 against 12), cfgbit_rst at 1.6 times cfgbit for its reset arcs and two more searches, dor8_k at 150 s for its setup and width searches, dcvsl_mux2 at 60 s, rbuf_ts at 30 s and sbswitch at 40 s. Extraction, the Verilog models and the write decks are the fixed 10 s.
+- ``make block``: pin access costs about 3.1 s of CPU for each fixed instance in each of the two routing steps, so fourteen instances of a cell add about 43 s on two cores (section Routed block, below); the rest of the 415 s is the fixed part.
+- signoff's checks other than faults run side by side. Their wall time in this run was about 287 s, the longest being spec (285 s), arcs (283 s), logic (201 s), abutment (110 s) and routed (91 s), which grow with the cells, their arcs and their benches. We charge the whole 287 s to the three cells, less about 20 s for lock, liberty, rebuilt and goals.
+- the faults check took 291 s for four faults side by side. The Cnt_f and label-swap builds drew all three cells in 119 s each, the restorer and CDL-swap builds rmux4_lr alone in 47 and 50 s. With ten cells, the two builds that draw every cell draw seven more, and dor8_k's precharge fault adds a build of one cell and its droop row.
+
+The projection comes to about 65 minutes against 60. The largest step is characterisation, 23.5 minutes against its 13. The block (716 s against 8 minutes) and the unit tests (370 s against 4 minutes) are over as well, and the checks other than faults by a little. This stands in ``signoff/pending`` (runtime:ten_cells).
+
+This run's characterisation took 347 s against 505 s in the two-core CI run of 681e9b1, the last before the change. The host's speed varies from run to run, so the two characterisers were also run side by side on the same extracted netlists, each with two workers on two cores of its own (``taskset -c 0,1`` for the tree of 55b502d and ``taskset -c 2,3`` for that of 94c9e55, at the same time): 521.7 s and 1035 s of CPU against 320.7 s and 636 s, 0.61 of the earlier cost. The 200 s set for the three cells on two cores is not met (``runtime:characterise``).
+
+Earlier runs
+------------
+
 These are the wall times that ``.ci/run`` printed for two runs of commit 54e3b5a, each on a fresh clone with an empty HOME and CI=true, on this project's development machine (8 cores by ``nproc``). The first run used all 8 cores. The second ran under ``taskset -c 0,1``, so that the script and everything it started had two cores. The budget column is the plan's, for a two-core machine. Neither clone had the specification's lock folder beside it, so the lock check was not applicable in these two runs.
 
 ====================================== ========== ========== ==============================
@@ -17,7 +56,7 @@ whole run                              171 s      143 s      60 min
 ====================================== ========== ========== ==============================
 
 Synthesis
----------
+~~~~~~~~~
 
 ``make all`` draws the cells in two worker processes. Each worker prints the import time of the GDS writer's kit (ihp-gdsfactory) once, and each cell's time leaves it out. With cfgbit as the only cell there is one worker.
 
@@ -39,7 +78,7 @@ The CI run of commit cb298d0 (fresh clone, empty HOME, 8 cores, no lock folder b
 Before the router change, ``make all`` took 98 s for cfgbit and the Cnt_f fault 102 s of the sign-off run (CI run of commit 2a2e01c, 8 cores).
 
 Release 1 cells
----------------
+~~~~~~~~~~~~~~~
 
 The CI run of commit 47e3220 (fresh clone, empty HOME, 8 cores, no lock folder beside it) added rmux4_lr and pnor8_sl, their three bench decks and two more faults: ``make setup`` 19 s, ``make check`` 383 s (the bench tests add about 20 s), ``make all`` 74 s (kit import 27.6 and 27.5 s in the two workers, cfgbit 2.3 s, rmux4_lr 28.8 s, pnor8_sl 38.0 s), ``signoff run`` 131 s, 608 s in all. Of the sign-off run, the spec check (eight rows on three decks) took 12 s and the faults check 116 s for its three faults, each of which rebuilds every cell with ``make views``: the label fault's build drew all three cells and lvs caught it, while the builds of the Cnt_f and restorer faults stopped in synthesis at rmux4_lr (``doc/cells.rst``). ``make all`` is within its 2 minutes; each release 1 cell but cfgbit is over the plan's 10 s (``runtime:large_cells``).
 
@@ -47,7 +86,7 @@ The CI run of commit c69dc76 (the same cells and benches, with docs) ran under `
 
 
 Widening without the kit-area stop, and compiled bytecode
----------------------------------------------------------
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
 The kit import used to compile the sources of ihp-gdsfactory, gdsfactory, sax and their dependencies on every run, because this machine sets PYTHONDONTWRITEBYTECODE and nothing wrote bytecode. ``make setup`` now compiles the environment's bytecode once (the ``bytecode`` line of its output). The import alone, timed with ``python -c "import ihp"`` in a copy of the environment on this machine (8 cores, otherwise idle), took 38.3, 38.8 and 40.0 s without bytecode and 11.3 and 11.8 s with it. In ``make all`` the two workers' kit imports were 33.8 and 40.6 s on the tree of commit 553aa0f (a run in the work tree, not a CI run), and 8.5 and 8.7 s in the CI run of commit 3edf61b.
 
@@ -71,7 +110,7 @@ Each cell's seconds leave out the kit import, and the synthesis column is the wa
 The CI run of commit 404622b (the same synthesiser and LEF, with the suite's LEF checked for overlaps) ran under ``taskset -c 0,1`` on two cores: ``make setup`` 63 s (bytecode 42 s), ``make check`` 390 s, ``make all`` 63 s (kit import 8.4 and 8.5 s), ``signoff run`` 423 s, 941 s in all, within the 60-minute budget with ``make check`` still over its 2 minutes. The faults check took 378 s of the sign-off run. Its three builds ran side by side on the two cores, so each spent 52 to 82 s compiling the bytecode, 6.7 to 17.8 s on each kit import and 60 to 128 s drawing; the widths were those of the table above. For the faults check alone, the bytecode target made little difference on 8 cores: 204 s in the CI run of commit d44daa1 without it and 189 s in that of 3edf61b with it, on a host whose speed varied between the two runs.
 
 Characterisation
-----------------
+~~~~~~~~~~~~~~~~
 
 ``make characterise`` is a CI step of its own since commit 66f7ba2. The CI run of that commit ran under ``taskset -c 0,1`` on two cores (fresh clone, empty HOME, the lock folder beside it): ``make setup`` 85 s (bytecode 55 s), ``make check`` 484 s, ``make all`` 72 s, ``make characterise`` 302 s, ``signoff run`` 648 s, 1593 s in all, within the 60-minute budget. The characterisation step is the extraction and Verilog steps and 297 s of the characteriser itself, two ngspice runs at a time, within its 10 minutes for three corners. Its ngspice runs took 217 s at tt, 192 s at ss and 181 s at ss_cold, summed over each corner's runs. Of the sign-off run, logic took 142 s, arcs 169 s and the faults check 474 s.
 
@@ -84,7 +123,7 @@ The tests of the characteriser, the Verilog writer and the kit study took 12 s u
 The CI run of commit 14c31bb added cfgbit's setup, hold and pulse-width searches, the two write decks and the schematic select-swap fault. It ran under ``taskset -c 0,1`` on two cores (fresh clone, empty HOME, the lock folder beside it): ``make setup`` 91 s, ``make check`` 589 s, ``make all`` 72 s, ``make characterise`` 516 s, ``signoff run`` 1028 s, 2298 s in all, within the 60-minute budget. The characteriser itself took 507 s, within its 10 minutes for three corners. Its ngspice runs took 314 s at tt, 334 s at ss and 361 s at ss_cold, summed over each corner's runs, and the constraint searches account for 90 s, 90 s and 97 s of these. Of the sign-off run, logic took 174 s, arcs 216 s, spec 242 s and the faults check 784 s for its four faults. ``make check`` grew by 105 s over the CI run of 66f7ba2, most of it the new tests that run ngspice (the constraint searches on the schematic, the write decks and the write trial).
 
 Routed block
-------------
+~~~~~~~~~~~~
 
 ``make block`` is a CI step of its own since commit 0703759. The CI run of that commit ran under ``taskset -c 0,1`` on two cores (fresh clone, empty HOME, the lock folder beside it): ``make setup`` 93 s, ``make check`` 617 s, ``make all`` 75 s, ``make characterise`` 468 s, ``make block`` 308 s, ``signoff run`` 1010 s, 2573 s in all, within the 60-minute budget, and ended SIGNOFF OPEN with only the listed ss_cold_delay_rise row failing. The block step is within its 8 minutes.
 
@@ -93,7 +132,7 @@ Of the block step, the flow's stages took 253 s: global routing 114 s and detail
 Pin access grows with the own cells, since every fixed instance is a unique one by design. We ran ``pin_access`` alone with ``set_thread_count 1`` on the clock-tree database of the block at commit 0703759, each run on a core of its own, after deleting some of the own instances from it. It took 244 s of CPU with all 42 own instances and 115 s with none. Keeping the fourteen of one cell alone, it took 146 s for cfgbit, 156 s for pnor8_sl and 167 s for rmux4_lr, so the three add 31, 41 and 52 s, which sum to about the 129 s of the whole set. A fixed instance therefore costs about 3.1 s of CPU in each of the two routing steps, and fourteen of a new cell add about 86 s of CPU, or about 43 s on two cores. With the seven release 3 cells, and nothing else growing, the step comes to about 308 + 7 x 43 = 609 s, over its 8 minutes; this stands in ``signoff/pending`` (runtime:block).
 
 Compiled search and drawing by content
---------------------------------------
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
 Since commit ddcafcc the router's path search and spacing sweeps run in C++ (``doc/synthesis.rst``), each cell is drawn again only where its inputs changed, and the kit's bytecode is written by the imports that load it instead of being compiled whole by ``make setup``. The two-core CI run of commit 07c1af6 (fresh clone, empty HOME, ``taskset -c 0,1``, the lock folder beside it, nothing else running on the machine) beside the two-core CI runs of 14c31bb and 0703759:
 
@@ -128,7 +167,7 @@ The kit imports of 0703759's builds took 25.1 to 57.7 s after the bytecode step.
 Each release 1 cell now costs about 5.5 s of CPU to draw (16.5 s for the three in the run of 07c1af6) and a suite case about 6.5 s (58.9 s for nine), against 31 s and 43 s before. On two cores with two workers, ten such cells would take ``make all`` about 12 + 10 x 5.5 / 2 = 40 s. A fault build that draws one cell took 47 to 57 s here, and one that draws every cell 113 to 116 s, most of it the first kit import in the copy while the other builds ran. With ten cells, each of the two builds that draw every cell would draw seven more, about 7 x 5.5 = 39 s more CPU each, and dor8_k's precharge fault adds a build of one cell and its check. These are projections from the figures above, not runs.
 
 Standby leakage benches
------------------------
+~~~~~~~~~~~~~~~~~~~~~~~
 
 Commit 681e9b1 added the leakage bench of each cell (``doc/leakage.rst``), its tests and the V_OL study's tests. Its CI run ran under ``taskset -c 0,1`` on two cores (fresh clone, empty HOME, the lock folder beside it) and took 1654 s in all: ``make setup`` 29 s, ``make check`` 268 s, ``make all`` 25 s, ``make characterise`` 505 s, ``make block`` 386 s and ``signoff run`` 439 s, of which the spec check took 249 s and the faults check 188 s. The run ended SIGNOFF OPEN, with only ss_cold_delay_rise failing, as listed.
 

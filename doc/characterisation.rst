@@ -18,19 +18,22 @@ slew thresholds             20% and 80% of VDD
 input waveform              straight ramp from rail to rail, lasting the slew divided by 0.6
 half period                 40 ns, else 160 ns, else 640 ns
 side states                 every sensitising state of the other inputs, at most 8
-ngspice options             ``trtol=1 chgtol=1e-16``, one thread a run
+ngspice options (tables)    ``trtol=1 chgtol=1e-16 reltol=1e-4``, one thread a run
+ngspice options (searches)  ``trtol=1 chgtol=1e-16``, largest step 0.5 ns
 =========================== ==================================================================
 
 Neighbouring grid points differ by a factor of 3 or 3.33, below the factor of four that lets signoff's arcs check hold between points. The grid stops at 2 ns and 0.1 pF, which covers the fabric's own wiring, where the kit's tables run to 2.5 ns and 0.3 pF.
 
-A table is one deck of 25 parallel instances of the cell, each with its own supply source, input sources and load. The input rises at 1 ns and falls half a period later, so one deck gives both edges of the output. Each output must start and end every half period within 10% of its rail; where it does not, or where a measure finds no crossing, the deck runs again with the next half period, and after the third the characteriser stops and names the cell, arc and corner. Before the tables, each arc with several side states runs one deck with an instance per state at the middle of the grid (0.2 ns, 10 fF). The slowest state for each output edge is the one whose table is written, and an arc whose rising and falling edges are slowest in different states gets a table deck for each.
+A table is one deck with one instance of the cell, its supply, a source on each input and a load on each measured output. A control loop alters the sources and the load for each of the 25 points and runs a transient for each, so each point is simulated alone and the models are loaded once. The input rises at 1 ns and falls half a period later, so one run gives both edges of the output. Each output must start and end every half period within 10% of its rail; where it does not, or where a measure finds no crossing, the deck runs again with the next half period, and after the third the characteriser stops and names the cell, arc and corner. Before the tables, each arc with several side states runs one such deck over its states at the middle of the grid (0.2 ns, 10 fF). The slowest state for each output edge is the one whose table is written. An arc whose rising and falling edges are slowest in different states gets a table deck for each. The one needed for the first edge alone stops after its first half period, and the one for the second edge runs both, because the second edge from an operating point is not the same edge. rmux4_lr's ss_cold fall at 0.02 ns and 1 fF read 0.423 ns from an operating point against 0.412 ns after the rise (trial decks, not committed).
 
 ngspice's default charge tolerance (10 fC) is larger than the charge of most nodes in these cells, so the step grows through an edge. In trial decks of the extracted rmux4_lr (I0 rising to Z at tt, 0.18 ns and 9 fF, not committed), a 1 ps step gave 0.706 ns, the default tolerances with a 200 ps largest step 0.632 ns, and ``trtol=1 chgtol=1e-16`` with a 1 ns largest step 0.704 ns in a deck of 25 instances (4.4 s) or 0.701 ns alone.
+
+These options alone are not enough for one instance. The 25 instances of the earlier table decks switched side by side, and the edges of the fast ones held the step down for the slow ones (design review, R24). One instance alone, with ``trtol=1 chgtol=1e-16``, read rmux4_lr's ss_cold rise at 2 ns and 1 fF as 8.70 ns, against 10.63 ns with the step held under 2 ps, and its slews up to 2% off. With ``reltol=1e-4`` as well it read 10.68 ns. The earlier decks themselves were not within a quarter of the allowance either: against single-instance runs with the step held under 5 ps, the 25-instance decks of six trial tables at tt and ss_cold were off by up to 0.65 of signoff's allowance, all of it in slews (cfgbit Q at tt, 55.1 ps against 53.4 ps). The tables now run one instance a point with ``reltol=1e-4``, at about half the ngspice time of the 25-instance decks for each point. Looser settings were tried on the same six tables and missed: ``reltol=3e-4`` up to 0.35 of the allowance, ``reltol=2e-4`` 0.25, and the gear method at the default ``reltol`` 0.72.
 
 Charges are read off integrators in the deck (a current-controlled current source into 1 pF per measured source), not with ngspice's ``integ`` measure. In a trial deck of pnor8_sl A0 at the 0.02 ns slew (not committed), that measure gave an input charge of 8.8 fC on the falling edge, where the integrator and a trapezoid sum over the written waveform both gave 1.2 fC.
 
 - Pin capacitance is the charge that the pin's source gives over an edge divided by VDD, at the middle slew (0.2 ns), the largest over side states and loads, separately for rise and fall. A pass-tree input that falls against rmux4_lr's restorer draws charge for as long as its ramp lasts, so its fall charge grows with the slew (I0 at tt: 9.2 fF at 0.02 ns and 19.9 fF at 2 ns, in the run folders of a characterisation of commit a76d1c5 in the work tree).
-- Internal energy is the supply's charge times VDD over the edge's half period, less the static current of the state before the edge up to the input's 50% point and of the state after it from there on, less the load's charge on a rising output (C times VDD times the output's swing, which for pnor8_sl starts at its low level). It does not grow with the half period, although pnor8_sl with SL = 0 and an input high draws 23 uA at tt (its leakage state of 28.1 uW at 1.2 V). A cell with two outputs (cfgbit) has the whole energy on its first output, Q.
+- Internal energy is the supply's charge times VDD over the edge's half period, less the static current of the state before the edge up to the input's 50% point and of the state after it from there on, less the load's charge on a rising output (C times VDD times the output's swing, which for pnor8_sl starts at its low level). Each static current is the supply's charge over the 0.4 ns before the half period opens and before it ends, divided by that time. A single reading of the supply's current rings from step to step under the trapezoidal rule: with one instance a deck it read from -0.7 uA to +0.03 uA for pnor8_sl with SL high at ss, where the leakage is 67 pA, and put up to 29 fJ of noise into SL's energy. It does not grow with the half period, although pnor8_sl with SL = 0 and an input high draws 23 uA at tt (its leakage state of 28.1 uW at 1.2 V). A cell with two outputs (cfgbit) has the whole energy on its first output, Q.
 
   The split at the input's 50% point is rough where the output is slow. pnor8_sl's ratioed current builds only as Z falls, so 204 of the 1150 energy entries of the typical Liberty (committed in 66f7ba2, unchanged since) are negative, all of them pnor8_sl's: 185 of A to Z fall, 16 of A to Z rise (at the largest loads) and 3 of SL to Z fall. A2 to Z fall runs from -0.25 fJ at 0.02 ns and 1 fF to -22.5 fJ at 2 ns and 0.1 pF. Splitting at the output's 50% point instead would by our estimate lower the 20 ps, 1 fF figure by about 3 fJ, toward the 1.35 bound of signoff's comparison (7.84 fJ now against 6.86 fJ in its ngspice run, CI run of 66f7ba2), so we keep the input's point and list the negative entries here.
 
@@ -44,8 +47,8 @@ cfgbit's Liberty gives setup_falling and hold_falling of D against WE, as rise_c
 - A data trial starts with WE high and the old value stored (forced with ``.ic`` on S and S_N, D at the same level). D moves to the other level, its 50% point an offset before the 50% point of WE's fall (after it, for a negative offset). The trial passes when Q, Q_N, S and S_N all stand within 10% of the new value's rails 2 ns after the last input edge ends. It fails when they stand at the old value's rails and Q and Q_N never left them by more than 10% of VDD during the run. Anything else is undecided.
 - The setup is the least offset found to pass, and the hold is the negative of the greatest offset found to fail. So one search gives both, and the window between them is the band where Q and Q_N swing and come back, or where the latch has not settled when read.
 - A width trial starts with WE low and the old value stored, and D at the new value. WE pulses high for the width between its 50% points, turning short of VDD where the width is less than its ramp. The trial passes when both a 1 and a 0 are written.
-- The first step tries the two ends of each point's range, which must fail and pass. A data range runs 1 ns past half the full ramps of both inputs on either side, and a width range from 0 to 1 ns plus two WE ramps. Then 13 steps halve the interval, so the last one is at most 1.06 ns wide at the grid's corner and 0.25 ns at its first point. Once a point has an undecided trial, each step halves the intervals on both sides of its undecided band. A pass below the band or a fail above it stops the characteriser, as does an end that does not fail or pass.
-- Each step is one deck over the whole table. The cell is loaded once and a control loop alters the sources and runs the trials in turn, because trials of one table have their edges at different times. As parallel instances, every edge would slow the whole deck: 25 instances of cfgbit took 7.0 s, against 0.41 s for one alone, of which 0.3 s is loading the models (trial decks, not committed).
+- The first step tries the two ends of each point's range, which must fail and pass. A data range runs 0.5 ns past half the full ramps of both inputs on either side, and a width range from 0 to 0.5 ns plus two WE ramps. Then each point halves its interval until it is at most 2 ps wide: 10 steps at the grid's first point (a range of 1.07 ns) and 12 at its corner (7.67 ns). Once a point has an undecided trial, each step halves the intervals on both sides of its undecided band. A pass below the band or a fail above it stops the characteriser, as does an end that does not fail or pass. The earlier searches ran 13 steps at every point from ranges 1 ns wider, so their last intervals were 0.26 ps to 1.06 ps wide, finer than the 1.3 ps by which a swing's peak can be misread (below).
+- Each step is one deck over the whole table. The cell is loaded once and a control loop alters the sources and runs the trials in turn, because trials of one table have their edges at different times. As parallel instances, every edge would slow the whole deck: 25 instances of cfgbit took 7.0 s, against 0.41 s for one alone, of which 0.3 s is loading the models (trial decks, not committed). Each trial's largest step is 0.5 ns. ngspice's default, a fiftieth of the run, spent 40 of a 2.4 ns trial's 124 time points on the settled tail after WE falls.
 - Q and Q_N carry 10 fF, the middle load. The storage nodes are read because a buffered output can stand at its rail while the node behind it is still resolving.
 
 The first version judged only the outputs at the end of the run, and so took the hold as the negative of the setup. signoff's arcs check failed its holds at all three corners. At tt, with WE at 60 ps and D falling at 600 ps, the table gave -413.5 ps, and in signoff's run Q moved by its whole swing with D falling 392.8 ps before WE. A D edge that close to WE's fall starts a write that reaches Q through its buffer, and WE closes before the pair flips, so Q swings to the other rail and back. Reading the swing of Q and Q_N through the whole run moved that hold to -334.9 ps (committed Liberty of commit 14c31bb), and the arcs check passed every constraint at every corner (``doc/cfgbit.rst``). The peak of the swing is read off ngspice's own time points, which can step past it: with the step held under 10 ps, the holds of D rising at tt came up to 1.3 ps later (trial runs, not committed).
@@ -60,7 +63,20 @@ The Verilog model of each cell (``glueswitch verilog``) takes its function from 
 Run time
 --------
 
-Each corner alone took 32.8 s at tt, 36.5 s at ss and 35.6 s at ss_cold with 8 workers on this machine (8 cores), and 109.5 s, 119.8 s and 91.0 s with two workers on two cores (``taskset -c 0,1``), on the tree of commit c88050d. In the two-core CI run of commit 66f7ba2, the three corners together took 297 s and the whole ``make characterise`` step 302 s, against the plan's 10 minutes. A corner is 29 table decks, 12 side-state decks and 3 leakage decks, and cfgbit's three searches add 14 decks each. In the two-core CI run of commit 14c31bb the characteriser took 507 s for the three corners, of which the searches' decks were 90 s to 97 s of ngspice time a corner (``doc/budget.rst``). The searches go to the pool ahead of the tables, because each is a chain of decks that must run in turn. In the trial decks above, 25 rmux4_lr instances took 4.4 s in one deck where one instance alone took 0.21 s, so the parallel instances save less here than the plan's figure (2.6 s against 12.3 s for 30 points); the tolerances above count for more.
+A corner of the three cells is 30 or 31 table decks, 12 side-state decks of rmux4_lr and 3 leakage decks, and cfgbit's three searches add 13 decks each. In the two-core CI run of commit 94c9e55 (fresh clone, empty HOME, ``taskset -c 0,1``), ``make characterise`` took 347 s, of which the characteriser took 337 s with two workers, against 505 s for the step in the two-core CI run of 681e9b1. Run side by side on the same netlists, two cores each, the characteriser of commit 55b502d took 521.7 s and this one 320.7 s (``doc/budget.rst``). The characteriser prints the CPU time of each cell's ngspice runs at each corner. With the time from each run folder's deck to its log, the 669 s of that run split as follows:
+
+============================== ======= ======= ======= =======
+part                           tt      ss      ss_cold three
+============================== ======= ======= ======= =======
+rmux4_lr tables                82 s    79 s    84 s    245 s
+rmux4_lr side-state decks      13 s    14 s    14 s    41 s
+cfgbit searches                77 s    86 s    96 s    259 s
+cfgbit tables                  17 s    18 s    17 s    52 s
+pnor8_sl tables                22 s    21 s    22 s    65 s
+leakage decks                  3 s     3 s     2 s     8 s
+============================== ======= ======= ======= =======
+
+The searches go to the pool ahead of the tables, because each is a chain of decks that must run in turn. In trial decks of rmux4_lr at tt (not committed), a point took 0.13 s of analysis alone in a deck of its own under the new options, against 0.25 s a point in a 25-instance deck under the old. The 200 s that the step is given for the three cells is not met, and stands in ``signoff/pending`` (runtime:characterise).
 
 Delay beside the kit
 --------------------
@@ -89,3 +105,26 @@ What is checked, and by whom
 signoff's logic, liberty and arcs checks judge the Liberty and Verilog at each corner with a Liberty. Its arcs check simulates again one grid point of each table, the slowest side state, pin capacitance, three leakage states and each input's rise plus fall energy. Our own tests (``tests/test_characterise.py``, ``tests/test_liberty.py``, ``tests/test_verilog.py``) cover what signoff does not: the grid's factor limit, the choice of the slowest side state, failed, missing and garbled ngspice output, one delay against a plain deck of one instance (``tests/cases/characterise/pnor8_sl_a0.sp``), the internal energy of an ideal cell against its worked value (C V^2 of its 10 fF internal capacitor, 14.4 fJ), and which table entry each specify delay is.
 
 The arcs check also runs cfgbit at each constraint of one grid point a corner and 30% short of it. The constraints and their run are in ``doc/cfgbit.rst``.
+
+Accuracy of the tables
+----------------------
+
+signoff's arcs check compares one grid point of each table, so every other entry rests on our own comparison. ``study/characterise_accuracy.py`` runs each table as the characteriser does, with the same side-state decks choosing the same states, and each of its points again alone in a deck of its own under ``trtol=1 chgtol=1e-16`` with the step held under 2 ps. It reports each entry's difference as a share of signoff's allowance (5% of the reference or 2 ps, whichever is larger). Its run on the work tree of commit 56a48b8 (92 tables, 2300 points with two edges each, 5.8 hours of CPU in 61 minutes on six cores) found the largest difference at 0.214 of the allowance, within the quarter that a change of decks or options must meet:
+
+======== ======= ====== ================================== ========= ========= =====
+cell     corner  tables largest entry                      ours      reference share
+======== ======= ====== ================================== ========= ========= =====
+cfgbit   tt      2      D to Q rise slew, 2 ns, 10 fF      154.95 ps 153.71 ps 0.161
+cfgbit   ss      2      WE to Q fall slew, 0.6 ns, 1 fF    85.94 ps  85.11 ps  0.194
+cfgbit   ss_cold 2      D to Q rise slew, 2 ns, 3 fF       113.46 ps 112.55 ps 0.162
+rmux4_lr tt      20     S1 to Z rise slew, 2 ns, 10 fF     102.53 ps 101.96 ps 0.113
+rmux4_lr ss      19     I2 to Z rise slew, 0.02 ns, 10 fF  165.34 ps 164.40 ps 0.114
+rmux4_lr ss_cold 20     S0 to Z rise slew, 0.02 ns, 10 fF  156.44 ps 155.65 ps 0.101
+pnor8_sl tt      9      SL to Z rise slew, 2 ns, 3 fF      655.35 ps 648.42 ps 0.214
+pnor8_sl ss      9      A7 to Z rise slew, 0.6 ns, 1 fF    449.73 ps 446.73 ps 0.134
+pnor8_sl ss_cold 9      A5 to Z rise delay, 0.6 ns, 1 fF   11.55 ps  11.22 ps  0.165
+======== ======= ====== ================================== ========= ========= =====
+
+A first run of the study held the reference's step under 10 ps and found fast slews at tt up to 0.46 of the allowance apart. The reference was the one off: for rmux4_lr S1 to Z at 0.6 ns and 1 fF, a 10 ps step gave 32.73 ps, a 2 ps step 31.96 ps and a 0.5 ps step 31.91 ps, where the table read 32.05 ps (trial runs, not committed). Against the 0.5 ps step, the 2 ps reference was within 0.025 of the allowance at five points of the three cells at tt and ss_cold.
+
+``tests/test_characterise_accuracy.py`` holds the study's comparison to its limits (the larger of the two allowances, a case just past a quarter, entries without a counterpart) and runs one point of it on the schematic: rmux4_lr's ss_cold rise at 2 ns and 1 fF (design review, R24). There the table's deck must agree with a run whose step is held under 2 ps within a quarter of the allowance, and a lone instance under the first options alone must miss the rise by more than the whole allowance (6.60 ns against 8.20 ns on the schematic), so that the point tells the two apart.

@@ -152,14 +152,15 @@ Found by measurement of the two-core CI runs, then read again by a second review
 ===== ======== ============================================================ ============================================================ ============================================================
 id    severity failing case                                                 fix                                                          shown by
 ===== ======== ============================================================ ============================================================ ============================================================
-R21   high     The CI budget does not hold for ten cells: the two-core CI   The path search and the spacing sweeps in C++, ties broken   Two-core CI run of 07c1af6 (``doc/budget.rst``): ``make
-               run of 14c31bb took 2298 s for three cells, and every step   as before; the pressure in numpy; a make target per cell     check`` 310 s against 617 s in that of 0703759, ``make all``
-               but setup grows by about nine minutes a cell. Corrected by a drawn by content; fault builds that compile only the         27 s against 75 s, the faults check 318 s against 767 s.
-               second reader: signoff runs its checks side by side and the  bytecode they import; each fault naming the items it must    Synthesis now costs about 5.5 s of CPU a release 1 cell. The
-               faults after them, so the faults check (784 s) is most of    fail where its check allows it.                              fault builds that draw every cell take 113 and 116 s against
-               signoff's time.                                                                                                           their 60 s (``runtime:fault_builds``). The characteriser's
-                                                                                                                                         cost and serial unit tests are not touched here;
-                                                                                                                                         ``runtime:unit_tests`` stays open.
+R21   high     The CI budget does not hold for ten cells: the two-core CI   The path search and the spacing sweeps in C++, ties broken   Two-core CI run of 07c1af6 (doc/budget.rst): make check 310
+               run of 14c31bb took 2298 s for three cells, and every step   as before; the pressure in numpy; a make target per cell     s against 617 s in that of 0703759, make all 27 s against 75
+               but setup grows by about nine minutes a cell. Corrected by a drawn by content; fault builds that compile only the         s, the faults check 318 s against 767 s. Two-core CI run of
+               second reader: signoff runs its checks side by side and the  bytecode they import; each fault naming the items it must    94c9e55: make check 208 s, make characterise 347 s, 1609 s
+               faults after them, so the faults check (784 s) is most of    fail where its check allows it. Then the unit tests side by  in all; run side by side, the characteriser took 0.61 of its
+               signoff's time.                                              side in pytest-xdist workers, a table deck of one instance a earlier cost. The characterisation and the ten-cell
+                                                                            point, searches closed to 2 ps, and benches run once at each projection (about 65 minutes) stay open
+                                                                            point their rows judge.                                      (runtime:characterise, runtime:ten_cells), as do the fault
+                                                                                                                                         builds that draw every cell (runtime:fault_builds).
 R22   high     Every fault build redrew every cell, although the restorer   Each cell is rebuilt where the digest of its CDL, its        ``tests/test_inputs.py``: a changed CDL or description
                and CDL-swap patches touch rmux4_lr alone. Corrected: the    description, every file under ``glueswitch/`` and ``tech/``  redraws its cell alone, a changed rule table, synthesiser
                label-swap patch is in the assembler, so it must redraw      and the GDS writer's versions differs from that of its last  source or ``routing.cpp`` every cell, new file times none.
@@ -171,6 +172,14 @@ R23   high     signoff's copy leaves out every ``__pycache__`` folder, the  ``ma
                environment's included, so each fault build compiled the     PYTHONDONTWRITEBYTECODE, so each import writes the bytecode  (bytecode 81 to 137 s, then kit imports of 25 to 58 s) and
                environment's bytecode again (58 s of wall time for 9 s of   of what it loads, and a copy compiles only that. A build of  07c1af6 (no bytecode step, kit imports of 36.9 to 84.3 s
                CPU in the CI run of 6eb61e5) before its kit import.         one cell draws it in one process.                            with the four builds side by side), in ``doc/budget.rst``.
+R24   high     chgtol=1e-15, chosen on a tt delay alone, read rmux4_lr's    chgtol stays 1e-16. A table runs one instance a point in a   study/characterise_accuracy.py on the work tree of commit
+               ss_cold rise at 2 ns and 1 fF 10.6% short and its slew 20%   control loop, under reltol=1e-4 as well. A change of deck    56a48b8: 92 tables, largest difference 0.214 of the
+               to 70% off. A lone instance under trtol=1 chgtol=1e-16 read  layout, solver or options is taken only where every delay    allowance against runs with the step held under 2 ps
+               it 18% short (8.70 against 10.63 ns with the step held under and slew entry of every table at tt, ss and ss_cold agrees   (doc/characterisation.rst).
+               2 ps), so the 25-instance decks' accuracy rested partly on   with single-instance runs with the step held small within a  tests/test_characterise_accuracy.py: the ss_cold rise at 2
+               their neighbours, and those decks were themselves up to 0.65 quarter of the allowance.                                    ns and 1 fF on the schematic within a quarter, where the
+               of signoff's allowance off in slews.                                                                                      first options alone miss it by more than the whole
+                                                                                                                                         allowance.
 ===== ======== ============================================================ ============================================================ ============================================================
 
 Findings on the leakage bench

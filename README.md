@@ -33,24 +33,32 @@ The environment needs only the Python 3.12 interpreter under `/root/.pyenv`, g++
 
 which reads `cells/cfgbit.cdl` (the schematic) and `cells/cfgbit.yaml` (the cell description) and prints the cell size, its area beside the kit equivalent's and the synthesis time. The kit equivalent does not bound the width: a cell that routes only above that area is still drawn, the line says by how much it is over, and its area goal in `signoff/glueswitch.toml` fails. A `max_sites` in the description is a hard stop. `make` draws the cells in two worker processes (`--jobs 2`), or in one where only one cell is to be drawn; each prints the time of its kit import once, and each cell's wall and CPU times leave that import out. The synthesiser and the counts that bound it are described in `doc/synthesis.rst`.
 
-`make lib` characterises the cells at tt, ss and ss_cold and writes the Liberty to `lib/`, the Verilog models to `verilog/` and the cfgbit write decks `benches/cfgbit_write_hot.sp` and `benches/cfgbit_write_cold.sp`, whose WE pulses are the min_pulse_width of the slow Liberty at 125 C and at -40 C (`glueswitch write-bench`). `make characterise` writes them all under `build/` only, as CI does. Either first draws any cell whose inputs changed and runs `signoff extract` for the netlists it simulates. Each ngspice run has one thread, and `JOBS` of them run at a time (default: every core). The committed files must equal the rebuilt ones, so a change to a cell or to the characteriser is followed by `make lib`. The method, its figures and the delays beside the kit's are in `doc/characterisation.rst`.
+`make lib` characterises the cells at tt, ss and ss_cold and writes the Liberty to `lib/`, the Verilog models to `verilog/` and the cfgbit write decks `benches/cfgbit_write_hot.sp` and `benches/cfgbit_write_cold.sp`, whose WE pulses are the min_pulse_width of the slow Liberty at 125 C and at -40 C (`glueswitch write-bench`). `make characterise` writes them all under `build/` only, as CI does. Either first draws any cell whose inputs changed and runs `signoff extract` for the netlists it simulates. Each ngspice run has one thread, and `JOBS` of them run at a time (default: every core). The characteriser prints the ngspice CPU time of each cell at each corner. The committed files must equal the rebuilt ones, so a change to a cell or to the characteriser is followed by `make lib`. The method, its figures and the delays beside the kit's are in `doc/characterisation.rst`.
+
+A change of the characteriser's decks or options is taken only where every delay and slew entry of every table at tt, ss and ss_cold agrees with single-instance runs whose step is held under 2 ps, within a quarter of signoff's allowance (5% or 2 ps). After `make characterise`,
+
+```
+.venv/bin/python study/characterise_accuracy.py --jobs 8
+```
+
+runs each table as the characteriser does and each of its points alone beside it, prints the largest difference of each table as a share of that allowance, and exits 1 where one is over a quarter. It took 5.8 hours of CPU, an hour on six cores, in the run that `doc/characterisation.rst` gives.
 
 `make block` places and routes the block in `block/` with OpenROAD-flow-scripts from the ihp-sg13g2 platform in `$FLOW_HOME` (default `/opt/orfs/flow`), in `build/block/`. It uses the committed LEF and Liberty and the GDS in `build/gds/`, drawing first any cell whose inputs changed, and starts from an empty folder each time. It prints the flow's stage times and the router's violations per iteration, and fails unless each of our cells has fixed instances at all seven Metal2 track offsets in R0 and MY and instances under the grid's TopMetal1 stripes. `signoff run` judges the routed block in its routed check. The block and its results are described in `doc/block.rst`.
 
-`make check` also draws the routability suite in `tests/cases/layout/`, ordinary netlists of our own from a NAND2 to a 32-device flip-flop, and checks that every pin of each takes the platform's Via1 at every Metal2 track offset; it writes the sites, area and CPU time of each case to `build/suite/summary.txt`.
+`make check` runs the unit tests side by side in `JOBS` pytest-xdist workers (default: every core). It also draws the routability suite in `tests/cases/layout/`, ordinary netlists of our own from a NAND2 to a 32-device flip-flop, and checks that every pin of each takes the platform's Via1 at every Metal2 track offset; it writes the sites, area and CPU time of each case to `build/suite/summary.txt`.
 
 ## Layout
 
 | folder | holds |
 |---|---|
-| `glueswitch/` | the synthesiser: CDL reader, placement, routing graph, router (its path search and spacing sweep in `routing.cpp`), assembly, GDS and LEF writers; the pin-access check; the characteriser with its Liberty writer and the Verilog model writer; the writer of the cfgbit write deck; the leakage bench beside the kit equivalents; a runner of the bench decks on a schematic for tests and studies |
+| `glueswitch/` | the synthesiser: CDL reader, placement, routing graph, router (its path search and spacing sweep in `routing.cpp`), assembly, GDS and LEF writers; the pin-access check; the characteriser, its constraint searches, the grid, corners and ngspice runner they share (`simulation.py`), the Liberty writer and the Verilog model writer; the writer of the cfgbit write deck; the leakage bench beside the kit equivalents; a runner of the bench decks on a schematic for tests and studies |
 | `tech/` | `make_rules.py` and the rule table it generates from the kit's DRC deck |
 | `cells/` | CDL netlists and cell descriptions of the release 1 cells: cfgbit, rmux4_lr and pnor8_sl |
 | `block/` | the routed block: its Verilog, SDC, flow configuration, the Tcl that fixes our cells at every track offset and the check of that placement |
 | `benches/` | ngspice decks that `signoff run` simulates on the extracted netlists at every corner, for the rows of `signoff/glueswitch.toml`; the two `cfgbit_write_*.sp` decks are generated by `make lib` |
 | `lef/` | committed LEF of each cell and of GlueSite |
 | `lib/`, `verilog/` | committed Liberty at tt, ss and ss_cold, and a Verilog model of each cell, both generated |
-| `study/` | the cfgbit write trial and the rmux4_lr delay-ratio study, both on the schematic, the delays and cfgbit's constraints beside those of the kit equivalents, and the pseudo-NMOS V_OL study of pnor8_sl (`doc/studies.rst`) |
+| `study/` | the cfgbit write trial and the rmux4_lr delay-ratio study, both on the schematic, the delays and cfgbit's constraints beside those of the kit equivalents, the pseudo-NMOS V_OL study of pnor8_sl (`doc/studies.rst`), and the characteriser's tables against single-instance runs with a small step (`doc/characterisation.rst`) |
 | `signoff/` | sign-off configuration, locked limits and the pending list |
 | `tests/` | unit tests; `cases/` holds our own inputs (`cases/layout/` the routability suite), `fixtures/` files taken from elsewhere and `faults/` the planted faults |
 | `doc/` | template numbers, the synthesiser and its counts, the characteriser, design review table, cell notes (`cells.rst`, `cfgbit.rst`), the standby leakage table, the studies, the routed block and CI step times |
