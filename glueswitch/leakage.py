@@ -4,9 +4,9 @@ from dataclasses import dataclass
 from pathlib import Path
 
 from glueswitch.characterise import LEAKAGE_NS, read_cell, source_power, subckt_ports
-from glueswitch.simulation import OPTIONS, SETTLED_SHARE, CharacteriseError, read_figures, run_batch
 from glueswitch.description import read_description
 from glueswitch.logic import Function, LogicError
+from glueswitch.simulation import OPTIONS, SETTLED_SHARE, CharacteriseError, read_figures, run_batch
 from glueswitch.spice import SpiceError, kit_file
 
 KIT_NETLIST = ("libs.ref", "sg13g2_stdcell", "spice", "sg13g2_stdcell.spice")

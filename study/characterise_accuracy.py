@@ -54,6 +54,13 @@ def compare(ours, references):
     return sorted(rows, key=lambda row: (-row[0], str(row[1])))
 
 
+def largest(tables):
+    """The table whose largest difference is the largest, from (label, compared) pairs; an empty list fails."""
+    if not tables:
+        raise StudyError("no table was compared")
+    return max(tables, key=lambda table: table[1][0][0])
+
+
 # RUNS
 
 def reference_results(cell, arc, corner, points, netlist, ports, folder, used):
@@ -123,13 +130,14 @@ def main(argv=None):
           f"(max({ALLOWED_SHARE:g} x reference, {ALLOWED_NS * 1000:g} ps))")
     print(f"{'cell':9} {'corner':8} {'table':14} {'arc':24} {'share':>6}  entry (point, output, window), "
           f"ours and reference in ns")
-    worst = max(rows, key=lambda row: row[4][0][0])
     for name, corner, label, arc, compared in rows:
         share, key, value, reference = compared[0]
         print(f"{name:9} {corner:8} {label:14} {arc.label(name)[len(name) + 1:]:24} {share:6.3f}  {key} "
               f"{value:.5f} {reference:.5f}")
-    share = worst[4][0][0]
-    print(f"largest: {share:.3f} of the allowance, {worst[0]} at {worst[1]} {worst[2]} {worst[4][0][1]}")
+    (name, corner, label), compared = largest([((name, corner, label), compared)
+                                               for name, corner, label, _, compared in rows])
+    share = compared[0][0]
+    print(f"largest: {share:.3f} of the allowance, {name} at {corner} {label} {compared[0][1]}")
     return 0 if share <= QUARTER else 1
 
 

@@ -43,6 +43,17 @@ def test_share_just_past_a_quarter():
     assert accuracy.compare({"a": 0.010502}, {"a": 0.01})[0][0] > accuracy.QUARTER
 
 
+@pytest.mark.parametrize("order", [(0, 1), (1, 0)])
+def test_largest_table_in_either_order(order):
+    tables = [("first", accuracy.compare({"a": 1.01}, {"a": 1.0})), ("second", accuracy.compare({"a": 1.02}, {"a": 1.0}))]
+    assert accuracy.largest([tables[k] for k in order])[0] == "second"
+
+
+def test_no_table_fails():
+    with pytest.raises(accuracy.StudyError, match="no table was compared"):
+        accuracy.largest([])
+
+
 @pytest.mark.parametrize("ours, references", [({"a": 1.0}, {}), ({}, {"a": 1.0}), ({"a": 1.0}, {"b": 1.0})])
 def test_entry_without_its_counterpart_fails(ours, references):
     with pytest.raises(accuracy.StudyError, match="lack a counterpart"):
