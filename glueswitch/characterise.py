@@ -211,6 +211,16 @@ class Point:
     state: tuple
 
 
+def state_points(arc):
+    """One point for each side state of the arc, at the middle of the grid."""
+    return [Point(SLEWS_NS[len(SLEWS_NS) // 2], LOADS_PF[len(LOADS_PF) // 2], state) for state in arc.side_states]
+
+
+def grid_points(state):
+    """The table's points in one side state, slew by slew."""
+    return [Point(slew, load, state) for slew in SLEWS_NS for load in LOADS_PF]
+
+
 def input_rises(arc, window):
     """Whether the arc's input rises in the window: a data input rises and then falls, an enable
     rises in both."""
@@ -600,7 +610,6 @@ def characterise(cells, corners, extracted, cells_dir, lef_dir, work, jobs):
         return result
 
     # side states at the middle of the grid, and leakage
-    middle = (SLEWS_NS[len(SLEWS_NS) // 2], LOADS_PF[len(LOADS_PF) // 2])
     tasks = []
     for job in job_list:
         folder = work / job.corner.name / job.cell.name
@@ -609,9 +618,8 @@ def characterise(cells, corners, extracted, cells_dir, lef_dir, work, jobs):
                       (cost, _leakage, job, folder / "leakage")))
         for index, arc in enumerate(job.arcs):
             if len(arc.side_states) > 1:
-                points = [Point(*middle, state) for state in arc.side_states]
                 tasks.append(((job.cell.name, job.corner.name, "states", index), timed,
-                              (cost, simulate_points, job.cell, arc, job.corner, points,
+                              (cost, simulate_points, job.cell, arc, job.corner, state_points(arc),
                                job.netlist, job.ports, folder / f"arc{index}_states")))
     first = run_jobs(tasks, jobs)
 
@@ -630,10 +638,9 @@ def characterise(cells, corners, extracted, cells_dir, lef_dir, work, jobs):
             states = first.get((job.cell.name, job.corner.name, "states", index))
             picks = chosen[(job.cell.name, job.corner.name, index)] = slowest_picks(arc, states)
             for number, (state, used) in enumerate(table_windows(arc, picks)):
-                points = [Point(slew, load, state) for slew in SLEWS_NS for load in LOADS_PF]
                 tasks.append(((job.cell.name, job.corner.name, "table", index, state), timed,
                               ((job.corner.name, job.cell.name), simulate_points, job.cell, arc, job.corner,
-                               points, job.netlist, job.ports, folder / f"arc{index}_table{number}", used)))
+                               grid_points(state), job.netlist, job.ports, folder / f"arc{index}_table{number}", used)))
     second = run_jobs(tasks, jobs)
 
     figures = {corner.name: [] for corner in corners}

@@ -7,8 +7,8 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
-from glueswitch.characterise import (LOADS_PF, OPTIONS, SLEWS_NS, CharacteriseError, Point,  # noqa: E402
-                                     find_arcs, read_cell, simulate_points, slowest_picks, subckt_ports,
+from glueswitch.characterise import (OPTIONS, CharacteriseError, find_arcs, grid_points,  # noqa: E402
+                                     read_cell, simulate_points, slowest_picks, state_points, subckt_ports,
                                      table_windows)
 from glueswitch.simulation import read_corners  # noqa: E402
 
@@ -76,16 +76,13 @@ def reference_results(cell, arc, corner, points, netlist, ports, folder, used):
 def tables(cell, corner, netlist, work):
     """The tables the characteriser runs for the cell, as (label, arc, state, used, points)."""
     ports = subckt_ports(netlist.read_text(), cell.name)
-    middle = (SLEWS_NS[len(SLEWS_NS) // 2], LOADS_PF[len(LOADS_PF) // 2])
     found = []
     for index, arc in enumerate(find_arcs(cell)):
         results = None
         if len(arc.side_states) > 1:
-            points = [Point(*middle, state) for state in arc.side_states]
-            results = simulate_points(cell, arc, corner, points, netlist, ports, work / f"arc{index}_states")
+            results = simulate_points(cell, arc, corner, state_points(arc), netlist, ports, work / f"arc{index}_states")
         for number, (state, used) in enumerate(table_windows(arc, slowest_picks(arc, results))):
-            points = [Point(slew, load, state) for slew in SLEWS_NS for load in LOADS_PF]
-            found.append((f"arc{index}_table{number}", arc, state, used, points))
+            found.append((f"arc{index}_table{number}", arc, state, used, grid_points(state)))
     return ports, found
 
 
