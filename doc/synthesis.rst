@@ -27,7 +27,7 @@ Gate poly is drawn over its own Activ and the Gat.c end caps, not across the who
 Pins
 ----
 
-A signal pin is a Metal1 bar of the router's choosing, at least 0.71 um long and 0.29 um tall (V1.a plus twice V1.c1), on a Metal1 row whose centre lies at least 0.79 um from every rail centre (the grid pad's half-height, Mn.b and 0.36 um of via Metal2). Each bar carries a Metal2 keep-out that is never drawn: the Metal2 that a block's Via1 puts on any track over the bar, 0.36 um either side of the centre line (Mn.d over a 0.2 um wire) upright, and across the track as the platform's ``_s`` vias of the XX and YX kinds lie. Other nets' Metal2 keeps Mn.b from it through the router's conflicts. The pin's own net is kept out as well: a search whose path puts the net's Metal2 beside its own bar gives that bar up, or the new steps beside a bar it already holds, and searches again, which ends because each round gives up one more resource. Assembly checks the same room and never grows a fill or a least-area piece into it. The LEF pin lists every Metal1 shape of the net, so none of it is an obstruction to a via on the bar. These are findings R13 and R14 of the router review.
+A signal pin is a Metal1 bar of the router's choosing, at least 0.71 um long and 0.29 um tall (V1.a plus twice V1.c1), on a Metal1 row whose centre lies at least 0.79 um from every rail centre (the grid pad's half-height, Mn.b and 0.36 um of via Metal2). Each bar carries a Metal2 keep-out that is never drawn: the Metal2 that a block's Via1 puts on any track over the bar, 0.36 um either side of the centre line (Mn.d over a 0.2 um wire) upright, and across the track as the platform's ``_s`` vias of the XX and YX kinds lie. Other nets' Metal2 keeps Mn.b from it through the router's conflicts. The pin's own net is kept out as well: a search whose path puts the net's Metal2 beside its own bar gives that bar up, or the new steps beside a bar it already holds, and searches again, which ends because each round gives up one more resource. A net whose terminals, joined first, lay Metal2 beside every bar it could take would give them all up and be reported as having no legal path, though it has one. Such a net is grown again with its bar joined first, so that the Metal2 steps beside the bar are given up instead, and only a net that fails both ways is unreachable. Assembly checks the same room and never grows a fill or a least-area piece into it. The LEF pin lists every Metal1 shape of the net, so none of it is an obstruction to a via on the bar. These are findings R13 and R14 of the router review.
 
 LEF
 ---
@@ -52,9 +52,20 @@ Assembly fills the gaps that one net leaves between facing edges. Where a gap fa
 Placement and widening
 ----------------------
 
-The placer scores what the router will need (plan, Synthesiser step 4). A net with devices or gates in both halves must cross the VDD rail in poly, which it can do only in a column where neither P row holds another net's device; the upper half is shifted against the lower so that each such net has a crossing column, and a placement that leaves a net without one scores 20 more (``place.CROSSING_MISSING``, five columns' worth). Gate columns of two nets never share a column in one half, so every gate keeps a contact site in the gap between its rows.
+The placer scores what the router will need (plan, Synthesiser step 4). A net with devices or gates in both halves must cross the VDD rail in poly, which it can do only in a column where neither P row holds another net's device; the upper half is shifted against the lower so that each such net has a crossing column, and a placement that leaves a net without one scores 20 more (``place.CROSSING_MISSING``, five columns' worth). A column carries one crossing, so the nets are matched to the free columns, one each, and a net left over counts as without one. Gate columns of two nets never share a column in one half, so every gate keeps a contact site in the gap between its rows.
 
 The three best placements are tried narrowest first: each try is on whichever pending placement is narrowest at that moment, so the first layout that routes is the narrowest any of them reached. A try whose negotiation ends with a shared resource is stretched by 0.085 um at the column gaps that hold the most shared resources, one gap for every ten columns, so that a wide cell grows in proportion. A net with no legal path at all gets an empty column at the nearest place where no device is split. Negotiation stops early once eight rounds have passed without a new least count of shared resources. Widening is bounded by these counts, and by ``max_sites`` where the cell description gives it (else by 40 sites). The kit equivalent's area does not bound it (design review, R17): a cell that routes only above that area is drawn, ``make all`` prints by how much it is over, and the cell's area goal in ``signoff/glueswitch.toml`` fails. A net that is still not routed when the counts run out stops the run with the net named.
+
+Transmission gates
+------------------
+
+A transmission gate is an NMOS and a PMOS between the same two signal nets, with complementary gates. Its two gates are of two nets, so they cannot share a column in one half. The placer used to align the gates of one net instead, from two transmission gates: the two devices of each gate of a 2:1 mux then meet the data nets at opposite ends of the mux, and the data nets cross each other and the output between the rows. In scratch runs we also let the two gates of a transmission gate share a column, each contacted in its own band. That did worse than the layout below, because every contact column then carries a Metal1 strap from its NMOS to its PMOS, 0.255 um from the gate columns where the contact pads go, and the two select nets cross.
+
+A cell with transmission gates is therefore placed with each gate's PMOS two columns along from its NMOS. The data nets then run in parallel diagonals from the NMOS row to the PMOS row, one gate column of each mux holds the aligned gates of one select net, and the other gates stand alone in their column. A transmission gate whose two devices meet their nets in opposite order scores 16 more (``place.TWISTED``). Gates alone in their column sit between two diagonals, so the gaps on either side of them start stretched by 0.255 um (``synth.LONE_GATE_ROOM``) to leave room for their contact pads. Crossing columns are matched nearest first, the distance to each crossing counts in the shift of the halves, a column less than 0.6 um from a side is not offered, and where a net still has none an empty column goes in at the nearest place where no device is split. Cells without transmission gates are placed as before, and the three release 1 cells are drawn unchanged.
+
+What limits these cells is pin room. Each data net joins its NMOS and PMOS across the middle of its half, so a half of transmission gates has few rows of Metal1 free for a 0.71 um pin bar, and where the router crosses nets in Metal2 the bars' keep-outs leave it little. rmux4_tg puts its four data inputs and both senses of S0 in one half. In scratch runs on one hand placement of this kind (9 sites), the router routed it in 0.4 s of CPU once the pins were taken away. With the pins it was still congested at 13 sites after twelve widenings, and with the bars kept but their keep-outs taken away it was still congested at 9 sites. Stretched to 13 sites, it routed without the keep-outs and not with them.
+
+rmux4_tg, at the widths of its sizing study (``doc/cells.rst``), is drawn at 13 sites (6.24 by 7.56 um, 47.17 um2), over its kit equivalent's 38.1 um2, in 13.3 s of CPU (``make lef`` on the tree of the commit that added it, kit import left out), so its area goal fails and stands in ``signoff/pending``. At its first widths (a 0.36 um tree and a 0.36/0.50 um first inverter) it took 14 sites in 11.8 s.
 
 Builds
 ------
@@ -107,6 +118,8 @@ suite, in all                           384.5    50.1    58.9
 ================ ======= ===== ======== ======== ======= ======= ================================================
 
 The search is no longer most of the time. Timed by phase on the tree of 07c1af6 (8.8 s in all, a run not committed), pnor8_sl spends about two thirds of its time building the routing graph of each of its 16 attempts (2.5 s on the conflict tables, 3.4 s on wires, contacts and pin bars judged against the fixed shapes in Python), 2.4 s negotiating, and 0.2 s placing. Its attempts take 0.4 to 0.6 s each. The host's speed varies from run to run: the same tree drew pnor8_sl in 6.9 to 10.7 s of CPU in the runs made for this note (10.7 s in a CI run that shared its two cores with another, not used here). Every release 1 cell is within the plan's 10 s in the run of 07c1af6, and the suite within its 60 s of CPU, but pnor8_sl and the suite have little room left. mux4_tree, with 11 devices, still takes over 10 s, and dff_r has 32 devices, over the 30 the plan bounds; both stand in ``signoff/pending`` (runtime:large_cells). Every case routes, and every signal pin of each takes each single-cut Via1 of the platform at every track offset. Only the release 1 cells are at or under their kit equivalents. The small gates keep their devices in one half of the double-height cell, so that half's rows set the width and the other half is empty (area:ordinary_netlists in ``signoff/pending``).
+
+Matching the crossing columns one net to a column moved two suite cases in a run of the suite on the working tree (``pytest -n 3 tests/test_suite.py``): xor2 now starts from a placement of 10 sites and routes there at once, in 0.9 s, and latch_r routes at 11 sites (39.92 um2) in 1.7 s. The case tg_mux2, a 2:1 mux of two transmission gates and an output inverter, routed at 7 sites (25.40 um2) in 0.7 s in the same run; the synthesiser before this change did not route it within 40 sites.
 
 rmux4_lr is the suite's mux4_tree with a narrower tree (0.36 um against 0.48 and 0.64 um) and its own inverters; at these sizes it routes within its 10 sites, where mux4_tree, unbounded, takes 13. It does so only just: with any other restorer width tried from 0.75 to 1.24 um, with other tree, sense or output widths, or at the Cnt_f fault's contact pitch, it does not route within 10 sites. Since widening is no longer stopped at the kit area, such variants are drawn wider: the restorer fault's rmux4_lr at 12 sites and the Cnt_f fault's at 11 (``doc/budget.rst``), so a resized rmux4_lr costs area over its kit equivalent.
 

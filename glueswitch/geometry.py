@@ -77,6 +77,11 @@ class PlacementGeometry:
         width = int(math.ceil(width / SITE_WIDTH) * SITE_WIDTH)
         return xs, width
 
+    def crossable(self, columns):
+        """For each column, whether poly may cross the VDD rail there as far as the cell sides go."""
+        xs, width = self.column_xs(columns)
+        return [CROSSING_SIDE <= x <= width - CROSSING_SIDE for x in xs]
+
     def track_xs(self, xs):
         """Column centres, and evenly spaced positions in gaps wide enough to hold them."""
         found = [xs[0]]

@@ -9,6 +9,7 @@ from glueswitch.cdl import SUPPLIES
 CONTACT, GATE, BARE, EMPTY = "contact", "gate", "bare", "empty"
 SEED = 1
 CROSSING_MISSING = 20       # score of a net that joins the halves with no column to cross the rail in
+TWISTED = 16                # score of a transmission gate whose two diffusion nets cross between its rows
 
 
 @dataclass(frozen=True)
@@ -31,6 +32,7 @@ class Column:
 
 
 EMPTY_SLOT = Slot(EMPTY)
+ROW_NAMES = ("lower_n", "lower_p", "upper_p", "upper_n")
 
 
 # EULER CHAINS
@@ -164,15 +166,40 @@ def half_score(columns):
     return 4 * len(columns) - 3 * aligned + 12 * staggered + wiring
 
 
-def place_half(n_devices, p_devices, shared_counts, rng):
+def gate_ends(slots):
+    """Device name -> the diffusion nets left and right of its gate, the two supplies as one."""
+    ends = {}
+    for index, slot in enumerate(slots):
+        if slot.kind == GATE:
+            ends[slot.device.name] = tuple(None if net in SUPPLIES else net
+                                           for net in (slots[index - 1].net, slots[index + 1].net))
+    return ends
+
+
+def twisted(n_ends, p_ends, pairs):
+    """Pairs whose NMOS and PMOS meet their diffusion nets in opposite order from left to right, so
+    that the nets cross between the rows."""
+    return sorted((n, p) for n, p in pairs if n in n_ends and p in p_ends and n_ends[n] != p_ends[p])
+
+
+def place_half(n_devices, p_devices, shared_counts, rng, pairs=frozenset()):
+    """The best columns of one half; a transmission gate of pairs whose two devices meet their nets
+    in opposite order scores TWISTED more."""
     best = None
+    n_names = {device.name for device in n_devices}
+    here = [pair for pair in pairs if pair[0] in n_names]
+    # A half with transmission gates draws its PMOS rows once, which is enough for it and quicker;
+    # other halves draw them again for each NMOS row, as the release 1 cells were placed.
+    p_rows = row_candidates(p_devices, shared_counts, rng) if here else None
     for n_slots in row_candidates(n_devices, shared_counts, rng):
-        for p_slots in row_candidates(p_devices, shared_counts, rng):
+        n_ends = gate_ends(n_slots) if here else {}
+        for p_slots in p_rows or row_candidates(p_devices, shared_counts, rng):
+            twist = TWISTED * len(twisted(n_ends, gate_ends(p_slots), here)) if here else 0
             for offset in range(-len(p_slots), len(n_slots) + 1):
                 columns = merge_rows(n_slots, p_slots, offset)
                 if columns is None:
                     continue
-                score = half_score(columns)
+                score = half_score(columns) + twist
                 if best is None or score < best[0]:
                     best = (score, columns)
     if best is None:
@@ -248,10 +275,25 @@ def partitions(devices, rng, tries=12):
     return sorted(found, key=lambda part: (partition_cost(devices, part), sorted(part)))
 
 
-def place_cell(circuit, count=3):
-    """The best few placements, best first, as lists of columns."""
+def transmission_gates(devices):
+    """(NMOS, PMOS) name pairs joining the same two signal nets."""
+    found = set()
+    for n in devices:
+        ends = {n.drain, n.source}
+        if n.kind != "n" or ends & set(SUPPLIES) or len(ends) < 2:
+            continue
+        found.update((n.name, p.name) for p in devices if p.kind == "p" and {p.drain, p.source} == ends)
+    return frozenset(found)
+
+
+def place_cell(circuit, count=3, crossable=None):
+    """The best few placements, best first, as lists of columns.
+
+    crossable(columns) tells for each column whether it lies far enough from the cell sides for
+    poly to cross the VDD rail there; without it every column but the two at the ends does."""
     rng = random.Random(SEED)
     shared = terminal_counts(circuit.devices, circuit.ports)
+    pairs = transmission_gates(circuit.devices)
     ranked = []
     for lower in partitions(circuit.devices, rng)[:6]:
         halves = []
@@ -259,10 +301,13 @@ def place_cell(circuit, count=3):
             chosen = [d for d in circuit.devices if (d.name in lower) == side]
             n = [d for d in chosen if d.kind == "n"]
             p = [d for d in chosen if d.kind == "p"]
-            halves.append(place_half(n, p, shared, rng))
-        columns = join_halves(halves[0][1], halves[1][1])
+            halves.append(place_half(n, p, shared, rng, pairs))
+        if pairs:
+            columns = with_crossings(join_halves(halves[0][1], halves[1][1], crossable, near=True), crossable)
+        else:
+            columns = join_halves(halves[0][1], halves[1][1])
         score = (4 * len(columns) + 12 * crossing_cost(circuit.devices, lower) + halves[0][0] + halves[1][0]
-                 + CROSSING_MISSING * len(missing_crossings(columns)))
+                 + CROSSING_MISSING * len(missing_crossings(columns, crossable if pairs else None)))
         ranked.append((score, sorted(lower), columns))
     ranked.sort(key=lambda entry: (entry[0], entry[1]))
     return [columns for _, _, columns in ranked[:count]]
@@ -279,13 +324,15 @@ def joined(lower, upper, offset):
     return columns
 
 
-def join_halves(lower, upper):
+def join_halves(lower, upper, crossable=None, near=False):
     """Shift the upper half so that each net joining the halves has a column to cross the VDD rail,
-    and gate nets of both halves share columns where they can."""
+    and gate nets of both halves share columns where they can. With near, a crossing also costs
+    its distance in columns from its net's slots."""
     best = None
     for offset in range(-len(upper), len(lower) + 1):
         columns = joined(lower, upper, offset)
-        score = 4 * len(columns) + CROSSING_MISSING * len(missing_crossings(columns))
+        _, missing, reaches = crossing_plan(columns, crossable)
+        score = 4 * len(columns) + CROSSING_MISSING * len(missing) + (sum(reaches.values()) if near else 0)
         for column in columns:
             if column.lower_p.kind == GATE and column.upper_p.kind == GATE:
                 score += -3 if column.lower_p.net == column.upper_p.net else 0
@@ -294,21 +341,80 @@ def join_halves(lower, upper):
     return joined(lower, upper, best[1])
 
 
+def boundaries(columns):
+    """Places between columns where no row has a device to split."""
+    found = [0, len(columns)]
+    for index in range(1, len(columns)):
+        left, right = columns[index - 1], columns[index]
+        if all(not ({getattr(left, row).kind, getattr(right, row).kind} & {GATE}) or
+               EMPTY in (getattr(left, row).kind, getattr(right, row).kind) for row in ROW_NAMES):
+            found.append(index)
+    return sorted(set(found))
+
+
+def with_crossings(columns, crossable=None):
+    """Empty columns inserted, each at the boundary nearest a net that has no crossing column, where
+    that gives the net one and takes none from another net."""
+    empty = Column(EMPTY_SLOT, EMPTY_SLOT, EMPTY_SLOT, EMPTY_SLOT)
+    for net in missing_crossings(columns, crossable):
+        missing = missing_crossings(columns, crossable)
+        places = [index for index, column in enumerate(columns)
+                  if net in (slot.net for slot in column.rows().values())]
+        middle = sum(places) / len(places)
+        for place in sorted(boundaries(columns), key=lambda index: (abs(index - middle), index)):
+            trial = columns[:place] + [empty] + columns[place:]
+            trial_missing = missing_crossings(trial, crossable)
+            if net not in trial_missing and len(trial_missing) < len(missing):
+                columns = trial
+                break
+    return columns
+
+
 def crossing_free(slot, net):
     return slot.kind == EMPTY or (slot.kind == GATE and slot.net == net)
 
 
-def missing_crossings(columns):
-    """Nets with slots in both halves but no column where their poly may cross the VDD rail.
+def missing_crossings(columns, crossable=None):
+    """Nets with slots in both halves that find no column of their own where their poly may cross
+    the VDD rail."""
+    return crossing_plan(columns, crossable)[1]
 
-    Poly crosses the rail where neither P row holds another net's device; the end columns lie too
-    near the cell side for a crossing."""
+
+def crossing_plan(columns, crossable=None):
+    """Each net with slots in both halves matched to a column of its own where its poly may cross
+    the VDD rail: (net -> column, the nets left without one, net -> columns from its crossing to its
+    nearest slots in both halves).
+
+    Poly crosses the rail where neither P row holds another net's device, and one column carries
+    one crossing. Each net tries the columns nearest its slots in both halves first."""
     halves = ({"lower_n", "lower_p"}, {"upper_p", "upper_n"})
-    seen = [set(), set()]
-    for column in columns:
+    seen = [{}, {}]
+    for index, column in enumerate(columns):
         for row, slot in column.rows().items():
             if slot.net and slot.net not in SUPPLIES and slot.kind != EMPTY:
-                seen[0 if row in halves[0] else 1].add(slot.net)
-    inner = columns[1:-1]
-    return sorted(net for net in seen[0] & seen[1]
-                  if not any(crossing_free(c.lower_p, net) and crossing_free(c.upper_p, net) for c in inner))
+                seen[0 if row in halves[0] else 1].setdefault(slot.net, []).append(index)
+    allowed = crossable(columns) if crossable else [0 < index < len(columns) - 1 for index in range(len(columns))]
+    choices = {}
+    for net in sorted(set(seen[0]) & set(seen[1])):
+        free = [index for index, column in enumerate(columns) if allowed[index]
+                and crossing_free(column.lower_p, net) and crossing_free(column.upper_p, net)]
+        choices[net] = sorted(free, key=lambda index: (reach(seen, net, index), index))
+    holder = {}                 # column index -> net crossing there
+
+    def assign(net, visited):
+        for index in choices[net]:
+            if index in visited:
+                continue
+            visited.add(index)
+            if index not in holder or assign(holder[index], visited):
+                holder[index] = net
+                return True
+        return False
+    missing = [net for net in choices if not assign(net, set())]
+    return ({net: index for index, net in holder.items()}, missing,
+            {net: reach(seen, net, index) for index, net in holder.items()})
+
+
+def reach(seen, net, index):
+    """Columns from a crossing at index to the nearest slot of the net in each half."""
+    return sum(min(abs(index - place) for place in half[net]) for half in seen)

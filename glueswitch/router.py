@@ -111,6 +111,20 @@ class Router:
         return self.paths.cheapest(costs, sources, targets, own)
 
     def route_net(self, net):
+        """The net's tree, joining the nearest terminal or pin bar each time, or its pin bar first
+        where that finds no path.
+
+        A tree that joins the terminals first may lay Metal2 beside every bar the net could take,
+        and then gives each bar up in turn. One that takes a bar first keeps it and gives up the
+        Metal2 steps beside it instead."""
+        try:
+            return self.grow(net, pin_first=False)
+        except Unreachable:
+            if net not in self.graph.pin_vertex:
+                raise
+            return self.grow(net, pin_first=True)
+
+    def grow(self, net, pin_first):
         graph = self.graph
         groups = [set(group) for group in graph.terminals.get(net, []) if group]
         if net in graph.pin_vertex:
@@ -120,7 +134,7 @@ class Router:
         own = set()
         barred = set()
         while groups:
-            targets = set().union(*groups)
+            targets = groups[-1] if pin_first and not own else set().union(*groups)
             while True:
                 found = self.search(net, tree, targets, own, barred, costs)
                 if found is None:

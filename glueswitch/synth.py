@@ -2,9 +2,9 @@ import math
 
 from glueswitch.assemble import Assembler, AssemblyError
 from glueswitch.cdl import SUPPLIES, NetlistError, check_subcircuit, read_subcircuit
-from glueswitch.geometry import ROWS, PlacementGeometry
+from glueswitch.geometry import PlacementGeometry
 from glueswitch.graph import RoutingGraph
-from glueswitch.place import EMPTY, EMPTY_SLOT, GATE, Column, place_cell
+from glueswitch.place import EMPTY, EMPTY_SLOT, GATE, Column, boundaries, place_cell, transmission_gates
 from glueswitch.router import Congested, Router, RoutingError, Unreachable
 from glueswitch.rules import load_rules
 from glueswitch.template import SITE_WIDTH, build_template
@@ -15,6 +15,7 @@ REPAIRS = 8                 # reroutes of a net whose notch or least area assemb
 STRETCH_STEP = 85           # nm added to a column gap where routing is most overused; two make a routing track
 GAPS_PER_STEP = 10          # columns for each gap stretched at one widening
 DEFAULT_SITES = 40          # widest cell drawn where the description gives no max_sites
+LONE_GATE_ROOM = 3 * STRETCH_STEP   # nm added each side of a transmission gate's gate alone in its column
 
 
 class Synthesiser:
@@ -33,7 +34,9 @@ class Synthesiser:
         pin_nets = [net for net in circuit.ports if net not in SUPPLIES]
         limit = (self.max_sites or DEFAULT_SITES) * SITE_WIDTH
         last = None
-        trials = [(list(base), [0] * (len(base) - 1), 0) for base in place_cell(circuit, PLACEMENTS)]
+        paired = {name for pair in transmission_gates(circuit.devices) for name in pair}
+        trials = [(list(base), gate_room(base, paired), 0)
+                  for base in place_cell(circuit, PLACEMENTS, self.geometry.crossable)]
         while trials:
             trials.sort(key=lambda trial: (self.geometry.column_xs(trial[0], trial[1])[1], trial[2]))
             columns, stretch, tries = trials.pop(0)
@@ -83,6 +86,24 @@ class Synthesiser:
         return result
 
 
+def gate_room(columns, paired):
+    """The first stretch of a placement: LONE_GATE_ROOM on either side of each gate of a device in
+    paired (the transmission gates) whose column holds no device in the other row of its half.
+
+    Such a gate sits between the diagonals that join its transmission gate's NMOS and PMOS, and
+    its contact pad needs room beside their Metal1."""
+    stretch = [0] * (len(columns) - 1)
+    for index, column in enumerate(columns):
+        for row, other in (("lower_n", "lower_p"), ("lower_p", "lower_n"), ("upper_p", "upper_n"),
+                           ("upper_n", "upper_p")):
+            slot = getattr(column, row)
+            if slot.kind == GATE and slot.device.name in paired and getattr(column, other).kind == EMPTY:
+                for gap in (index - 1, index):
+                    if 0 <= gap < len(stretch):
+                        stretch[gap] = LONE_GATE_ROOM
+    return stretch
+
+
 def near(graph, resources, layer, place, margin=250):
     """Resources with a shape on the layer within the margin of a place."""
     x0, y0, x1, y1 = place[0] - margin, place[1] - margin, place[2] + margin, place[3] + margin
@@ -112,17 +133,6 @@ def stretched(xs, stretch, places):
 
 def terminal_xs(graph, net):
     return [graph.point(vertex)[0] for group in graph.terminals.get(net, []) for vertex in group]
-
-
-def boundaries(columns):
-    """Places between columns where no row has a device to split."""
-    found = [0, len(columns)]
-    for index in range(1, len(columns)):
-        left, right = columns[index - 1], columns[index]
-        if all(not ({getattr(left, row).kind, getattr(right, row).kind} & {GATE}) or
-               EMPTY in (getattr(left, row).kind, getattr(right, row).kind) for row in ROWS):
-            found.append(index)
-    return sorted(set(found))
 
 
 def insert_empty(columns, stretch, xs, near_xs):

@@ -203,6 +203,32 @@ def test_a_net_whose_every_bar_is_crowded_is_unreachable():
         Router(graph, ["A"]).run()
 
 
+def terminals_first_crowd_every_bar():
+    """Net A from terminal 0 to terminal 4 and its pin vertex 5. The cheapest join of the terminals,
+    resources 0 (0 to 1) and 1 (1 to 4), crowds both bars: bar 2 (1 to 5) beside resource 0 and
+    bar 3 (0 to 5) beside resource 1. Resource 4 (1 to 4) is a dearer join that crowds neither."""
+    graph = fake_graph(6, [(1.0, (0, 1)), (1.0, (1, 4)), (2.0, (1, 5)), (3.0, (0, 5)), (5.0, (1, 4))],
+                       {"A": [{0}, {4}]})
+    graph.adjacent[5] = []              # a pin vertex only ends a path, as in the routing graph
+    graph.pin_vertex = {"A": 5}
+    graph.crowding = {2: frozenset({0}), 3: frozenset({1})}
+    return graph
+
+
+def test_a_net_whose_terminals_crowd_every_bar_joins_its_bar_first():
+    router = Router(terminals_first_crowd_every_bar(), ["A"])
+    with pytest.raises(Unreachable):
+        router.grow("A", pin_first=False)
+    assert router.run()["A"].resources == {3, 0, 4}
+
+
+def test_a_bar_crowded_however_the_net_is_grown_is_unreachable():
+    graph = terminals_first_crowd_every_bar()
+    graph.crowding[3] = frozenset({0})
+    with pytest.raises(Unreachable):
+        Router(graph, ["A"]).run()
+
+
 def test_a_net_without_a_path_is_unreachable():
     graph = fake_graph(4, [(1.0, (0, 1))], {"A": [{0}, {1}], "B": [{2}, {3}]})
     with pytest.raises(Unreachable) as raised:

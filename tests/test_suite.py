@@ -29,7 +29,7 @@ CASES = Path(__file__).resolve().parent / "cases" / "layout"
 FIXTURES = Path(__file__).resolve().parent / "fixtures"
 SUMMARY = ROOT / "build" / "suite" / "summary.txt"
 BAND_REMOVED = Path(__file__).resolve().parent / "faults" / "metal2_band_removed.patch"
-SUITE = ["nand2", "nor2", "aoi22", "xor2", "mux2", "latch_r", "nor8_load", "mux4_tree", "dff_r"]
+SUITE = ["nand2", "nor2", "aoi22", "xor2", "mux2", "tg_mux2", "latch_r", "nor8_load", "mux4_tree", "dff_r"]
 MISSES = {}             # case -> its row in signoff/pending
 GRID = 5
 HEADER = "case       devices  sites  area_um2  cpu_s  outcome"
@@ -133,18 +133,20 @@ from glueswitch.synth import synthesise_file
 sys.path.insert(0, sys.argv[2])
 from test_layout_rules import metal2_in_keepout
 cases = Path(sys.argv[1])
-ports = [port["name"] for port in yaml.safe_load((cases / "xor2.yaml").read_text())["ports"]]
-layout = synthesise_file(cases / "xor2.cdl", "xor2", ports)
+ports = [port["name"] for port in yaml.safe_load((cases / "latch_r.yaml").read_text())["ports"]]
+layout = synthesise_file(cases / "latch_r.cdl", "latch_r", ports)
 print(len(metal2_in_keepout(layout, int(sys.argv[3]))))
 """
 
 
-@pytest.mark.xdist_group("suite_xor2")
-def test_without_the_band_xor2_lays_metal2_beside_a_rail(tmp_path, drawings, rules):
-    """The planted copy without the band draws xor2 with Metal2 in the keep-out, so the test above
-    sees the band at work on a drawn cell and not only on planted rectangles. Of the suite, only
-    xor2 did so in the runs made for this test; should it stop, another case must be found."""
-    assert metal2_in_keepout(drawings("xor2")[0], rail_keepout(rules)) == []
+@pytest.mark.xdist_group("suite_latch_r")
+def test_without_the_band_latch_r_lays_metal2_beside_a_rail(tmp_path, drawings, rules):
+    """The planted copy without the band draws latch_r with Metal2 in the keep-out, so the test
+    above sees the band at work on a drawn cell and not only on planted rectangles. In the runs made
+    for this test, latch_r and mux4_tree did so, and latch_r is the quicker to draw. xor2 did so
+    until the rail crossings were matched one net to a column, which placed it otherwise; should
+    latch_r stop too, another case must be found."""
+    assert metal2_in_keepout(drawings("latch_r")[0], rail_keepout(rules)) == []
     # The copy leaves out the bytecode, since other test workers may write it meanwhile and a file
     # renamed during the copy fails it.
     for folder in ("glueswitch", "tech"):
