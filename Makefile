@@ -4,7 +4,7 @@ SHELL := /bin/bash
 PYTHON312 ?= /root/.pyenv/versions/3.12.1/bin/python
 VENV := .venv
 BUILD := build
-CELLS = cfgbit rmux4_lr pnor8_sl
+CELLS = cfgbit rmux4_lr pnor8_sl rmux4_tg
 
 PYTHON := $(VENV)/bin/python
 UV := $(VENV)/bin/uv

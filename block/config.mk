@@ -4,7 +4,7 @@ export PLATFORM = ihp-sg13g2
 
 BLOCK_DIR := $(abspath $(dir $(lastword $(MAKEFILE_LIST))))
 GLUE_ROOT := $(abspath $(BLOCK_DIR)/..)
-GLUE_CELLS = cfgbit rmux4_lr pnor8_sl
+GLUE_CELLS = cfgbit rmux4_lr pnor8_sl rmux4_tg
 
 export VERILOG_FILES = $(BLOCK_DIR)/glue_block.v
 export SDC_FILE = $(BLOCK_DIR)/glue_block.sdc

@@ -4,7 +4,7 @@
 # one at each offset in R0 and one in MY, in GlueSite rows of their own. The rest of the block is
 # placed by the flow.
 
-set glue_cells {cfgbit rmux4_lr pnor8_sl}
+set glue_cells {cfgbit rmux4_lr pnor8_sl rmux4_tg}
 set glue_orients {R0 MY}
 set glue_offsets 7
 set glue_first_row 1

@@ -1,4 +1,4 @@
-// Release 1 block: a configuration chain of kit flip-flops loads cfgbit cells, whose outputs select rmux4_lr cells and gate pnor8_sl cells.
+// Fabric block: a configuration chain of kit flip-flops loads cfgbit cells, whose outputs select rmux4_lr and rmux4_tg cells and gate pnor8_sl cells.
 module glue_block (
   input         clk,
   input         rst_n,
@@ -7,6 +7,7 @@ module glue_block (
   input         data_in,
   output        cfg_out,
   output [13:0] mux_out,
+  output [13:0] tg_out,
   output [13:0] nor_out
 );
 
@@ -40,6 +41,7 @@ module glue_block (
   // Mux i takes S0 from bit i and S1 from bit i + 1, so every pair of bits feeds one mux. Data bits
   // are spread so that neighbouring cells read different bits.
   wire [N-1:0] mux_z;
+  wire [N-1:0] tg_z;
   wire [N-1:0] nor_z;
 
   genvar i;
@@ -64,6 +66,18 @@ module glue_block (
         .Z(mux_z[i])
       );
 
+      rmux4_tg tg_cell (
+        .I0(data[(i + 2) % DATA_BITS]),
+        .I1(data[(i + 6) % DATA_BITS]),
+        .I2(data[(i + 10) % DATA_BITS]),
+        .I3(data[(i + 13) % DATA_BITS]),
+        .S0(cfg_q[(i + 2) % N]),
+        .S0_N(cfg_q_n[(i + 2) % N]),
+        .S1(cfg_q[(i + 3) % N]),
+        .S1_N(cfg_q_n[(i + 3) % N]),
+        .Z(tg_z[i])
+      );
+
       pnor8_sl nor_cell (
         .A0(data[(i + 1) % DATA_BITS]),
         .A1(data[(i + 2) % DATA_BITS]),
@@ -81,18 +95,22 @@ module glue_block (
 
   // CAPTURE REGISTERS
   reg [N-1:0] mux_q;
+  reg [N-1:0] tg_q;
   reg [N-1:0] nor_q;
 
   always @(posedge clk or negedge rst_n)
     if (!rst_n) begin
       mux_q <= {N{1'b0}};
+      tg_q <= {N{1'b0}};
       nor_q <= {N{1'b0}};
     end else begin
       mux_q <= mux_z;
+      tg_q <= tg_z;
       nor_q <= nor_z;
     end
 
   assign mux_out = mux_q;
+  assign tg_out = tg_q;
   assign nor_out = nor_q;
 
 endmodule

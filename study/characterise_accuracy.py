@@ -17,7 +17,7 @@ ALLOWED_SHARE = 0.05
 ALLOWED_NS = 0.002
 QUARTER = 0.25
 REFERENCE_STEP_NS = 0.002       # the reference's largest time step
-CELLS = ("cfgbit", "rmux4_lr", "pnor8_sl")
+CELLS = ("cfgbit", "rmux4_lr", "pnor8_sl", "rmux4_tg")
 
 
 class StudyError(Exception):

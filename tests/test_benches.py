@@ -150,6 +150,108 @@ def test_delay_of_a_stuck_cell_is_not_a_number(tmp_path):
         bench(tmp_path, "rmux4_lr_delay.sp", "rmux4_lr", patch=WIDE_RESTORER)
 
 
+# RMUX4_TG TREE NODE
+# The cell's tree node reaches both rails, so the figures are checked on netlists with one half of a
+# path's gates taken out: an NMOS-only path passes a high that creeps up from a threshold under VDD,
+# a PMOS-only one a low that creeps down from a threshold over VSS. A plain run of one instance, read
+# at the same time after the same edge, gives the same level.
+
+TG_PATH = (("MP0", "MP4"), ("MN0", "MN4"))         # both levels of I0's path
+
+
+def without(cell, devices):
+    """The cell's CDL with the named device lines commented out; each must exist."""
+    lines = (CELLS / f"{cell}.cdl").read_text().splitlines()
+    found = {line.split(" ", 1)[0] for line in lines}
+    assert set(devices) <= found, f"{cell}.cdl lacks {sorted(set(devices) - found)}"
+    return cdl_as_spice("\n".join("* " + line if line.split(" ", 1)[0] in devices else line
+                                  for line in lines) + "\n")
+
+
+def held_tree(tmp_path, netlist, level):
+    # I0 selected (S1 S0 = 00) and driven to the level at 1 ns, the other inputs at the other level
+    edge = "pwl(0 0 1n 0 1.1n {vdd})" if level else "pwl(0 {vdd} 1n {vdd} 1.1n 0)"
+    other = "0" if level else "high"
+    lines = [
+        "Vsupply vdd 0 {vdd}",
+        "Vhigh high 0 {vdd}",
+        f"Vin in 0 {edge}",
+        f"X0 in {other} {other} {other} 0 high 0 high z vdd 0 rmux4_tg",
+        "C0 z 0 10f",
+        ".tran 10p 5n",
+        ".meas tran tree find v(x0.TREE) at=5n",
+    ]
+    return simulate(tmp_path, "plain deck\n" + "\n".join(lines) + "\n.end\n", [netlist])["tree"] / VDD
+
+
+def test_tree_node_of_the_tg_cell_reaches_both_rails(tmp_path):
+    figures = bench(tmp_path, "rmux4_tg_tree.sp", "rmux4_tg")
+    assert abs(figures["high_drop"]) < 0.01
+    assert abs(figures["low_rise"]) < 0.01
+
+
+def test_tg_tree_figures_match_an_operating_point(tmp_path):
+    pmos, nmos = TG_PATH
+    high = simulate(tmp_path, (BENCHES / "rmux4_tg_tree.sp").read_text(), [without("rmux4_tg", pmos)])
+    low = simulate(tmp_path, (BENCHES / "rmux4_tg_tree.sp").read_text(), [without("rmux4_tg", nmos)])
+    held_high = held_tree(tmp_path, without("rmux4_tg", pmos), 1)
+    held_low = held_tree(tmp_path, without("rmux4_tg", nmos), 0)
+    assert 0.5 < held_high < 0.9 and 0.1 < held_low < 0.5, (held_high, held_low)
+    assert high["high_drop"] == pytest.approx(1 - held_high, rel=0.05)
+    assert low["low_rise"] == pytest.approx(held_low, rel=0.05)
+
+
+# Taking out one half of a first-level gate weakens one input's path alone.
+FIRST_LEVEL = {"I0": ("MP0", "MN0"), "I3": ("MP3", "MN3")}
+
+
+@pytest.mark.parametrize("path", ["I0", "I3"])
+def test_tg_tree_figures_are_the_worst_instance(tmp_path, path):
+    pmos, nmos = FIRST_LEVEL[path]
+    index = int(path[1])
+    deck = (BENCHES / "rmux4_tg_tree.sp").read_text()
+    high = simulate(tmp_path, deck, [without("rmux4_tg", [pmos])])
+    low = simulate(tmp_path, deck, [without("rmux4_tg", [nmos])])
+    highs = [high[f"tree{k}"] for k in range(4)]
+    lows = [low[f"tree{k}"] for k in range(4, 8)]
+    assert highs[index] < min(highs[:index] + highs[index + 1:]) - 0.1
+    assert lows[index] > max(lows[:index] + lows[index + 1:]) + 0.1
+    assert high["high_drop"] == pytest.approx((VDD - highs[index]) / VDD, rel=1e-5)
+    assert low["low_rise"] == pytest.approx(lows[index] / VDD, rel=1e-5)
+
+
+# RMUX4_TG DELAY
+
+def test_tg_delay_matches_a_single_instance(tmp_path):
+    figures = bench(tmp_path, "rmux4_tg_delay.sp", "rmux4_tg")
+    lines = [
+        "Vsupply vdd 0 {vdd}",
+        "Vin in 0 pwl(0 0 1n 0 1.1n {vdd} 6n {vdd} 6.1n 0)",
+        "X0 in 0 0 0 0 vdd 0 vdd z vdd 0 rmux4_tg",
+        "C0 z 0 10f",
+        ".tran 2p 11n",
+        ".meas tran up trig v(in) val={vdd/2} rise=1 targ v(z) val={vdd/2} rise=1",
+        ".meas tran down trig v(in) val={vdd/2} fall=1 targ v(z) val={vdd/2} fall=1",
+    ]
+    single = plain(tmp_path, lines, "rmux4_tg")
+    assert figures["rise"] == pytest.approx(single["up"] * 1e9, rel=0.05)
+    assert figures["fall"] == pytest.approx(single["down"] * 1e9, rel=0.05)
+
+
+@pytest.mark.parametrize("path", ["I0", "I3"])
+def test_tg_delay_figure_is_the_slowest_input(tmp_path, path):
+    # Without its first-level PMOS the path passes a high slowly, and without its NMOS a low.
+    pmos, nmos = FIRST_LEVEL[path]
+    index = path[1]
+    rising = simulate(tmp_path, (BENCHES / "rmux4_tg_delay.sp").read_text(), [without("rmux4_tg", [pmos])])
+    falling = simulate(tmp_path, (BENCHES / "rmux4_tg_delay.sp").read_text(), [without("rmux4_tg", [nmos])])
+    for figures, edge in ((rising, "rise"), (falling, "fall")):
+        slow = figures[f"{edge}{index}"]
+        others = [figures[f"{edge}{k}"] for k in range(4) if str(k) != index]
+        assert slow > 1.2 * max(others), (edge, slow, others)
+        assert figures[edge] == pytest.approx(slow * 1e9, rel=1e-5)
+
+
 # PNOR8_SL LOW LEVEL AND ACTIVE CURRENT
 
 def plain_low(tmp_path):

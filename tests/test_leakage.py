@@ -175,7 +175,7 @@ def test_a_level_other_than_0_and_1_fails(tmp_path):
 
 
 def test_every_release_cell_names_every_input_in_every_state():
-    for name in ("cfgbit", "rmux4_lr", "pnor8_sl"):
+    for name in ("cfgbit", "rmux4_lr", "pnor8_sl", "rmux4_tg"):
         description = yaml.safe_load((CELLS / f"{name}.yaml").read_text())
         cell = read_cell(CELLS / f"{name}.yaml")
         states = leakage.read_states(name, description, cell)
@@ -220,7 +220,7 @@ def test_kit_latch_forced_the_wrong_way_stops_the_bench(tmp_path):
 # AGAINST THE TYPICAL LIBERTY
 # Our Liberty's leakage comes from the characteriser's own deck on the extracted netlist, and signoff's
 # arcs check simulates it again. Here one state of each cell is read on its schematic, which leaks
-# 3% to 5% more at tt. Each must be within 8% of its own state's leakage_power and nearer to it than
+# 3% to 7% more at tt. Each must be within 8% of its own state's leakage_power and nearer to it than
 # to any other state's of another value, which catches a factor of two and a swapped state. The kit
 # side reads 3% to 8% below the sum of its cells' leakage_power in the kit's typical Liberty, so it is
 # held within 15%, which catches a factor of two.
@@ -246,7 +246,8 @@ def kit_liberty_pw(name, state):
     return total
 
 
-@pytest.mark.parametrize("name, label", [("cfgbit", "s0"), ("rmux4_lr", "s0"), ("pnor8_sl", "s1")])
+@pytest.mark.parametrize("name, label", [("cfgbit", "s0"), ("rmux4_lr", "s0"), ("pnor8_sl", "s1"),
+                                         ("rmux4_tg", "s3")])
 def test_one_state_against_the_typical_liberty(tmp_path, name, label):
     cell = read_cell(CELLS / f"{name}.yaml")
     library = read_liberty(TYPICAL_LIB)
