@@ -4,38 +4,39 @@ CI step times
 Cost model
 ----------
 
-The figures come from the two-core CI run of commit 94c9e55: a fresh clone with an empty HOME, the specification's lock folder beside it, and ``taskset -c 0,1`` over ``.ci/run``, with nothing else running on the machine. It took 1609 s in all and ended SIGNOFF OPEN, with only the listed row ss_cold_delay_rise failing. The budget column is the plan's, for ten cells and the block on two cores.
+The figures come from the two-core CI runs of commits edaf185 (four cells, with rmux4_tg) and 94c9e55 (the three release 1 cells): each a fresh clone with an empty HOME, the specification's lock folder beside it, and ``taskset -c 0,1`` over ``.ci/run``, with nothing else running on the machine. The run of edaf185 took 1792 s in all and ended SIGNOFF OPEN, with only the listed rows ss_cold_delay_rise and rmux4_tg's area goal failing. The budget column is the plan's, for ten cells and the block on two cores.
 
-Each step's cost is split into a fixed part and a part for each cell, and the projection adds the seven release 3 cells at the cost that their arcs, searches and tests suggest. The projection is arithmetic on the figures of this run, not a run.
+Each step's cost is split into a fixed part and a part for each cell, and the projection adds the six release 3 cells not yet built at the cost that their arcs, searches and tests suggest. The projection is arithmetic on the figures of these runs, not a run. The host's speed varies by 20% to 35% from run to run, so a difference between the two runs of less than that share of a step is not a cell's cost.
 
-======================================= ======== ========== ============================ =========== ==========
-step                                    94c9e55  fixed      each cell                    ten cells   budget
-                                                                                         and block
-======================================= ======== ========== ============================ =========== ==========
-apt packages and machine tools          2 s      2 s        none                         2 s         (none)
-``make setup``                          33 s     33 s       none                         33 s        3 min
-``make check``                          208 s    140 s      about 23 s                   370 s       4 min
-``make all``                            26 s     12 s       1 to 4 s                     45 s        2 min
-``make characterise``                   347 s    10 s       33 to 156 s                  1410 s      13 min
-``make block``                          415 s    286 s      about 43 s                   716 s       8 min
-signoff, checks other than faults       287 s    about 20 s about 90 s                   920 s       14 min
-signoff, faults check                   291 s    none       73 s a fault, more where it  400 s       10 min
-                                                            draws every cell
-whole run                               1609 s                                           3900 s      60 min
-======================================= ======== ========== ============================ =========== ==========
+======================================= ======== ======== ============ ========== ============================ =========== ==========
+step                                    94c9e55  edaf185  rmux4_tg's   fixed      each cell                    ten cells   budget
+                                                          own cost                                             and block
+======================================= ======== ======== ============ ========== ============================ =========== ==========
+apt packages and machine tools          2 s      3 s      none         2 s        none                         2 s         (none)
+``make setup``                          33 s     34 s     none         33 s       none                         33 s        3 min
+``make check``                          208 s    216 s    about 8 s    140 s      about 23 s                   370 s       4 min
+``make all``                            26 s     33 s     about 7 s    12 s       1 to 7 s                     50 s        2 min
+``make characterise``                   347 s    469 s    about 168 s  10 s       33 to 168 s                  1430 s      13 min
+``make block``                          415 s    478 s    63 s         286 s      43 to 63 s                   860 s       8 min
+signoff, checks other than faults       287 s    319 s    about 32 s   about 20 s about 90 s                   920 s       14 min
+signoff, faults check                   291 s    240 s    10 to 23 s   none       73 s a fault, more where it  400 s       10 min
+                                                          of CPU a                draws every cell
+                                                          build
+whole run                               1609 s   1792 s                                                        4070 s      60 min
+======================================= ======== ======== ============ ========== ============================ =========== ==========
 
 How each part was found:
 
-- ``make check``: pytest's durations in a run of the same tree under ``taskset -c 4,5``, while the characterisers below ran on cores 0 to 3 (197 s, 373 s of test time on two workers), give 122 s of test time to tests that belong to one cell (the bench decks, cfgbit's constraint and write tests, the leakage tests, rmux4_lr's ss_cold rise against a small step). That is a third of the test time, so about 23 s of the step a cell, and the suite, the bad-input cases, the hash-seed runs and the pin-access tests are the fixed rest.
-- ``make all``: the two workers import the kit once each (11.3 and 12.1 s side by side), then draw cfgbit, rmux4_lr and pnor8_sl in 1.5, 5.1 and 7.8 s of CPU. rmux8_lr and dor8_k are counted at twice pnor8_sl.
-- ``make characterise``: the characteriser's own CPU print, halved for two workers: cfgbit 156 s, rmux4_lr 145 s and pnor8_sl 33 s (``doc/characterisation.rst`` splits them further). rmux4_tg is counted as rmux4_lr, rmux8_lr at 2.7 times rmux4_lr for its arcs (about 32 against 12), cfgbit_rst at 1.6 times cfgbit for its reset arcs and two more searches, dor8_k at 150 s for its setup and width searches, dcvsl_mux2 at 60 s, rbuf_ts at 30 s and sbswitch at 40 s. Extraction, the Verilog models and the write decks are the fixed 10 s.
-- ``make block``: pin access costs about 3.1 s of CPU for each fixed instance in each of the two routing steps, so fourteen instances of a cell add about 43 s on two cores (section Routed block, below); the rest of the 415 s is the fixed part.
-- signoff's checks other than faults run side by side. Their wall time in this run was about 287 s, the longest being spec (285 s), arcs (283 s), logic (201 s), abutment (110 s) and routed (91 s), which grow with the cells, their arcs and their benches. We charge the whole 287 s to the three cells, less about 20 s for lock, liberty, rebuilt and goals.
-- the faults check took 291 s for four faults side by side. The Cnt_f and label-swap builds drew all three cells in 119 s each, the restorer and CDL-swap builds rmux4_lr alone in 47 and 50 s. With ten cells, the two builds that draw every cell draw seven more, and dor8_k's precharge fault adds a build of one cell and its droop row.
+- ``make check``: pytest's durations in a run of the tree of 94c9e55 under ``taskset -c 4,5``, while the characterisers below ran on cores 0 to 3 (197 s, 373 s of test time on two workers), give 122 s of test time to tests that belong to one cell (the bench decks, cfgbit's constraint and write tests, the leakage tests, rmux4_lr's ss_cold rise against a small step). That is a third of the test time, so about 23 s of the step a cell, and the suite, the bad-input cases, the hash-seed runs and the pin-access tests are the fixed rest. rmux4_tg's tests (its bench decks, its leakage state, its sizing study and the suite case tg_mux2) came with 8 s more in the run of edaf185, which is within the host's variation, so the model keeps 23 s a cell.
+- ``make all``: the two workers import the kit once each (10.0 and 10.5 s side by side in the run of edaf185), then draw cfgbit, rmux4_lr, pnor8_sl and rmux4_tg in 1.3, 4.5, 8.2 and 13.2 s of CPU. rmux4_tg alone is over the plan's 10 s a cell (runtime:large_cells). rmux8_lr and dor8_k are counted at twice pnor8_sl.
+- ``make characterise``: the characteriser's own CPU print, halved for two workers. In the run of edaf185 its ngspice took 254 s for cfgbit, 253 s for rmux4_lr, 65 s for pnor8_sl and 336 s for rmux4_tg over the three corners, so rmux4_tg costs about 168 s of the step. It has rmux4_lr's arcs and side states, and its tables take longer because its inputs and selects switch the whole tree at full swing. The projection counts rmux8_lr at 2.7 times rmux4_lr for its arcs (about 32 against 12), cfgbit_rst at 1.6 times cfgbit for its reset arcs and two more searches, dor8_k at 150 s for its setup and width searches, dcvsl_mux2 at 60 s, rbuf_ts at 30 s and sbswitch at 40 s. Extraction, the Verilog models and the write decks are the fixed 10 s.
+- ``make block``: rmux4_tg's fourteen fixed instances added 63 s (478 s against 415 s). Pin access, worked out again for each unique instance in both routing steps, took 133 s and 170 s of the two steps in the run of edaf185. Section Routed block, below, measured about 3.1 s of CPU for each fixed instance of the release 1 cells in each step, or 43 s a cell on two cores. rmux4_tg costs half as much again, so the projection counts 63 s for each cell still to come.
+- signoff's checks other than faults run side by side. Their wall time in the run of edaf185 was about 319 s, the longest being spec (317 s), arcs (284 s), logic (255 s), routed (126 s) and abutment (67 s), which grow with the cells, their arcs and their benches. The run of edaf185 took 32 s more, within the host's variation, so the model keeps 90 s a cell.
+- the faults check took 240 s for four faults side by side in the run of edaf185, less than the 291 s of 94c9e55 although its Cnt_f and label-swap builds now draw four cells (synthesis 114 s and 98 s of wall time, rmux4_tg in 23.2 and 9.6 s of CPU of it). With ten cells, the two builds that draw every cell draw six more, and dor8_k's precharge fault adds a build of one cell and its droop row.
 
-The projection comes to about 65 minutes against 60. The largest step is characterisation, 23.5 minutes against its 13. The block (716 s against 8 minutes) and the unit tests (370 s against 4 minutes) are over as well, and the checks other than faults by a little. This stands in ``signoff/pending`` (runtime:ten_cells).
+The projection comes to about 4070 s, 68 minutes against 60. The largest step is characterisation, 24 minutes against its 13. The block (860 s against 8 minutes) and the unit tests (370 s against 4 minutes) are over as well, and the checks other than faults by a little. This stands in ``signoff/pending`` (runtime:ten_cells).
 
-This run's characterisation took 347 s against 505 s in the two-core CI run of 681e9b1, the last before the change. The host's speed varies from run to run, so the two characterisers were also run side by side on the same extracted netlists, each with two workers on two cores of its own (``taskset -c 0,1`` for the tree of 55b502d and ``taskset -c 2,3`` for that of 94c9e55, at the same time): 521.7 s and 1035 s of CPU against 320.7 s and 636 s, 0.61 of the earlier cost. The 200 s set for the three cells on two cores is not met (``runtime:characterise``).
+The run of 94c9e55 was the first with one instance in each table deck. Its characterisation took 347 s against 505 s in the two-core CI run of 681e9b1, the last before the change. The host's speed varies from run to run, so the two characterisers were also run side by side on the same extracted netlists, each with two workers on two cores of its own (``taskset -c 0,1`` for the tree of 55b502d and ``taskset -c 2,3`` for that of 94c9e55, at the same time): 521.7 s and 1035 s of CPU against 320.7 s and 636 s, 0.61 of the earlier cost. The 200 s set for the three cells on two cores is not met (``runtime:characterise``).
 
 Earlier runs
 ------------

@@ -1,7 +1,7 @@
-Release 1 cells
-===============
+Cells
+=====
 
-Release 1 has three cells: the configuration latch cfgbit (``doc/cfgbit.rst``), the 4:1 routing mux rmux4_lr and the wide NOR pnor8_sl. Each has its schematic in ``cells/CELL.cdl`` and its description in ``cells/CELL.yaml``, and the synthesiser draws each two kit rows high. The figures below come from the CI run of commit 47e3220 (fresh clone, empty HOME, 8 cores), whose ``signoff run`` passed drc, lvs, abutment, pex, lef, original and goals for all three cells, unless a row names another run.
+Release 1 has three cells: the configuration latch cfgbit (``doc/cfgbit.rst``), the 4:1 routing mux rmux4_lr and the wide NOR pnor8_sl. rmux4_tg, a 4:1 mux of transmission gates, is the first cell of release 3. Each has its schematic in ``cells/CELL.cdl`` and its description in ``cells/CELL.yaml``, and the synthesiser draws each two kit rows high. The figures of the release 1 cells below come from the CI run of commit 47e3220 (fresh clone, empty HOME, 8 cores), whose ``signoff run`` passed drc, lvs, abutment, pex, lef, original and goals for all three cells, unless a row names another run. rmux4_tg's section names its own runs.
 
 Area against the kit equivalent
 -------------------------------
@@ -14,9 +14,10 @@ cell      sites size (um)   area (um2) kit equivalent                           
 cfgbit    9     4.32 x 7.56 32.66      sg13g2_dlhq_1 + sg13g2_inv_1                                 36.3
 rmux4_lr  10    4.80 x 7.56 36.29      sg13g2_mux4_1                                                38.1
 pnor8_sl  10    4.80 x 7.56 36.29      2 x sg13g2_nor4_1 + sg13g2_and2_1 + sg13g2_nor2b_1           39.92
+rmux4_tg  13    6.24 x 7.56 47.17      sg13g2_mux4_1                                                38.1
 ========= ===== =========== ========== ============================================================ ===============
 
-rmux4_lr's kit area allows 10 sites (10.5 in area), and pnor8_sl's exactly 11. In standby at ff_hot the cells draw 0.29 (cfgbit), 0.46 (rmux4_lr) and 0.052 (pnor8_sl) times their kit equivalents' current at most, over the states of their descriptions (``signoff run --only spec`` of 544b7fb, ``doc/leakage.rst``).
+rmux4_lr's kit area allows 10 sites (10.5 in area), and pnor8_sl's exactly 11. rmux4_tg is over its kit area by 1.24 times, a listed miss (its section below). In standby at ff_hot the cells draw 0.29 (cfgbit), 0.46 (rmux4_lr) and 0.052 (pnor8_sl) times their kit equivalents' current at most, over the states of their descriptions (``signoff run --only spec`` of 544b7fb, ``doc/leakage.rst``).
 
 rmux4_lr
 --------
@@ -107,3 +108,90 @@ pnor8_sl_active_current  none (printed)                 13.1 uA (ss 125 C) to 39
 ======================== ============================== ============================================ ================
 
 The bound is 10% of the corner's own VDD, the one that the logic check reads a 0 by (design review, R8), so the row is written as a fraction of VDD and holds at 1.08 V and 1.32 V alike. The active current is the static draw of the ratioed low. The Liberty writes it as a leakage state with its ``when`` (28.1 uW at tt, ``lib/glueswitch_typ_1p20V_25C.lib``), and it is not standby. The load length was chosen for a low level under half the bar at the worst corner; the rise time of Z that it costs has no bench yet.
+
+rmux4_tg
+--------
+
+rmux4_tg has rmux4_lr's function, ports and legal states, and the same description of standby states. It is the mux for paths where the cold corner matters: its tree passes both levels at full swing, so it has none of the degraded high that makes rmux4_lr's ss_cold rise 14.8 times its tt rise (design review, R19).
+
+Each switch of the tree is a transmission gate, an NMOS and a PMOS in parallel with complementary gates, so that the NMOS carries a low and the PMOS a high to the rail ("From CMOS to PTL: why we need another logic family", section 2.2, and "Chapter 2: The digital switch model of the MOSFET", section 10). Four gates (MN0 to MN3 with MP0 to MP3, selected by S0 and S0_N) join the inputs in pairs onto LOW and HIGH, and two more (MN4, MN5 with MP4, MP5, selected by S1 and S1_N) join those onto TREE. TREE drives the inverter MN6/MP6 and that drives the output inverter MN7/MP7, so Z follows the selected input. There is no restorer. Both senses of each select come from a configuration bit, which holds them still, so the moment when both devices of a gate are off during a select change does not arise in use.
+
+====== ====== ====== ====== ==================================================================================
+device type   w (um) l (um) role and reason
+====== ====== ====== ====== ==================================================================================
+MN0-5  nmos   0.30   0.13   tree, the NMOS halves; the least contacted width, which keeps the junction charge
+                            that every input sees small
+MP0-5  pmos   0.50   0.13   tree, the PMOS halves; wider than the NMOS to speed the passed high, which sets the
+                            rise
+MN6    nmos   0.30   0.13   first inverter; small, since its gate loads TREE
+MP6    pmos   0.30   0.13   first inverter
+MN7    nmos   0.74   0.13   output inverter for 10 fF, as in sg13g2_mux4_1
+MP7    pmos   1.12   0.13   output inverter
+====== ====== ====== ====== ==================================================================================
+
+The widths come from ``study/rmux4_tg_sizing.py``, which runs rmux4_tg's schematic with each size set beside the kit's sg13g2_mux4_1 in one deck (0.06 ns input slew, 10 fF on each output, the worst of the four inputs) at tt, ss and ss_cold, and reads I0's capacitance at tt as the charge of its own source over an edge divided by VDD. It was run on the tree of commit 3c2c492 with three workers in 122 s. Set 0 is the cell as drawn and set 1 the first widths tried. Delays are in ns, and the last column is the largest of the six delay ratios to mux4_1 (rise and fall at tt, ss and ss_cold). In the same runs mux4_1 took 0.192 and 0.222 ns at tt, 0.305 and 0.356 ns at ss_cold, and its A0 presented 3.13 fF.
+
+==== ========= ========= ========= ======= ======= ======= ======= ======= =======
+set  tree      inverter  output    tt      tt      ss_cold ss_cold I0 cap  worst
+     n/p       n/p       n/p       rise    fall    rise    fall    (fF)    ratio
+==== ========= ========= ========= ======= ======= ======= ======= ======= =======
+0    0.30/0.50 0.30/0.30 0.74/1.12 0.163   0.181   0.261   0.291   6.04    0.86
+1    0.36/0.36 0.36/0.50 0.74/1.12 0.180   0.157   0.298   0.245   6.17    0.98
+2    0.30/0.30 0.36/0.50 0.74/1.12 0.185   0.160   0.309   0.252   5.47    1.01
+3    0.50/0.50 0.36/0.50 0.74/1.12 0.171   0.151   0.279   0.233   7.82    0.92
+4    0.36/0.50 0.36/0.50 0.74/1.12 0.168   0.159   0.271   0.251   6.93    0.89
+5    0.36/0.36 0.30/0.30 0.74/1.12 0.174   0.174   0.287   0.276   5.66    0.94
+6    0.36/0.36 0.42/0.30 0.74/1.12 0.168   0.180   0.278   0.286   5.93    0.91
+7    0.36/0.36 0.50/0.74 0.74/1.12 0.184   0.152   0.307   0.240   6.94    1.01
+8    0.36/0.36 0.36/0.50 0.50/0.74 0.184   0.157   0.304   0.247   6.17    1.00
+9    0.36/0.36 0.36/0.50 0.96/1.24 0.183   0.156   0.303   0.244   6.17    0.99
+10   0.30/0.30 0.30/0.30 0.74/1.12 0.178   0.177   0.295   0.281   4.96    0.97
+11   0.30/0.30 0.30/0.30 0.50/0.74 0.181   0.172   0.299   0.272   4.96    0.98
+12   0.30/0.36 0.30/0.30 0.74/1.12 0.172   0.178   0.282   0.284   5.28    0.92
+13   0.30/0.36 0.42/0.30 0.74/1.12 0.166   0.184   0.273   0.295   5.55    0.90
+14   0.50/0.50 0.50/0.50 0.96/1.24 0.167   0.154   0.273   0.239   8.14    0.89
+15   0.50/0.74 0.50/0.36 0.96/1.24 0.151   0.172   0.240   0.272   9.18    0.79
+==== ========= ========= ========= ======= ======= ======= ======= ======= =======
+
+No set comes near the input capacitance goal: the selected input drives its own gate's junctions, the channels of the two gates that conduct, the junctions on LOW or HIGH and on TREE, and the first inverter's gate, where mux4_1 takes each data input on the gates of a tristate stage alone. The output inverter hardly moves the delay, and the first inverter trades the rise against the fall. We drew set 0, the fastest at its input capacitance apart from set 15, which costs half as much capacitance again. It also routes in fewer sites than the first widths (13 against 14). Set 15 was not drawn.
+
+The drawn cell is slower than the study's figures: its tt delays in our Liberty are 28% (rise) and 26% (fall) over set 0's schematic. Its extracted netlist carries the junction areas and perimeters of the drawn diffusion (``ad``, ``as``, ``pd``, ``ps``), which the CDL leaves out, and the wiring of a 13-site cell.
+
+Benches (``benches/rmux4_tg_tree.sp`` and ``benches/rmux4_tg_delay.sp``), on the extracted netlist, from ``signoff run`` on the tree of commit 3c2c492 (8 cores):
+
+============================ ================================ ========================== ===========================
+row                          bar                              worst                      state
+============================ ================================ ========================== ===========================
+rmux4_tg_tree_high           at most 0.1 of VDD below VDD,    6.9e-5 of VDD (ff_hot,     met
+                             6 corners at -40 C and 125 C     125 C)
+rmux4_tg_tree_low            at most 0.1 of VDD above VSS,    6.2e-5 of VDD (ff_hot,     met
+                             the same points                  125 C)
+rmux4_tg_tt_delay_rise_floor at least 0.19 ns at tt           0.209 ns                   met
+rmux4_tg_ss_cold_delay_rise  at most 0.57 ns at ss_cold       0.351 ns                   met
+rmux4_tg_tt_delay_fall_floor at least 0.21 ns at tt           0.228 ns                   met
+rmux4_tg_ss_cold_delay_fall  at most 0.63 ns at ss_cold       0.383 ns                   met
+rmux4_tg_standby_leakage     at most 1.0 of the kit           0.766 (select code 0, I1   met
+                             equivalent, ff_hot               high)
+============================ ================================ ========================== ===========================
+
+The tree deck passes a rising input through four instances, one per select code, with the other three inputs low, and a falling input through four more with the others high, so that every gate that is off leaks against the passed level; it reads TREE 4 ns after the edge. The ss_cold delay is 1.68 times the tt delay on both edges, against rmux4_lr's 14.8 (rise) and 1.78 (fall). The floors and bars are set as rmux4_lr's are, a little under the tt figures of this run and three times those floors.
+
+Beside rmux4_lr and the kit
+~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+Delays are at 0.06 ns input slew and 10 fF, the worst data input (I1 for both of ours), from the committed Liberty of commit 3c2c492. mux4_1's figures at tt and ss are from the kit's Liberty (A0 to X), and at ss_cold, where the kit has no Liberty, from ``study/kit_delay.py`` on its schematic (``doc/characterisation.rst``). mux4_1's ratio of ss_cold to tt is taken between its schematic runs at both corners (0.192 and 0.219 ns at tt). Input capacitance is the Liberty's at tt over the four data inputs. Leakage is the standby leakage row at ff_hot over the sixteen states of the description (``doc/leakage.rst``).
+
+======================== ================== ================== ==================
+figure                   rmux4_tg           rmux4_lr           sg13g2_mux4_1
+======================== ================== ================== ==================
+delay tt, rise / fall    0.209 / 0.228 ns   0.743 / 0.288 ns   0.187 / 0.209 ns
+delay ss, rise / fall    0.337 / 0.373 ns   1.523 / 0.471 ns   0.290 / 0.319 ns
+delay ss_cold            0.351 / 0.383 ns   10.988 / 0.513 ns  0.305 / 0.351 ns
+ss_cold over tt          1.68 / 1.68        14.8 / 1.78        1.59 / 1.60
+data input capacitance   8.94 to 9.75 fF    9.07 to 9.62 fF    2.76 to 2.84 fF
+area                     47.17 um2          36.29 um2          38.10 um2
+standby current, ff_hot  19.9 to 32.1 nA    10.8 to 18.3 nA    36.2 to 89.7 nA
+largest ratio to the kit 0.766              0.461              (the reference)
+======================== ================== ================== ==================
+
+rmux4_tg is 3.6 times faster than rmux4_lr on the rise at tt and 31 times at ss_cold, and meets the ss_cold bound on both edges. It misses three of its goals, each a row of ``signoff/pending``. Its delay is 1.09 to 1.17 times mux4_1's (goal:rmux4_tg_delay). Its data inputs present 3.1 to 3.5 times mux4_1's capacitance, as much as rmux4_lr's (goal:rmux4_tg_input_capacitance). Its area is 1.24 times mux4_1's, because the synthesiser finds no room for the data pins' bars in a narrower half of transmission gates (glueswitch:goals:rmux4_tg.area_um2, ``doc/synthesis.rst``). Its standby leakage is within the goal in every state. The worst state is the selected input low with its neighbour high, where the off gate between them leaks from the high input into the low one, and that current counts, as every signal pin's does (second review, case 2).

@@ -76,6 +76,8 @@ pnor8_sl tables                22 s    21 s    22 s    65 s
 leakage decks                  3 s     3 s     2 s     8 s
 ============================== ======= ======= ======= =======
 
+rmux4_tg has rmux4_lr's arcs, side states and sixteen leakage states, so it adds as many decks. In the two-core CI run of commit edaf185, ``make characterise`` took 469 s for the four cells, and rmux4_tg's ngspice took 99 s, 127 s and 110 s of CPU at tt, ss and ss_cold, 336 s of the 908 s in all, against 253 s for rmux4_lr's (``doc/budget.rst``).
+
 The searches go to the pool ahead of the tables, because each is a chain of decks that must run in turn. In trial decks of rmux4_lr at tt (not committed), a point took 0.13 s of analysis alone in a deck of its own under the new options, against 0.25 s a point in a 25-instance deck under the old. The 200 s that the step is given for the three cells is not met, and stands in ``signoff/pending`` (runtime:characterise).
 
 Delay beside the kit
@@ -95,7 +97,7 @@ ss_cold rise 10.962 ns 0.305 ns      35.95 0.481 ns  0.610 ns     0.79
 ss_cold fall 0.512 ns  0.351 ns      1.46  0.157 ns  0.300 ns     0.52
 ======= ==== ========= ============= ===== ========= ============ =====
 
-rmux4_lr's ss_cold delay is 14.80 times its tt delay on the rising edge (10.962 ns against 0.741 ns) and 1.78 times on the falling edge (0.512 ns against 0.288 ns), where the plan asks for at most three times. The rise is the listed miss of ``doc/cells.rst`` (the degraded high through the NMOS tree), and it stands in ``signoff/pending`` as the row ss_cold_delay_rise. pnor8_sl's fall is half the chain's because it has one stage where the chain has three; its rise is the pseudo-NMOS load and is as slow as the chain.
+rmux4_lr's ss_cold delay is 14.80 times its tt delay on the rising edge (10.962 ns against 0.741 ns) and 1.78 times on the falling edge (0.512 ns against 0.288 ns), where the plan asks for at most three times. The rise is the listed miss of ``doc/cells.rst`` (the degraded high through the NMOS tree), and it stands in ``signoff/pending`` as the row ss_cold_delay_rise. pnor8_sl's fall is half the chain's because it has one stage where the chain has three; its rise is the pseudo-NMOS load and is as slow as the chain. rmux4_tg's delays beside the same kit figures are in ``doc/cells.rst``.
 
 The same study puts sg13g2_mux4_1 A0 to X from our run beside the kit's own Liberty, interpolated at the same point: 0.192 against 0.187 ns rising and 0.219 against 0.209 ns falling at tt, and 0.304 against 0.290 ns and 0.341 against 0.319 ns at ss. Our runs are 3% to 7% slower although they lack the layout's parasitics, so the kit's column is a close guide and not an exact one. ``tests/test_kit_delay.py`` holds the tt figure within 25% of the kit's Liberty and checks that both agree on which edge is slower.
 
@@ -123,7 +125,12 @@ rmux4_lr ss_cold 20     S0 to Z rise slew, 0.02 ns, 10 fF  156.44 ps 155.65 ps 0
 pnor8_sl tt      9      SL to Z rise slew, 2 ns, 3 fF      655.35 ps 648.42 ps 0.214
 pnor8_sl ss      9      A7 to Z rise slew, 0.6 ns, 1 fF    449.73 ps 446.73 ps 0.134
 pnor8_sl ss_cold 9      A5 to Z rise delay, 0.6 ns, 1 fF   11.55 ps  11.22 ps  0.165
+rmux4_tg tt      16     I3 to Z rise slew, 2 ns, 30 fF     162.90 ps 161.57 ps 0.166
+rmux4_tg ss      20     I2 to Z fall slew, 2 ns, 10 fF     127.07 ps 125.86 ps 0.192
+rmux4_tg ss_cold 16     I1 to Z rise slew, 2 ns, 1 fF      56.77 ps  56.22 ps  0.194
 ======== ======= ====== ================================== ========= ========= =====
+
+rmux4_tg's rows come from a run of the study for that cell alone on the tree of commit edaf185 with seven workers, which took 44 minutes and 4.5 hours of CPU. Its largest difference, 0.194 of the allowance, is within the quarter.
 
 A first run of the study held the reference's step under 10 ps and found fast slews at tt up to 0.46 of the allowance apart. The reference was the one off: for rmux4_lr S1 to Z at 0.6 ns and 1 fF, a 10 ps step gave 32.73 ps, a 2 ps step 31.96 ps and a 0.5 ps step 31.91 ps, where the table read 32.05 ps (trial runs, not committed). Against the 0.5 ps step, the 2 ps reference was within 0.025 of the allowance at five points of the three cells at tt and ss_cold.
 

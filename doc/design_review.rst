@@ -197,6 +197,28 @@ R25   medium   At ff_hot with GATE = 0, an unforced sg13g2_dlhq_1 and       The 
                D = 1).                                                                                                                   run --only spec`` of 544b7fb, ``doc/leakage.rst``).
 ===== ======== ============================================================ ============================================================ ============================================================
 
+Found while building rmux4_tg
+-----------------------------
+
+===== ======== ============================================================ ============================================================ ============================================================
+id    severity failing case                                                 fix                                                          shown by
+===== ======== ============================================================ ============================================================ ============================================================
+R30   high     The synthesiser could not draw a transmission-gate tree at   Crossing columns matched one net to a column. A transmission ``tests/test_place.py``, ``tests/test_router.py`` and suite
+               any width: rmux4_tg was still congested when its counts ran  gate's PMOS placed two columns from its NMOS, a twisted gate case tg_mux2 (7 sites). rmux4_tg is drawn, DRC and LVS
+               out within 40 sites, and a 6-device half tree within 7. Two  scoring 16 more, and the gaps beside a gate alone in its     clean, at 13 sites against its 10.5 of kit area, a listed
+               nets were counted on one crossing column, the placer aligned column started 0.255 um wider. A net that gives up every bar miss (``doc/synthesis.rst``, CI run of edaf185).
+               gates of one net so that each gate's data nets crossed       is grown again with its bar joined first.
+               between the rows, and a net that laid Metal2 beside every
+               pin bar gave them all up and was taken as unreachable.
+R31   medium   A two-level transmission-gate tree cannot meet the plan's    The goals stay. The delay and input capacitance misses are   ``study/rmux4_tg_sizing.py`` on the tree of 3c2c492, and the
+               input capacitance goal for rmux4_tg: the selected input      listed with their figures. The widths trade delay against    committed Liberty of that commit (``doc/cells.rst``,
+               drives the whole tree and the first inverter's gate, at      input capacitance (set 0 of the study).                      rmux4_tg).
+               least 1.59 times sg13g2_mux4_1's on the schematic over 16
+               size sets, and 3.1 to 3.5 times once drawn. The drawn cell
+               is also 26% to 28% slower than its schematic, which takes
+               its delay over mux4_1's.
+===== ======== ============================================================ ============================================================ ============================================================
+
 Cases of the second reading
 ---------------------------
 
