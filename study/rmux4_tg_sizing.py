@@ -21,7 +21,6 @@ run fails or a figure is missing or garbled; the marks do not set the exit statu
     .venv/bin/python study/rmux4_tg_sizing.py [--jobs N]
 """
 import argparse
-import importlib.util
 import math
 import re
 import sys
@@ -33,20 +32,12 @@ from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
+sys.path.insert(0, str(ROOT / "study"))
 
+import kit_delay  # noqa: E402
 from glueswitch.simulation import CharacteriseError, read_corners  # noqa: E402
 from glueswitch.spice import NUMBER, SpiceError, cdl_as_spice, run_deck  # noqa: E402
 
-
-def load_study(name):
-    """A script of study/ as a module, since the folder is no package."""
-    spec = importlib.util.spec_from_file_location(name, ROOT / "study" / f"{name}.py")
-    module = importlib.util.module_from_spec(spec)
-    spec.loader.exec_module(module)
-    return module
-
-
-kit_delay = load_study("kit_delay")
 StudyError = kit_delay.StudyError
 
 CORNER_NAMES = ("tt", "ss", "ss_cold")
