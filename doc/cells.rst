@@ -17,7 +17,7 @@ pnor8_sl  10    4.80 x 7.56 36.29      2 x sg13g2_nor4_1 + sg13g2_and2_1 + sg13g
 rmux4_tg  13    6.24 x 7.56 47.17      sg13g2_mux4_1                                                38.1
 ========= ===== =========== ========== ============================================================ ===============
 
-rmux4_lr's kit area allows 10 sites (10.5 in area), and pnor8_sl's exactly 11. rmux4_tg is over its kit area by 1.24 times, a listed miss (its section below). In standby at ff_hot the cells draw 0.29 (cfgbit), 0.46 (rmux4_lr) and 0.052 (pnor8_sl) times their kit equivalents' current at most, over the states of their descriptions (``signoff run --only spec`` of 544b7fb, ``doc/leakage.rst``).
+rmux4_lr's kit area allows 10 sites (10.5 in area), and pnor8_sl's exactly 11. rmux4_tg's row is from the two-core CI run of commit edaf185, and it is over its kit area by 1.24 times, a listed miss (its section below). In standby at ff_hot the cells draw 0.29 (cfgbit), 0.46 (rmux4_lr) and 0.052 (pnor8_sl) times their kit equivalents' current at most, over the states of their descriptions (``signoff run --only spec`` of 544b7fb, ``doc/leakage.rst``).
 
 rmux4_lr
 --------
@@ -155,7 +155,7 @@ set  tree      inverter  output    tt      tt      ss_cold ss_cold I0 cap  worst
 
 No set comes near the input capacitance goal: the selected input drives its own gate's junctions, the channels of the two gates that conduct, the junctions on LOW or HIGH and on TREE, and the first inverter's gate, where mux4_1 takes each data input on the gates of a tristate stage alone. The output inverter hardly moves the delay, and the first inverter trades the rise against the fall. We drew set 0, the fastest at its input capacitance apart from set 15, which costs half as much capacitance again. It also routes in fewer sites than the first widths (13 against 14). Set 15 was not drawn.
 
-The drawn cell is slower than the study's figures: its tt delays in our Liberty are 28% (rise) and 26% (fall) over set 0's schematic. Its extracted netlist carries the junction areas and perimeters of the drawn diffusion (``ad``, ``as``, ``pd``, ``ps``), which the CDL leaves out, and the wiring of a 13-site cell.
+The drawn cell is slower than the study's figures: its tt delays in the committed Liberty of commit 3c2c492 are 28% (rise) and 26% (fall) over set 0's schematic. Its extracted netlist carries the junction areas and perimeters of the drawn diffusion (``ad``, ``as``, ``pd``, ``ps``), which the CDL leaves out, and the wiring of a 13-site cell.
 
 Benches (``benches/rmux4_tg_tree.sp`` and ``benches/rmux4_tg_delay.sp``), on the extracted netlist, from ``signoff run`` on the tree of commit 3c2c492 (8 cores):
 
@@ -179,7 +179,7 @@ The tree deck passes a rising input through four instances, one per select code,
 Beside rmux4_lr and the kit
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
-Delays are at 0.06 ns input slew and 10 fF, the worst data input (I1 for both of ours), from the committed Liberty of commit 3c2c492. mux4_1's figures at tt and ss are from the kit's Liberty (A0 to X), and at ss_cold, where the kit has no Liberty, from ``study/kit_delay.py`` on its schematic (``doc/characterisation.rst``). mux4_1's ratio of ss_cold to tt is taken between its schematic runs at both corners (0.192 and 0.219 ns at tt). Input capacitance is the Liberty's at tt over the four data inputs. Leakage is the standby leakage row at ff_hot over the sixteen states of the description (``doc/leakage.rst``).
+Delays are at 0.06 ns input slew and 10 fF, the worst data input (I1 for both of ours), from the committed Liberty of commit 3c2c492. mux4_1's figures at tt and ss are from the kit's Liberty (A0 to X), and at ss_cold, where the kit has no Liberty, from ``study/kit_delay.py`` on its schematic (``doc/characterisation.rst``). mux4_1's ratio of ss_cold to tt is taken between its schematic runs at both corners (0.192 and 0.219 ns at tt). Input capacitance is the Liberty's at tt over the four data inputs. Leakage is the standby leakage row at ff_hot over the sixteen states of the description, from ``signoff run`` on the tree of commit 3c2c492 (``doc/leakage.rst``).
 
 ======================== ================== ================== ==================
 figure                   rmux4_tg           rmux4_lr           sg13g2_mux4_1

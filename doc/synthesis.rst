@@ -65,7 +65,7 @@ A cell with transmission gates is therefore placed with each gate's PMOS two col
 
 What limits these cells is pin room. Each data net joins its NMOS and PMOS across the middle of its half, so a half of transmission gates has few rows of Metal1 free for a 0.71 um pin bar, and where the router crosses nets in Metal2 the bars' keep-outs leave it little. rmux4_tg puts its four data inputs and both senses of S0 in one half. In scratch runs on one hand placement of this kind (9 sites), the router routed it in 0.4 s of CPU once the pins were taken away. With the pins it was still congested at 13 sites after twelve widenings, and with the bars kept but their keep-outs taken away it was still congested at 9 sites. Stretched to 13 sites, it routed without the keep-outs and not with them.
 
-rmux4_tg, at the widths of its sizing study (``doc/cells.rst``), is drawn at 13 sites (6.24 by 7.56 um, 47.17 um2), over its kit equivalent's 38.1 um2, in 13.3 s of CPU (``make lef`` on the tree of the commit that added it, kit import left out), so its area goal fails and stands in ``signoff/pending``. At its first widths (a 0.36 um tree and a 0.36/0.50 um first inverter) it took 14 sites in 11.8 s.
+rmux4_tg, at the widths of its sizing study (``doc/cells.rst``), is drawn at 13 sites (6.24 by 7.56 um, 47.17 um2), over its kit equivalent's 38.1 um2, in 13.2 s of CPU in the two-core CI run of commit edaf185 (kit import left out), so its area goal fails and stands in ``signoff/pending``. At its first widths (a 0.36 um tree and a 0.36/0.50 um first inverter) it took 14 sites in 11.8 s, in a run of ``glueswitch synth --force`` on the work tree before commit ab36bdf.
 
 Builds
 ------
