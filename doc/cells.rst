@@ -179,19 +179,19 @@ The tree deck passes a rising input through four instances, one per select code,
 Beside rmux4_lr and the kit
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
-Delays are at 0.06 ns input slew and 10 fF, the worst data input (I1 for both of ours), from the committed Liberty of commit 3c2c492. mux4_1's figures at tt and ss are from the kit's Liberty (A0 to X), and at ss_cold, where the kit has no Liberty, from ``study/kit_delay.py`` on its schematic (``doc/characterisation.rst``). mux4_1's ratio of ss_cold to tt is taken between its schematic runs at both corners (0.192 and 0.219 ns at tt). Input capacitance is the Liberty's at tt over the four data inputs. Leakage is the standby leakage row at ff_hot over the sixteen states of the description, from ``signoff run`` on the tree of commit 3c2c492 (``doc/leakage.rst``).
+Delays are at 0.06 ns input slew and 10 fF, the worst data input (I1 for both of ours), from the committed Liberty of commit 3c2c492. mux4_1's figures at tt and ss are from the kit's Liberty (A0 to X), and at ss_cold, where the kit has no Liberty, from ``study/kit_delay.py`` on its schematic (``doc/characterisation.rst``). mux4_1's ratio of ss_cold to tt is taken between its schematic runs at both corners (0.192 and 0.219 ns at tt). Input capacitance is the Liberty's at tt over the four data inputs. Leakage is the standby leakage row at ff_hot over the sixteen states of the description, which hold the two inputs that are neither selected nor listed low, from ``signoff run`` on the tree of commit 3c2c492 (``doc/leakage.rst``).
 
-======================== ================== ================== ==================
-figure                   rmux4_tg           rmux4_lr           sg13g2_mux4_1
-======================== ================== ================== ==================
-delay tt, rise / fall    0.209 / 0.228 ns   0.743 / 0.288 ns   0.187 / 0.209 ns
-delay ss, rise / fall    0.337 / 0.373 ns   1.523 / 0.471 ns   0.290 / 0.319 ns
-delay ss_cold            0.351 / 0.383 ns   10.988 / 0.513 ns  0.305 / 0.351 ns
-ss_cold over tt          1.68 / 1.68        14.8 / 1.78        1.59 / 1.60
-data input capacitance   8.94 to 9.75 fF    9.07 to 9.62 fF    2.76 to 2.84 fF
-area                     47.17 um2          36.29 um2          38.10 um2
-standby current, ff_hot  19.9 to 32.1 nA    10.8 to 18.3 nA    36.2 to 89.7 nA
-largest ratio to the kit 0.766              0.461              (the reference)
-======================== ================== ================== ==================
+=============================== ================== ================== ==================
+figure                          rmux4_tg           rmux4_lr           sg13g2_mux4_1
+=============================== ================== ================== ==================
+delay tt, rise / fall           0.209 / 0.228 ns   0.743 / 0.288 ns   0.187 / 0.209 ns
+delay ss, rise / fall           0.337 / 0.373 ns   1.523 / 0.471 ns   0.290 / 0.319 ns
+delay ss_cold                   0.351 / 0.383 ns   10.988 / 0.513 ns  0.305 / 0.351 ns
+ss_cold over tt                 1.68 / 1.68        14.8 / 1.78        1.59 / 1.60
+data input capacitance          8.94 to 9.75 fF    9.07 to 9.62 fF    2.76 to 2.84 fF
+area                            47.17 um2          36.29 um2          38.10 um2
+standby current, sixteen states 19.9 to 32.1 nA    10.8 to 18.3 nA    36.2 to 89.7 nA
+largest ratio, sixteen states   0.766              0.461              (the reference)
+=============================== ================== ================== ==================
 
-rmux4_tg is 3.6 times faster than rmux4_lr on the rise at tt and 31 times at ss_cold, and meets the ss_cold bound on both edges. It misses three of its goals, each a row of ``signoff/pending``. Its delay is 1.09 to 1.17 times mux4_1's (goal:rmux4_tg_delay). Its data inputs present 3.1 to 3.5 times mux4_1's capacitance, as much as rmux4_lr's (goal:rmux4_tg_input_capacitance). Its area is 1.24 times mux4_1's, because the synthesiser finds no room for the data pins' bars in a narrower half of transmission gates (glueswitch:goals:rmux4_tg.area_um2, ``doc/synthesis.rst``). Its standby leakage is within the goal in every state. The worst state is the selected input low with its neighbour high, where the off gate between them leaks from the high input into the low one, and that current counts, as every signal pin's does (second review, case 2).
+rmux4_tg is 3.6 times faster than rmux4_lr on the rise at tt and 31 times at ss_cold, and meets the ss_cold bound on both edges. It misses three of its goals, each a row of ``signoff/pending``. Its delay is 1.09 to 1.17 times mux4_1's (goal:rmux4_tg_delay). Its data inputs present 3.1 to 3.5 times mux4_1's capacitance, as much as rmux4_lr's (goal:rmux4_tg_input_capacitance). Its area is 1.24 times mux4_1's, because the synthesiser finds no room for the data pins' bars in a narrower half of transmission gates (glueswitch:goals:rmux4_tg.area_um2, ``doc/synthesis.rst``). Its standby current is below the kit's in each of the sixteen states of its description. Of these sixteen states, the worst is the selected input low with its neighbour high, where the off gate between them leaks from the high input into the low one, and that current counts, as every signal pin's does (second review, case 2). The bench runs no other data states, and some of them draw more than any of the sixteen (select code 0 with I0 = 0, I1 = 1 and I3 = 1).

@@ -22,7 +22,7 @@ ngspice options (tables)    ``trtol=1 chgtol=1e-16 reltol=1e-4``, one thread a r
 ngspice options (searches)  ``trtol=1 chgtol=1e-16``, largest step 0.5 ns
 =========================== ==================================================================
 
-Neighbouring grid points differ by a factor of 3 or 3.33, below the factor of four that lets signoff's arcs check hold between points. The grid stops at 2 ns and 0.1 pF, which covers the fabric's own wiring, where the kit's tables run to 2.5 ns and 0.3 pF.
+Neighbouring grid points differ by a factor of 3 or 3.33. Between grid points the tables are not everywhere within the arcs check's allowance. rmux4_lr's rise slew at ss_cold between 0.06 and 0.2 ns and between 3 and 10 fF, and pnor8_sl's fall near 1 ns and 55 fF, are more than 5% off a simulation of the extracted cell at the same point. The accuracy study below compares grid entries only. The grid stops at 2 ns and 0.1 pF, which covers the fabric's own wiring, where the kit's tables run to 2.5 ns and 0.3 pF.
 
 A table is one deck with one instance of the cell, its supply, a source on each input and a load on each measured output. A control loop alters the sources and the load for each of the 25 points and runs a transient for each, so each point is simulated alone and the models are loaded once. The input rises at 1 ns and falls half a period later, so one run gives both edges of the output. Each output must start and end every half period within 10% of its rail; where it does not, or where a measure finds no crossing, the deck runs again with the next half period, and after the third the characteriser stops and names the cell, arc and corner. Before the tables, each arc with several side states runs one such deck over its states at the middle of the grid (0.2 ns, 10 fF). The slowest state for each output edge is the one whose table is written. An arc whose rising and falling edges are slowest in different states gets a table deck for each. The one needed for the first edge alone stops after its first half period, and the one for the second edge runs both, because the second edge from an operating point is not the same edge. rmux4_lr's ss_cold fall at 0.02 ns and 1 fF read 0.423 ns from an operating point against 0.412 ns after the rise (trial decks, not committed).
 

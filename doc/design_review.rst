@@ -219,6 +219,17 @@ R31   medium   A two-level transmission-gate tree cannot meet the plan's    The 
                its delay over mux4_1's.
 ===== ======== ============================================================ ============================================================ ============================================================
 
+Found in the documents
+----------------------
+
+===== ======== ============================================================ ============================================================ ============================================================
+id    severity failing case                                                 fix                                                          shown by
+===== ======== ============================================================ ============================================================ ============================================================
+R32   low      Documents claimed the Liberty within the arcs allowance      The first withdrawn, the second narrowed to the sixteen      Characterisation, Method; Standby leakage, Results.
+               between grid points, and rmux4_tg's worst standby state over described states.
+               every data state.
+===== ======== ============================================================ ============================================================ ============================================================
+
 Cases of the second reading
 ---------------------------
 

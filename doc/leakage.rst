@@ -96,9 +96,11 @@ SL     A0 to A7             ours     kit      ratio   standby
 0      A0 high              29440    75.61    389     no (ratioed)
 ====== ==================== ======== ======== ======= ===========
 
-Every standby state is below its kit equivalent, so no leakage row is pending. The figures of the four rows are 0.286 (cfgbit), 0.461 (rmux4_lr, select code 0 with I1 high), 0.052 (pnor8_sl) and 0.766 (rmux4_tg, the same state).
+Every standby state of the descriptions is below its kit equivalent, so no leakage row is pending. The figures of the four rows, each the largest ratio over its description's states, are 0.286 (cfgbit), 0.461 (rmux4_lr, select code 0 with I1 high), 0.052 (pnor8_sl) and 0.766 (rmux4_tg, the same state).
 
-rmux4_lr's current depends on the levels of the selected input and of its neighbour on the first tree level and not on the select code, because the select inputs come in both polarities and the tree is symmetric. rmux4_tg's does too. Its highest state has the selected input low and the neighbour high, where the off gate between them leaks from one input pin into the other. The kit mux4 decodes S0 and S1 in its own gates, so its current moves with the select code as well. In pnor8_sl's standby the load is off and the clamp holds Z low, so the off load is the only path from VDD and the pull-downs see no drain voltage. With the inputs high, their gates add the rest. The kit equivalent leaks through four cells.
+A mux's data inputs can stand at any level in standby, but the sixteen states of rmux4_lr and rmux4_tg hold the two inputs that are neither selected nor listed low. The bench runs no other data states, and some of them draw more than any of the sixteen (for rmux4_tg, select code 0 with I0 = 0, I1 = 1 and I3 = 1). The tables and ratios of both muxes cover those sixteen states alone.
+
+In these sixteen states, rmux4_lr's current depends on the levels of the selected input and of its neighbour on the first tree level and not on the select code, because the select inputs come in both polarities and the tree is symmetric. rmux4_tg's does too. Of these states, its highest has the selected input low and the neighbour high, where the off gate between them leaks from one input pin into the other. The kit mux4 decodes S0 and S1 in its own gates, so its current moves with the select code as well. In pnor8_sl's standby the load is off and the clamp holds Z low, so the off load is the only path from VDD and the pull-downs see no drain voltage. With the inputs high, their gates add the rest. The kit equivalent leaks through four cells.
 
 Checks of the figures
 ---------------------
