@@ -194,4 +194,4 @@ standby current, sixteen states 19.9 to 32.1 nA    10.8 to 18.3 nA    36.2 to 89
 largest ratio, sixteen states   0.766              0.461              (the reference)
 =============================== ================== ================== ==================
 
-rmux4_tg is 3.6 times faster than rmux4_lr on the rise at tt and 31 times at ss_cold, and meets the ss_cold bound on both edges. It misses three of its goals, each a row of ``signoff/pending``. Its delay is 1.09 to 1.17 times mux4_1's (goal:rmux4_tg_delay). Its data inputs present 3.1 to 3.5 times mux4_1's capacitance, as much as rmux4_lr's (goal:rmux4_tg_input_capacitance). Its area is 1.24 times mux4_1's, because the synthesiser finds no room for the data pins' bars in a narrower half of transmission gates (glueswitch:goals:rmux4_tg.area_um2, ``doc/synthesis.rst``). Its standby current is below the kit's in each of the sixteen states of its description. Of these sixteen states, the worst is the selected input low with its neighbour high, where the off gate between them leaks from the high input into the low one, and that current counts, as every signal pin's does (second review, case 2). The bench runs no other data states, and some of them draw more than any of the sixteen (select code 0 with I0 = 0, I1 = 1 and I3 = 1).
+rmux4_tg is 3.6 times faster than rmux4_lr on the rise at tt and 31 times at ss_cold, and meets the ss_cold bound on both edges. It misses three of its goals, each a row of ``signoff/pending``. Its delay is 1.09 to 1.17 times mux4_1's (goal:rmux4_tg_delay). Its data inputs present 3.1 to 3.5 times mux4_1's capacitance, as much as rmux4_lr's (goal:rmux4_tg_input_capacitance). Its area is 1.24 times mux4_1's, because the synthesiser finds no room for the data pins' bars in a narrower half of transmission gates (glueswitch:goals:rmux4_tg.area_um2, ``doc/synthesis.rst``). Its standby current is below the kit's in each of the sixteen states of its description. Of these, the worst is the selected input low with its neighbour high, where the off gate between them leaks from the high input into the low one, and that current counts, as every signal pin's does (second review, case 2). The bench runs no other data states, and some of them draw more than any of the sixteen (select code 0 with I0 = 0, I1 = 1 and I3 = 1).
